@@ -84,8 +84,14 @@ def tb(run):
     # held-phase operating point; the clocked figure is supply.idd_ua
     run.figure("idd_ua", -(scalar(phase_a, "i(vsupply)") + scalar(phase_b, "i(vsupply)")) / 2 * 1e6)
     margins = [run.plot("margins.raw", index) for index in (0, 1)]
-    for vector in margins[0].variables:
-        run.figure(f"{vector}_mv", min(scalar(plot, vector) for plot in margins) * 1e3)
+    names = [vector for vector in margins[0].variables if vector.startswith("margin_")]
+    if not names:
+        raise BenchError("margins.raw holds no margin vectors")
+    least = {}
+    for vector in names:
+        least[vector] = min(scalar(plot, vector) for plot in margins) * 1e3
+        run.figure(f"{vector}_mv", least[vector])
+    run.figure("margin_least_mv", min(least.values()))
 
 
 def mc(run):

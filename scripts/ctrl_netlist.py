@@ -20,7 +20,9 @@ CONSTANTS = {"0": "vss", "1": "vdd"}
 
 
 def kit_spice_path():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        sys.exit("ctrl_netlist: PDK_ROOT is not set")
     return os.path.join(pdk_root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 

@@ -104,3 +104,34 @@ def test_loop_reports_the_worse_phase_in_either_order(tmp_path, capsys, poles):
 
 def test_an_unknown_bench_is_refused(tmp_path):
     assert run("nothing", tmp_path) == 2
+
+
+def tb_files(folder, phase_a_margins, phase_b_margins):
+    write(folder / "phases.raw", [("Operating Point", operating_point(**{"v(vref)": 0.76})),
+                                  ("Operating Point", operating_point(**{"v(vref)": 0.74}))])
+    write(folder / "margins.raw", [("Operating Point", phase_a_margins), ("Operating Point", phase_b_margins)])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tb_reports_the_least_margin_of_either_phase(tmp_path, capsys, swap):
+    first = {"margin_clamp_xm8": 0.250, "margin_gain_xm6": 0.180}
+    second = {"margin_clamp_xm8": 0.090, "margin_gain_xm6": 0.300}
+    tb_files(tmp_path, *((second, first) if swap else (first, second)))
+    assert run("tb", tmp_path) == 0
+    found = figures(capsys)
+    assert found["margin_clamp_xm8_mv"] == pytest.approx(90)
+    assert found["margin_gain_xm6_mv"] == pytest.approx(180)
+    assert found["margin_least_mv"] == pytest.approx(90)
+    assert found["vref"] == pytest.approx(0.75)
+    assert found["split_mv"] == pytest.approx(20)
+
+
+def test_tb_keeps_a_negative_margin(tmp_path, capsys):
+    tb_files(tmp_path, {"margin_gain_xm6": -0.125}, {"margin_gain_xm6": 0.2})
+    assert run("tb", tmp_path) == 0
+    assert figures(capsys)["margin_least_mv"] == pytest.approx(-125)
+
+
+def test_tb_without_margins_fails(tmp_path, capsys):
+    write(tmp_path / "phases.raw", [("Operating Point", operating_point()), ("Operating Point", operating_point())])
+    assert run("tb", tmp_path) == 1
