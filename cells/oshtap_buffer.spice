@@ -25,8 +25,10 @@ XM7d out vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 $ PMOS unit
 XM7e out vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 $ PMOS unit
 XM7f out vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 $ PMOS unit, 15 uA load
 * compensation
-XR1 d1 cz vss sky130_fd_pr__res_high_po W=1 L=22 $ near 7 kohm, puts the zero on the output pole
-XC1 cz out sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ Miller capacitor near 4 pF
+XR1 d1 cz vss sky130_fd_pr__res_high_po W=1.41 L=31.5 $ near 7.5 kohm, puts the zero on the output pole
+XC1 cz out sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 $ Miller capacitor near 3.9 pF in three plates
+XC3 cz out sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 $ same plate
+XC4 cz out sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 $ same plate
 C1 d1 vss 10f $ wire load estimate
 C2 out vss 20f $ wire load estimate
 .ends
