@@ -68,19 +68,21 @@ XMI7p selb7 sel7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 $ twice the 
 XMS7n tap15 sel7 common vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current, so small and low in leakage
 XMS7p tap15 selb7 common vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ helps the NMOS at the upper taps
 * RF2 low-pass resistor
-XRF1 common rf1 vss sky130_fd_pr__res_high_po W=1 L=153 $ four units of 50 kohm make RF2 near 200 kohm
-XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po W=1 L=153 $ same unit
-XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po W=1 L=153 $ same unit
-XRF4 rf3 vtapf vss sky130_fd_pr__res_high_po W=1 L=153 $ same unit
+XRF1 common rf1 vss sky130_fd_pr__res_high_po W=1.41 L=216 $ four units of 50 kohm make RF2 near 200 kohm, at a width the layout generator draws
+XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po W=1.41 L=216 $ same unit
+XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po W=1.41 L=216 $ same unit
+XRF4 rf3 vtapf vss sky130_fd_pr__res_high_po W=1.41 L=216 $ same unit
 * CF2 low-pass capacitor
-XCF1 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ eight plates of 2 pF make CF2 16 pF, pole near 47 kHz with the buffer gate
-XCF2 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ same plate
-XCF3 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ same plate
-XCF4 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ same plate
-XCF5 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ same plate
-XCF6 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ same plate
-XCF7 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ same plate
-XCF8 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ same plate
+XCF1 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ ten plates of 1.6 pF make CF2 16 pF, pole near 47 kHz with the buffer gate
+XCF2 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF3 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF4 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF5 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF6 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF7 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF8 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF9 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
+XCF10 vtapf vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ same plate
 C1 top vss 30f $ wire load estimate
 C2 common vss 20f $ wire load estimate
 C3 fb vss 10f $ wire load estimate

@@ -73,25 +73,37 @@ def taps(run):
     run.figure("tap_error_pct", measure.tap_error_pct(vref, run.code_value()))
 
 
-def tb(run):
+def held_margins(run, phases):
+    names = [vector for vector in phases[0].variables if vector.startswith("margin_")]
+    if not names:
+        raise BenchError("phases.raw holds no margin vectors")
+    least = {}
+    for vector in names:
+        least[vector] = min(scalar(plot, vector) for plot in phases) * 1e3
+        run.figure(f"{vector}_mv", least[vector])
+    run.figure("margin_least_mv", min(least.values()))
+
+
+def held_operating_points(run):
     phases = [run.plot("phases.raw", index) for index in (0, 1)]
     for plot in phases:
         guard.check(plot, run.vdd, CHIP)
+    return phases
+
+
+def tb(run):
+    phases = held_operating_points(run)
     phase_a, phase_b = phases
     for name, vector in (("vbg", f"v({CHIP}vbg)"), ("vref", "v(vref)"), ("vr12", f"v({CHIP}vr12)")):
         run.figure(name, (scalar(phase_a, vector) + scalar(phase_b, vector)) / 2)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
     # held-phase operating point; the clocked figure is supply.idd_ua
     run.figure("idd_ua", -(scalar(phase_a, "i(vsupply)") + scalar(phase_b, "i(vsupply)")) / 2 * 1e6)
-    margins = [run.plot("margins.raw", index) for index in (0, 1)]
-    names = [vector for vector in margins[0].variables if vector.startswith("margin_")]
-    if not names:
-        raise BenchError("margins.raw holds no margin vectors")
-    least = {}
-    for vector in names:
-        least[vector] = min(scalar(plot, vector) for plot in margins) * 1e3
-        run.figure(f"{vector}_mv", least[vector])
-    run.figure("margin_least_mv", min(least.values()))
+    held_margins(run, phases)
+
+
+def headroom(run):
+    held_margins(run, held_operating_points(run))
 
 
 def mc(run):
@@ -229,7 +241,7 @@ def codestep(run):
 
 
 BENCHES = {function.__name__: function for function in
-           (taps, tb, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep)}
+           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep)}
 
 
 def main(argv, environment=os.environ):

@@ -107,9 +107,8 @@ def test_an_unknown_bench_is_refused(tmp_path):
 
 
 def tb_files(folder, phase_a_margins, phase_b_margins):
-    write(folder / "phases.raw", [("Operating Point", operating_point(**{"v(vref)": 0.76})),
-                                  ("Operating Point", operating_point(**{"v(vref)": 0.74}))])
-    write(folder / "margins.raw", [("Operating Point", phase_a_margins), ("Operating Point", phase_b_margins)])
+    write(folder / "phases.raw", [("Operating Point", {**operating_point(**{"v(vref)": 0.76}), **phase_a_margins}),
+                                  ("Operating Point", {**operating_point(**{"v(vref)": 0.74}), **phase_b_margins})])
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -126,12 +125,18 @@ def test_tb_reports_the_least_margin_of_either_phase(tmp_path, capsys, swap):
     assert found["split_mv"] == pytest.approx(20)
 
 
-def test_tb_keeps_a_negative_margin(tmp_path, capsys):
+def test_headroom_keeps_a_negative_margin(tmp_path, capsys):
     tb_files(tmp_path, {"margin_gain_xm6": -0.125}, {"margin_gain_xm6": 0.2})
-    assert run("tb", tmp_path) == 0
+    assert run("headroom", tmp_path) == 0
     assert figures(capsys)["margin_least_mv"] == pytest.approx(-125)
 
 
-def test_tb_without_margins_fails(tmp_path, capsys):
+def test_headroom_without_margins_fails(tmp_path, capsys):
     write(tmp_path / "phases.raw", [("Operating Point", operating_point()), ("Operating Point", operating_point())])
-    assert run("tb", tmp_path) == 1
+    assert run("headroom", tmp_path) == 1
+    assert "margin" in capsys.readouterr().err
+
+
+def test_headroom_with_one_phase_fails(tmp_path, capsys):
+    write(tmp_path / "phases.raw", [("Operating Point", {**operating_point(), "margin_gain_xm6": 0.2})])
+    assert run("headroom", tmp_path) == 1
