@@ -11,9 +11,17 @@ TO_Q3 = [1] * 9 + [4]
 TO_GROUND = [1] * 43 + [2, 6]
 LOOP_PLATES = 10
 
+# mirror drain resistors, segments as above
+TO_DRAIN = [1] * 6 + [4]
+
 # start-up threshold resistor and clamp bias injection, in um
-RS_LENGTH = 225
+RS_WIDTH = 1.41
+RS_LENGTH = 331
 INJECT_LENGTH = 2.5
+
+# weak pull-ups: units of pfet_01v8 in series, kept below L = 8 um, where the kit's ss model has a negative Pclm
+PULL_UNITS = 6
+PULL_LENGTH = 6.5
 
 
 def resistor(name, top, bottom, reason):
@@ -29,6 +37,12 @@ def string(prefix, top, bottom, segments, first_reason, node_prefix):
             reason = first_reason if count == 1 else ("unit in parallel for the fine step" if parallel > 1 else "unit")
             lines.append(resistor(f"{prefix}{count}", nodes[index], nodes[index + 1], reason))
     return lines
+
+
+def pull_up(prefix, top, bottom, first_reason):
+    nodes = [top] + [f"{bottom}{index}" for index in range(1, PULL_UNITS)] + [bottom]
+    return [f"X{prefix}{chr(ord('A') + index)} {nodes[index + 1]} vss {nodes[index]} vdd sky130_fd_pr__pfet_01v8 L={PULL_LENGTH} W=0.42 nf=1 $ "
+            + (first_reason if index == 0 else "unit") for index in range(PULL_UNITS)]
 
 
 def cell():
@@ -59,10 +73,14 @@ def cell():
     lines += string("RG", "vbg", "vss", TO_GROUND, "same unit, ratio sets vbg to 1.000 V", "rg")
     lines += [resistor(f"RD{index}", "vss", "vss", "end dummy") for index in range(1, 5)]
 
+    lines.append("* mirror drain resistors")
+    lines += string("RA", "drain_a", "a", TO_DRAIN, "same unit, 6.25 VT ln 8 puts M2's drain on vbg at 125 C, so M2 to M4 share one gds", "ra")
+    lines += string("RB", "drain_b", "b", TO_DRAIN, "same as RA", "rb")
+
     lines += [
         "* core mirror",
-        "XM2 a ga vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=5 $ 1000 um2 at gm/Id near 7 for matching",
-        "XM3 b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=5 $ matches M2",
+        "XM2 drain_a ga vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=5 $ 1000 um2 at gm/Id near 7 for matching",
+        "XM3 drain_b ga vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=5 $ matches M2",
         "XM4 vbg ga vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=5 $ matches M2, 0.6 V left at 1.62 V",
         "* loop capacitance to vdd",
     ]
@@ -78,8 +96,9 @@ def cell():
         "XM8 sense ga vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 $ 0.5 uA copy, releases the strong start-up pull",
         "XM9 sense sense vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 $ sense diode",
         "XM10 off sense vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 $ four sense copies against the pull-up, releases the strong start-up early",
-        "XM11 pull off vss vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 $ weak pull-up, 0.16 to 0.41 uA over corners",
-        "XM12 vdd vss pull vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 $ second half of the pull-up stack",
+    ]
+    lines += pull_up("M11", "vdd", "off", "weak pull-up, 0.15 to 0.43 uA over corners")
+    lines += [
         "* sense inverters",
         "XM13 on off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 $ inverter",
         "XM14 on off vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 $ inverter",
@@ -93,7 +112,7 @@ def cell():
         "XM22 refd refd deg vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=8 $ eight units in weak inversion, n VT ln 8 across the resistor",
         "XM23 low refd vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 $ unit, sinks the M21 copy once the core passes the threshold",
     ]
-    lines += [f"XRS{index} {top} {bottom} vss sky130_fd_pr__res_high_po W=1 L={RS_LENGTH} $ {reason}" for index, (top, bottom, reason) in enumerate((("deg", "rs1", "threshold at 82 to 92 % of the final core current, tracks R and T"), ("rs1", "vss", "unit")), 1)]
+    lines += [f"XRS{index} {top} {bottom} vss sky130_fd_pr__res_high_po W={RS_WIDTH} L={RS_LENGTH} $ {reason}" for index, (top, bottom, reason) in enumerate((("deg", "rs1", "threshold at 83 to 91 % of the final core current over tt, ss and ff, tracks R and T"), ("rs1", "vss", "unit")), 1)]
     lines += [
         "* boost until the threshold",
         "XM24 lowb low vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 $ inverter",
@@ -117,13 +136,17 @@ def cell():
         "* clamp bias during start-up",
         f"XM36 ibc fade vdd vdd sky130_fd_pr__pfet_01v8 L={INJECT_LENGTH} W=0.42 nf=1 $ several uA into the clamp bias, since its 27 pF bias gate would take 40 us on the core's own copy",
         "XM39 fade readyb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 $ holds the injection on until ready",
-        "XM40 rise vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 $ weak pull-up, fades the injection over about 10 us",
-        "XM41 fade vss rise vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 $ second half of the pull-up stack",
-        "XC11 fade vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ 2 pF, a step in the clamp bias while the chopper runs kicks ga by tens of mV",
+    ]
+    lines += pull_up("M40", "vdd", "fade", "weak pull-up, fades the injection over about 10 us")
+    lines += [
+        "XC11 fade vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 $ 2 pF in two plates, a step in the clamp bias while the chopper runs kicks ga by tens of mV",
+        "XC12 fade vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 $ second plate",
         "C1 ga vss 20f $ wire load estimate",
         "C2 vbg vss 20f $ wire load estimate",
         "C3 a vss 10f $ wire load estimate",
         "C4 b vss 10f $ wire load estimate",
+        "C5 drain_a vss 10f $ wire load estimate",
+        "C6 drain_b vss 10f $ wire load estimate",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
