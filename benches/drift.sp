@@ -16,10 +16,12 @@ cload vref 0 2p
 
 .control
 set filetype=ascii
-dc temp -40 125 16.5
+* Swept down from 125 C, because an upward sweep can step onto the xhigh resistor's false
+* state near 125 C (seen at ff in phase B); the guard still checks every point.
+dc temp 125 -40 -16.5
 write drift_a.raw
 alterparam phase=1
 reset
-dc temp -40 125 16.5
+dc temp 125 -40 -16.5
 write drift_b.raw
 .endc
