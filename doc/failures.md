@@ -24,10 +24,10 @@ more than the 40 us that the plan allows it; the start-up rows of the whole circ
 at 10 us with its current at 17 to 50 % of the final value, and the clamp, biased only from the
 core's own copy on ibc, charged its 27 pF bias gate at under 1 uA, so it was nearly off until
 25 us. The quick start then captured a vbg of 0.75 V and the filter took the rest. The start-up
-now hands over at 82 to 92 % of the final current by a threshold that tracks the core's PTAT
+now hands over near the final current (83 to 91 % over tt, ss and ff, see Closing the corners) by a threshold that tracks the core's PTAT
 current (n VT ln 8 across a resistor of the same kind as R), with hysteresis, a boost pull that
 grows with the core current until that threshold, and a few uA injected into the clamp's bias
-that fades over about 10 us. core_ok waits for the threshold. VREF now settles in 57.6 us at tt,
+that fades over about 10 us. core_ok waits for the threshold. VREF then settled in 57.6 us at tt,
 125 C. The core alone settles within 23 to 35 us after the ramp at five of the six corner and
 temperature cases, and in 42.4 us at ss, 125 C, just over the plan's 40 us. Two effects set that
 figure: a 40 to 50 mV kick on ga about 1 us after core_ok at 125 C, and the 25 % dip of vbg when
@@ -116,3 +116,48 @@ converged in phase A at code 7 to vbg = 2.93 V, vbgf = -2.54 V and vr12 = 0 V, w
 the quick-start gate forward-biased. The guard rejected it, so the run gave no figure. The DC and
 AC benches now give .nodeset values for vr12, fb, vtapf and vref as well as vbg and vbgf, and all
 20 samples converge.
+
+## Closing the corners
+
+These were found by the whole circuit at the crossings of the supply, temperature, process and
+passive ranges (`make crossings`, and single `signoff sim` runs at one corner while a fix was
+sized).
+
+**Core PSRR of 40.4 dB at ff, 1.62 V, 125 C (chip run).** The core's output device M4 had
+0.62 V across it where M2 and M3 had 1.07 V, so near its vdsat its gds was three times theirs
+and the supply moved its current by about 114 nA/V with no loop to see it. A string of 6.25
+units of R now sits between each of M2 and M3 and its emitter node. It drops 6.25 VT ln 8, which
+does not depend on the resistor corner, and puts their drains on vbg at 125 C, so the three
+devices share one gds. PSRR at 100 Hz is now at least 61.1 dB at every crossing (run
+`crossings-0d29f7d`).
+
+**ss operating point stopped by the model check (scratch decks with the check on).** The kit's
+pfet_01v8 has a negative Pclm at ss for lengths of 8 um and more, so the core's weak pull-ups
+(W 0.42, L 20, two in series) were outside the model's fitted range. They are now six units of
+L 6.5 in series, with the same current within 10 %.
+
+**Sense pull-up connected wrongly (found while the pull-ups were redrawn).** The first device of
+the old stack had `off` on its gate and its source on vss, so `off` had no pull-up at all. The
+stack now runs from vdd to `off`.
+
+**Clamp output cascode in triode at ff, 125 C, and its bias sink in triode at 1.62 V (chip
+runs).** The pfet_01v8 cascode bias diode (W 1, L 8) ran in strong inversion, its overdrive grew
+hot while the lvt core mirror moved ga up, and its 1.5 V of source-gate voltage left the sink
+under it almost nothing. The cascodes are now pfet_01v8_lvt in weak inversion, biased from an
+lvt diode sized as one finger of the core mirror, so the cascode bias follows ga. The folding
+sources are wider.
+
+**Gain-stage output device in triode at 1.62 V, 125 C (chip runs).** XM6 (L 5, W 10) ran at a
+gm/Id of about 4.7, with 0.53 V of vdsat at ff, 125 C against the 0.42 V that vdd - vr12 leaves.
+XM6 is now four units of the load mirror at L 8 with a gm/Id near 10, which also removes the
+systematic offset. The pair was doubled to keep the input offset sigma near 0.42 mV.
+
+**Resistors and plates that no generator draws.** Resistors of W 1 and plates of 31.5 or 44 um
+have no Magic generator. Every resistor is now 0.69, 1.41 or 2.85 um wide at its old value, and
+every plate at most 30 um, within 0.3 % of the old capacitance. The start-up threshold resistor
+moved to W 1.41, L 331, which hands over at 85.8, 91.2 and 83.4 % of the final core current at
+tt, ss and ff.
+
+**False DC point in the drift sweep at ff (chip run).** In phase B an upward temperature sweep
+stepped onto the xhigh resistor's false state at 125 C, which the guard rejected. An operating
+point at 125 C and a downward sweep both solve correctly, so the drift bench sweeps down.
