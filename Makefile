@@ -4,6 +4,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/oshtap.toml
+CORE := signoff/oshtap_core.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES := oshtap_bgr oshtap_clamp oshtap_filter oshtap_gain oshtap_ladder oshtap_buffer
 SCHEMATICS := $(LEAVES:%=xschem/%.sch)
@@ -71,7 +73,25 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-layout drc lvs pex model datasheet:
+# drawn core, checked by signoff
+layout: build/layout/oshtap_bgr.gds
+
+build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl cells/oshtap_bgr.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_bgr.tcl > build/layout/oshtap_bgr.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i error build/layout/oshtap_bgr.log; exit 1; }
+
+drc: layout
+	signoff run $(CORE) --only drc
+
+lvs: layout netlists
+	signoff run $(CORE) --only lvs
+
+pex: layout netlists
+	signoff extract $(CORE) oshtap_bgr
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -120,10 +120,6 @@ def cell():
         "XM40 rise vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 $ weak pull-up, fades the injection over about 10 us",
         "XM41 fade vss rise vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 $ second half of the pull-up stack",
         "XC11 fade vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ 2 pF, a step in the clamp bias while the chopper runs kicks ga by tens of mV",
-        "C1 ga vss 20f $ wire load estimate",
-        "C2 vbg vss 20f $ wire load estimate",
-        "C3 a vss 10f $ wire load estimate",
-        "C4 b vss 10f $ wire load estimate",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
