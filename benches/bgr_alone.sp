@@ -12,6 +12,7 @@ cready core_ok 0 10f
 .control
 save v(a) v(b) v(vbg)
 dc vgate 0.25 0.95 0.5m
-meas dc vbg find v(vbg) when v(a,b)=0 fall=1
+let split = v(a) - v(b)
+meas dc vbg find v(vbg) when split=0 fall=1
 .endc
 .end

@@ -552,9 +552,11 @@ set drawing 0
 build
 plan_channels
 dict for {name device} $devices {
+    if {![string match {[np]fet*} [dict get $device model]]} continue
     set fingers [expr {[dict exists $device params nf] ? [dict get $device params nf] : 1}]
-    if {[string match {[np]fet*} [dict get $device model]] && [dict get $unit_counts $name] != $fingers} {
-        error "$name has $fingers fingers and [dict get $unit_counts $name] units placed"
+    set placed [expr {[dict exists $unit_counts $name] ? [dict get $unit_counts $name] : 0}]
+    if {$placed != $fingers} {
+        error "$name has $fingers fingers and $placed units in the rows"
     }
 }
 
