@@ -6,10 +6,12 @@ set netlist cells/oshtap_bgr.spice
 set output build/layout/oshtap_bgr.gds
 
 # placement of the units, one list a row from the bottom; D is a dummy of the row's size
+# A device's width is shared equally among its units, so the mirror's five fingers are drawn
+# as six, which the common centroid needs.
 set mirror_rows {
-    {D XM2 XM3 XM4 XM3 XM2 D}
-    {D XM4 XM2 XM3 XM2 XM4 D}
-    {D XM3 XM4 XM2 XM4 XM3 D}
+    {D XM2 XM3 XM4 XM4 XM3 XM2 D}
+    {D XM3 XM4 XM2 XM2 XM4 XM3 D}
+    {D XM4 XM2 XM3 XM3 XM2 XM4 D}
 }
 set pfet_row {XM5 XM6 XM7 XM7 XM6 XM5 XM8 XM20 XM21 XM11 XM12 XM40 XM41 XM36 XM14 XM16 XM25 XM27 XM32 XM33 XM35 XM18}
 set nfet_row {XM9 XM10 XM10 XM29 XM29 XM29 XM29 XM19 XM28 XM22 XM22 XM22 XM22 XM23 XM37 XM22 XM22 XM22 XM22 XM38 XM13 XM15 XM24 XM26 XM30 XM31 XM34 XM17 XM39}
@@ -143,14 +145,19 @@ proc mos {name model w l x y nets channel} {
     return [list [expr {$x + $width + $::device_gap}] [expr {$top + 1.115}]]
 }
 
+proc unit_width {name} {
+    set count [llength [lsearch -all [concat {*}$::mirror_rows $::pfet_row $::nfet_row] $name]]
+    return [format %.3f [expr {round([dict get $::devices $name params w] / double($count) / 0.005) * 0.005}]]
+}
+
 # a row of MOS fingers on a guard rail; the rail's pin joins the channel below
 proc mos_row {units y channel rail_net} {
     set x $::x0
     set top $y
-    set sample [dict get $::devices [lindex [lsearch -all -inline -not $units D] 0]]
-    set row_model [dict get $sample model]
-    set row_l [dict get $sample params l]
-    set row_w [expr {[dict get $sample params w] / double([dict get $sample params nf])}]
+    set sample [lindex [lsearch -all -inline -not $units D] 0]
+    set row_model [dict get $::devices $sample model]
+    set row_l [dict get $::devices $sample params l]
+    set row_w [unit_width $sample]
     foreach unit $units {
         dict incr ::unit_counts $unit
         set index [dict get $::unit_counts $unit]
@@ -163,8 +170,7 @@ proc mos_row {units y channel rail_net} {
             set device [dict get $::devices $unit]
             set params [dict get $device params]
             set model [dict get $device model]
-            set fingers [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-            set w [expr {[dict get $params w] / double($fingers)}]
+            set w [unit_width $unit]
             set l [dict get $params l]
             set nets [lrange [dict get $device nets] 0 2]
         }
@@ -552,11 +558,8 @@ set drawing 0
 build
 plan_channels
 dict for {name device} $devices {
-    if {![string match {[np]fet*} [dict get $device model]]} continue
-    set fingers [expr {[dict exists $device params nf] ? [dict get $device params nf] : 1}]
-    set placed [expr {[dict exists $unit_counts $name] ? [dict get $unit_counts $name] : 0}]
-    if {$placed != $fingers} {
-        error "$name has $fingers fingers and $placed units in the rows"
+    if {[string match {[np]fet*} [dict get $device model]] && ![dict exists $unit_counts $name]} {
+        error "$name is in no row"
     }
 }
 
