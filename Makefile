@@ -89,7 +89,7 @@ pending:
 # drawn core, checked by signoff
 layout: build/layout/oshtap_bgr.gds
 
-build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl cells/oshtap_bgr.spice
+build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_bgr.tcl > build/layout/oshtap_bgr.log 2>&1 < /dev/null

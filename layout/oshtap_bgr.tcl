@@ -1,35 +1,8 @@
-# Bandgap core layout, drawn from the device list in cells/oshtap_bgr.spice.
-# Run from the project's root with Magic in batch (make layout).
+# Bandgap core layout. Sizes and nets follow the core's schematic, and LVS holds the two
+# together. Run from the project's root with Magic in batch (make layout).
 
 set cell oshtap_bgr
-set netlist cells/oshtap_bgr.spice
 set output build/layout/oshtap_bgr.gds
-
-# placement of the units, one list a row from the bottom; D is a dummy of the row's size
-# A device's width is shared equally among its units, so the mirror's five fingers are drawn
-# as six, which the common centroid needs.
-set mirror_rows {
-    {D XM2 XM3 XM4 XM4 XM3 XM2 D}
-    {D XM3 XM4 XM2 XM2 XM4 XM3 D}
-    {D XM4 XM2 XM3 XM3 XM2 XM4 D}
-}
-set pfet_row {XM5 XM6 XM7 XM7 XM6 XM5 XM8 XM20 XM21 XM11 XM12 XM40 XM41 XM36 XM14 XM16 XM25 XM27 XM32 XM33 XM35 XM18}
-set nfet_row {XM9 XM10 XM10 XM29 XM29 XM29 XM29 XM19 XM28 XM22 XM22 XM22 XM22 XM23 XM37 XM22 XM22 XM22 XM22 XM38 XM13 XM15 XM24 XM26 XM30 XM31 XM34 XM17 XM39}
-
-# resistor array: strings by name prefix, spread evenly; end dummies come from XRD
-set string_prefixes {XRC XRT XRG}
-set end_dummy XRD
-
-# PNP array, 5 x 5 on the generator's pitch: Q1 in the centre, Q2 around it, Q3 in the outer ring
-set pnp_centre XQ1
-set pnp_inner XQ2
-set pnp_output XQ3
-set pnp_output_place {3 4}
-
-# loop capacitors: two rows over the resistor array, then the fade plate alone
-set cap_columns 6
-set cap_pitch 34.0
-
 set ports {vdd vss ga a b vbg ibc ibg ibb core_ok}
 
 # grid, in um
@@ -38,34 +11,134 @@ set track_pitch 1.0
 set spine_pitch 1.2
 set x0 40.0
 
-# netlist
-proc read_netlist {path} {
-    set devices [dict create]
-    set order {}
-    set file [open $path]
-    foreach line [split [read $file] "\n"] {
-        set line [string trim [lindex [split $line "\$"] 0]]
-        if {![string match {X*} $line]} continue
-        set nets {}
-        set model ""
-        set params [dict create]
-        foreach word [lrange $line 1 end] {
-            if {[string first = $word] > 0} {
-                lassign [split $word =] key value
-                dict set params [string tolower $key] $value
-            } elseif {[string match sky130_fd_pr__* $word]} {
-                set model [string range $word 14 end]
-            } else {
-                lappend nets $word
-            }
-        }
-        set name [lindex $line 0]
-        dict set devices $name [dict create nets $nets model $model params $params]
-        lappend order $name
-    }
-    close $file
-    return [list $devices $order]
+# MOS devices: model, width of one unit, length, drain gate source; bulk is the rail of the row
+set devices [dict create]
+proc mos_device {name model w l nets} {
+    dict set ::devices $name [dict create model $model w $w l $l nets $nets]
 }
+
+# six units of 8.34 make the schematic's W=50, five fingers, and allow a common centroid
+mos_device XM2 pfet_01v8_lvt 8.34 20 {a ga vdd}
+mos_device XM3 pfet_01v8_lvt 8.34 20 {b ga vdd}
+mos_device XM4 pfet_01v8_lvt 8.34 20 {vbg ga vdd}
+
+mos_device XM5 pfet_01v8_lvt 5 8 {ibc ga vdd}
+mos_device XM6 pfet_01v8_lvt 5 8 {ibg ga vdd}
+mos_device XM7 pfet_01v8_lvt 5 8 {ibb ga vdd}
+mos_device XM8 pfet_01v8_lvt 2 8 {sense ga vdd}
+mos_device XM20 pfet_01v8_lvt 4 16 {refd ga vdd}
+mos_device XM21 pfet_01v8_lvt 4 16 {low ga vdd}
+mos_device XM11 pfet_01v8 0.42 20 {pull off vss}
+mos_device XM12 pfet_01v8 0.42 20 {vdd vss pull}
+mos_device XM40 pfet_01v8 0.42 20 {rise vss vdd}
+mos_device XM41 pfet_01v8 0.42 20 {fade vss rise}
+mos_device XM36 pfet_01v8 0.42 2.5 {ibc fade vdd}
+mos_device XM14 pfet_01v8 0.84 1 {on off vdd}
+mos_device XM16 pfet_01v8 0.84 1 {start on vdd}
+mos_device XM25 pfet_01v8 0.84 1 {lowb low vdd}
+mos_device XM27 pfet_01v8 0.84 1 {boost lowb vdd}
+mos_device XM32 pfet_01v8 1.68 0.5 {nor start vdd}
+mos_device XM33 pfet_01v8 1.68 0.5 {ready boost nor}
+mos_device XM35 pfet_01v8 0.84 0.5 {readyb ready vdd}
+mos_device XM18 pfet_01v8 1.68 0.5 {core_ok readyb vdd}
+
+mos_device XM9 nfet_01v8 2 4 {sense sense vss}
+mos_device XM10 nfet_01v8 4 4 {off sense vss}
+mos_device XM29 nfet_01v8 4 4 {pulled sense vss}
+mos_device XM19 nfet_01v8 0.42 4 {ga start vss}
+mos_device XM28 nfet_01v8 0.42 1 {ga boost pulled}
+mos_device XM22 nfet_01v8 4 2 {refd refd deg}
+mos_device XM23 nfet_01v8 4 2 {low refd vss}
+mos_device XM37 nfet_01v8 4 2 {low refd hold}
+mos_device XM38 nfet_01v8 0.42 1 {hold lowb vss}
+mos_device XM13 nfet_01v8 0.42 1 {on off vss}
+mos_device XM15 nfet_01v8 0.42 1 {start on vss}
+mos_device XM24 nfet_01v8 0.42 1 {lowb low vss}
+mos_device XM26 nfet_01v8 0.42 1 {boost lowb vss}
+mos_device XM30 nfet_01v8 0.42 0.5 {ready start vss}
+mos_device XM31 nfet_01v8 0.42 0.5 {ready boost vss}
+mos_device XM34 nfet_01v8 0.42 0.5 {readyb ready vss}
+mos_device XM17 nfet_01v8 0.84 0.5 {core_ok readyb vss}
+mos_device XM39 nfet_01v8 0.42 1 {fade readyb vss}
+
+# rows of units from the bottom, a device repeated once for each unit; D is a dummy of the row's size
+set mirror_rows {
+    {D XM2 XM3 XM4 XM4 XM3 XM2 D}
+    {D XM3 XM4 XM2 XM2 XM4 XM3 D}
+    {D XM4 XM2 XM3 XM3 XM2 XM4 D}
+}
+set pfet_row {XM5 XM6 XM7 XM7 XM6 XM5 XM8 XM20 XM21 XM11 XM12 XM40 XM41 XM36 XM14 XM16 XM25 XM27 XM32 XM33 XM35 XM18}
+set nfet_row {XM9 XM10 XM10 XM29 XM29 XM29 XM29 XM19 XM28 XM22 XM22 XM22 XM22 XM23 XM37 XM22 XM22 XM22 XM22 XM38 XM13 XM15 XM24 XM26 XM30 XM31 XM34 XM17 XM39}
+
+# resistor units, each {name first second side}: side 0 puts the first net at the lower end
+set resistor_unit {2.85 93}
+proc series {prefix first nodes side} {
+    set units {}
+    for {set index 0} {$index < [llength $nodes] - 1} {incr index} {
+        lappend units [list $prefix[expr {$first + $index}] [lindex $nodes $index] [lindex $nodes $index+1] \
+            [expr {($side + $index) % 2}]]
+    }
+    return $units
+}
+proc parallel {prefix first count top bottom side} {
+    set units {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend units [list $prefix[expr {$first + $index}] $top $bottom $side]
+    }
+    return $units
+}
+proc nodes {prefix first last} {
+    set names {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lappend names $prefix$index
+    }
+    return $names
+}
+
+# PTAT resistor, 4 in series by 4 in parallel
+set strings [dict create]
+dict set strings XRC [concat \
+    [series XRC 1 {b rp1a rp1b rp1c emit2} 0] [series XRC 5 {b rp2a rp2b rp2c emit2} 0] \
+    [series XRC 9 {b rp3a rp3b rp3c emit2} 0] [series XRC 13 {b rp4a rp4b rp4c emit2} 0]]
+
+# output resistor to Q3, 9 units then 4 in parallel
+dict set strings XRT [concat [series XRT 1 [concat vbg [nodes rt 1 9]] 0] [parallel XRT 10 4 rt9 emit3 1]]
+
+# output resistor to ground, 43 units, 2 in parallel, 6 in parallel
+dict set strings XRG [concat [series XRG 1 [concat vbg [nodes rg 1 43]] 0] \
+    [parallel XRG 44 2 rg43 rg44 1] [parallel XRG 46 6 rg44 vss 0]]
+set end_dummies [parallel XRD 1 4 vss vss 0]
+
+# The schematic's threshold resistor is W=1, which no generator draws, so it is drawn at
+# W=1.41 with the same resistance, each half cut into four segments beside the array.
+set segment {1.41 79.25}
+set segments [concat [series XRS 1 {deg XRS1_1 XRS1_2 XRS1_3 rs1} 0] [series XRS 5 {rs1 XRS2_1 XRS2_2 XRS2_3 vss} 0]]
+
+# MIM plates in groups of {top bottom names}, two rows a group over the resistor array
+set cap_pitch 34.0
+set capacitors [list [list ga vdd [nodes XC 1 10]] {fade vss XC11}]
+set plate {30 30}
+
+# PNP array, 5 x 5: Q1 in the centre, the eight Q2 around it, Q3 and dummies in the outer ring
+set pnp_centre a
+set pnp_inner emit2
+set pnp_output emit3
+set pnp_output_place {3 4}
+
+# tracks of each channel from the bottom; a resistor string's prefix stands for its links
+set tracks [dict create]
+dict set tracks -1 {vss 0 emit3 1 emit2 2 deg 3 b 4 vbg 5 XRC 6 XRT 7 XRG 8 XRS 9}
+dict set tracks 0 {ga 0 vdd 1 fade 2 vss 3 XRC 4 XRT 5 XRG 6 XRS 7}
+foreach channel {1 2 3} {
+    dict set tracks $channel {vbg 0 b 1 a 2 ga 3 vdd 4}
+}
+dict set tracks 4 {ibc 0 ibg 1 ibb 2 ga 3 sense 4 refd 5 low 6 pull 7 off 8 rise 9 fade 10 start 11 on 12 lowb 13 \
+    boost 14 nor 15 ready 16 readyb 17 core_ok 18 vss 19 vdd 20}
+dict set tracks 5 {sense 0 off 1 pulled 2 ga 3 start 4 boost 5 on 6 refd 7 deg 8 low 9 hold 10 lowb 11 ready 12 \
+    readyb 13 core_ok 14 fade 15 a 16 emit2 17 emit3 18 vss 19}
+
+# nets that join channels, on m2 spines left of the rows, in order from the right
+set spines {vdd vss ga a b vbg ibc ibg ibb core_ok emit2 emit3 deg fade sense refd start low lowb boost on off ready readyb}
 
 # drawing primitives
 proc grid {value} {
@@ -73,7 +146,6 @@ proc grid {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    if {!$::drawing} return
     box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
@@ -106,15 +178,9 @@ proc resistor_generator {w} {
 }
 
 proc place {generator name x y params} {
-    if {!$::drawing} return
     box [grid $x] [grid $y] [grid $x] [grid $y]
     set defaults [sky130::sky130_fd_pr__${generator}_defaults]
     magic::gencell sky130::sky130_fd_pr__$generator $name {*}[dict merge $defaults $params]
-}
-
-# A pin is an m2 point that a stub joins to its net's track in a channel.
-proc pin {net x y channel} {
-    lappend ::pins [list $net $x $y $channel]
 }
 
 # one MOS finger: drain pad left, gate pad on top, source pad right, guard tied to the rail below
@@ -145,36 +211,22 @@ proc mos {name model w l x y nets channel} {
     return [list [expr {$x + $width + $::device_gap}] [expr {$top + 1.115}]]
 }
 
-proc unit_width {name} {
-    set count [llength [lsearch -all [concat {*}$::mirror_rows $::pfet_row $::nfet_row] $name]]
-    return [format %.3f [expr {round([dict get $::devices $name params w] / double($count) / 0.005) * 0.005}]]
-}
-
-# a row of MOS fingers on a guard rail; the rail's pin joins the channel below
+# a row of MOS units on a guard rail; the rail's pin joins the channel below
 proc mos_row {units y channel rail_net} {
     set x $::x0
     set top $y
-    set sample [lindex [lsearch -all -inline -not $units D] 0]
-    set row_model [dict get $::devices $sample model]
-    set row_l [dict get $::devices $sample params l]
-    set row_w [unit_width $sample]
+    set sample [dict get $::devices [lindex [lsearch -all -inline -not $units D] 0]]
     foreach unit $units {
         dict incr ::unit_counts $unit
         set index [dict get $::unit_counts $unit]
         if {$unit eq "D"} {
-            set model $row_model
-            set w $row_w
-            set l $row_l
-            set nets [list $rail_net $rail_net $rail_net]
+            set device [dict replace $sample nets [list $rail_net $rail_net $rail_net]]
         } else {
             set device [dict get $::devices $unit]
-            set params [dict get $device params]
-            set model [dict get $device model]
-            set w [unit_width $unit]
-            set l [dict get $params l]
-            set nets [lrange [dict get $device nets] 0 2]
         }
-        lassign [mos ${unit}_$index $model $w $l $x $y $nets $channel] x unit_top
+        dict with device {
+            lassign [mos ${unit}_$index $model $w $l $x $y $nets $channel] x unit_top
+        }
         set top [expr {max($top, $unit_top)}]
     }
     rect metal1 [expr {$::x0 - 2.25}] [expr {$y - 1.4}] [expr {$x - $::device_gap}] [expr {$y - 1.0}]
@@ -183,75 +235,8 @@ proc mos_row {units y channel rail_net} {
     return [list $x $top]
 }
 
-# resistor array: the strings spread evenly, each string's units in chain order
-proc resistor_sequence {} {
-    set keyed {}
-    foreach prefix $::string_prefixes {
-        set names [lsearch -all -inline -glob $::order ${prefix}*]
-        set count [llength $names]
-        set index 0
-        foreach name $names {
-            lappend keyed [list [expr {($index + 0.5) / $count}] $name]
-            incr index
-        }
-    }
-    set sequence {}
-    foreach item [lsort -real -index 0 $keyed] {
-        lappend sequence [lindex $item 1]
-    }
-    set dummies [lsearch -all -inline -glob $::order ${::end_dummy}*]
-    set half [expr {[llength $dummies] / 2}]
-    set units {}
-    foreach name [concat [lrange $dummies 0 [expr {$half - 1}]] $sequence [lrange $dummies $half end]] {
-        lappend units [concat $name [lrange [dict get $::devices $name nets] 0 1]]
-    }
-    return $units
-}
-
-# Resistors of another size are cut into equal segments no longer than the array's unit.
-proc resistor_segments {unit_length} {
-    set units {}
-    foreach name $::order {
-        set device [dict get $::devices $name]
-        if {[dict get $device model] ne "res_high_po"} continue
-        if {[string match ${::end_dummy}* $name]} continue
-        if {[lsearch -glob $::string_prefixes [string range $name 0 2]] >= 0} continue
-        lassign [dict get $device nets] first second
-        set count [expr {int(ceil([dict get $device params l] / $unit_length))}]
-        set nodes [list $first]
-        for {set index 1} {$index < $count} {incr index} {
-            lappend nodes ${name}_$index
-        }
-        lappend nodes $second
-        for {set index 0} {$index < $count} {incr index} {
-            lappend units [list ${name}_$index [lindex $nodes $index] [lindex $nodes $index+1]]
-        }
-        set ::segment_size [list [dict get $device params w] [expr {[dict get $device params l] / $count}]]
-    }
-    return $units
-}
-
-# Each net of a series string sits on one end of the array, alternately, so that consecutive
-# units join on the same side. Units come in chain order.
-proc resistor_sides {units} {
-    set sides [dict create]
-    foreach unit $units {
-        lassign $unit name first second
-        if {$first eq $second} continue
-        if {[dict exists $sides $first] && ![dict exists $sides $second]} {
-            dict set sides $second [expr {1 - [dict get $sides $first]}]
-        } elseif {[dict exists $sides $second] && ![dict exists $sides $first]} {
-            dict set sides $first [expr {1 - [dict get $sides $second]}]
-        } elseif {![dict exists $sides $first]} {
-            dict set sides $first 0
-            dict set sides $second 1
-        }
-    }
-    return $sides
-}
-
 # one generator array of equal units; a unit's pads join the channel below (-1) or above (0)
-proc resistor_array {name units sides w l x y} {
+proc resistor_array {name units w l x y} {
     set count [llength $units]
     place [resistor_generator $w] $name $x $y [dict create w $w l $l nx $count]
     set height [expr {$l + 5.29}]
@@ -259,28 +244,24 @@ proc resistor_array {name units sides w l x y} {
     set top_pad [expr {$y + $height - 1.6475}]
     set index 0
     foreach unit $units {
+        lassign $unit unit_name first second side
         set unit_x [expr {$x + $w / 2.0 + 0.565 + ($w + 0.48) * $index}]
-        foreach net [lrange $unit 1 2] terminal {0 1} {
-            if {[lindex $unit 1] eq [lindex $unit 2] || ![dict exists $sides $net]} {
-                set side $terminal
-            } else {
-                set side [dict get $sides $net]
-            }
-            set pad [expr {$side ? $top_pad : $bottom_pad}]
+        set string [string trimright $unit_name 0123456789]
+        foreach net [list $first $second] end [list $side [expr {1 - $side}]] {
+            set pad [expr {$end ? $top_pad : $bottom_pad}]
             via1 $unit_x $pad
-            pin $net $unit_x $pad [expr {$side ? 0 : -1}]
+            pin $net $unit_x $pad [expr {$end ? 0 : -1}] $string
         }
         incr index
     }
-
-    # guard ring to the lower pad of an end dummy
-    set unit_x [expr {$x + $w / 2.0 + 0.565}]
-    if {[lindex $units 0 1] ne [lindex $units 0 2]} {
-        return [list [expr {$x + 0.65 + ($w + 0.48) * $count}] [expr {$y + $height}]]
-    }
-    rect viali [expr {$unit_x - 0.3}] [expr {$y - 0.085}] [expr {$unit_x + 0.3}] [expr {$y + 0.085}]
-    rect metal1 [expr {$unit_x - 0.35}] [expr {$y - 0.145}] [expr {$unit_x + 0.35}] $bottom_pad
     return [list [expr {$x + 0.65 + ($w + 0.48) * $count}] [expr {$y + $height}]]
+}
+
+# guard ring of an array to the lower pad of its first unit
+proc guard_tie {x y w} {
+    set unit_x [expr {$x + $w / 2.0 + 0.565}]
+    rect viali [expr {$unit_x - 0.3}] [expr {$y - 0.085}] [expr {$unit_x + 0.3}] [expr {$y + 0.085}]
+    rect metal1 [expr {$unit_x - 0.35}] [expr {$y - 0.145}] [expr {$unit_x + 0.35}] [expr {$y + 1.6475}]
 }
 
 # The x of a pin between two resistor units, clear of their pads' stubs.
@@ -292,26 +273,15 @@ proc between_units {x} {
 
 # MIM plates by their pair of nets, two rows a group; plates of a group are strapped together
 proc capacitors {array_bottom tab_y} {
-    set groups [dict create]
-    foreach name $::order {
-        set device [dict get $::devices $name]
-        if {[dict get $device model] ne "cap_mim_m3_1"} continue
-        dict lappend groups [lrange [dict get $device nets] 0 1] $name
-    }
+    lassign $::plate w l
     set column 0
     set y0 [expr {$array_bottom + 10.0}]
-    dict for {nets names} $groups {
-        lassign $nets top bottom
+    foreach group $::capacitors {
+        lassign $group top bottom names
         set rows [expr {[llength $names] > 1 ? 2 : 1}]
         set first_column $column
         set index 0
         foreach name $names {
-            set params [dict get $::devices $name params]
-            set w [dict get $params w]
-            set l [dict get $params l]
-            if {$w > 30.0 || $l > 30.0} {
-                error "$name is $w x $l um, more than the generator's 30 x 30 um plate"
-            }
             set row [expr {$index % $rows}]
             set column [expr {$first_column + $index / $rows}]
             set x [expr {$::x0 + 4.0 + $::cap_pitch * $column}]
@@ -358,15 +328,10 @@ proc emitter_at {origin index} {
 # 5 x 5 PNP units: emitters on m2 and m3, bases on m1 down to the rail, dummies' emitters on their base
 proc pnp_array {x y rail_y channel} {
     set pitch 6.44
-    set inner [lsearch -all -inline -glob $::order ${::pnp_inner}*]
-    set places [dict create]
-    dict set places {2 2} [lindex [dict get $::devices $::pnp_centre nets] 2]
-    set index 0
+    set places [dict create {2 2} $::pnp_centre $::pnp_output_place $::pnp_output]
     foreach place {{1 1} {2 1} {3 1} {1 2} {3 2} {1 3} {2 3} {3 3}} {
-        dict set places $place [lindex [dict get $::devices [lindex $inner $index] nets] 2]
-        incr index
+        dict set places $place $::pnp_inner
     }
-    dict set places $::pnp_output_place [lindex [dict get $::devices $::pnp_output nets] 2]
     set top [expr {$y + 5 * $pitch + 0.26}]
     set pin_y [expr {$top + 0.8}]
 
@@ -408,99 +373,80 @@ proc pnp_array {x y rail_y channel} {
     return [list [expr {$x + 5 * $pitch + 0.26}] [expr {$pin_y + 0.3}]]
 }
 
-# Channels: each net of a channel gets one m3 track, shared along the channel where its
-# extents do not overlap. A net in more than one channel, and every port, also gets an m2
-# spine left of the rows, which joins its tracks.
-proc plan_channels {} {
-    set extents [dict create]
-    set channels_of [dict create]
-    foreach item $::pins {
-        lassign $item net x y channel
-        dict lappend channels_of $net $channel
-    }
-    set ::spines [dict create]
-    set index 0
-    foreach net [concat $::ports [lsort [dict keys $channels_of]]] {
-        if {[dict exists $::spines $net]} continue
-        if {[lsearch $::ports $net] < 0 && [llength [lsort -unique [dict get $channels_of $net]]] < 2} continue
-        dict set ::spines $net [expr {$::x0 - 3.5 - $::spine_pitch * $index}]
-        incr index
-    }
-    foreach item $::pins {
-        lassign $item net x y channel
-        set key [list $channel $net]
-        if {![dict exists $extents $key]} {
-            set low $x
-            if {[dict exists $::spines $net]} {
-                set low [dict get $::spines $net]
-            }
-            dict set extents $key [list $low $x]
-        }
-        lassign [dict get $extents $key] low high
-        dict set extents $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    }
 
-    set ::tracks [dict create]
-    set ::track_count [dict create]
-    set ends [dict create]
-    foreach item [lsort -real -index 1 [lmap {key extent} $extents {list $key [lindex $extent 0] [lindex $extent 1]}]] {
-        lassign $item key low high
-        set channel [lindex $key 0]
-        set track 0
-        while {[dict exists $ends $channel $track] && [dict get $ends $channel $track] > $low - 1.5} {
-            incr track
-        }
-        dict set ends $channel $track $high
-        dict set ::tracks $key $track
-        dict set ::track_count $channel [expr {max($track + 1, [channel_tracks $channel])}]
-    }
-    set ::extents $extents
+# A pin is an m2 point that a stub joins to its net's track in a channel; a resistor's pin
+# also names its string, whose links share one track.
+proc pin {net x y channel {string ""}} {
+    lappend ::pins [list $net $x $y $channel $string]
 }
 
-proc channel_tracks {channel} {
-    if {[dict exists $::track_count $channel]} {
-        return [dict get $::track_count $channel]
+proc track_of {channel net string} {
+    set table [dict get $::tracks $channel]
+    if {[dict exists $table $net]} {
+        return [dict get $table $net]
     }
-    return 0
+    if {[dict exists $table $string]} {
+        return [dict get $table $string]
+    }
+    error "net $net has no track in channel $channel"
 }
 
 # a channel from y up; returns its top
 proc channel {channel y} {
     set ::channel_y($channel) [expr {$y + 0.5}]
-    return [expr {$y + $::track_pitch * [channel_tracks $channel]}]
+    set count [expr {[tcl::mathfunc::max {*}[dict values [dict get $::tracks $channel]]] + 1}]
+    return [expr {$y + $::track_pitch * $count}]
 }
 
-proc track_y {channel net} {
-    return [expr {$::channel_y($channel) + $::track_pitch * [dict get $::tracks [list $channel $net]]}]
+proc spine_x {net} {
+    return [expr {$::x0 - 3.5 - $::spine_pitch * [lsearch $::spines $net]}]
 }
 
+# stubs, tracks and spines of every pin; two nets that would share a stretch of track stop the script
 proc draw_wires {} {
+    set extents [dict create]
     foreach item $::pins {
-        lassign $item net x y channel
-        set track [track_y $channel $net]
-        rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $track
-        via2 $x $track
+        lassign $item net x y channel string
+        set track [track_of $channel $net $string]
+        set level [expr {$::channel_y($channel) + $::track_pitch * $track}]
+        rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+        via2 $x $level
+        set key [list $channel $track $net]
+        if {![dict exists $extents $key]} {
+            set low $x
+            if {[lsearch $::spines $net] >= 0} {
+                set low [spine_x $net]
+            }
+            dict set extents $key [list $low $x $level]
+        }
+        lassign [dict get $extents $key] low high
+        dict set extents $key [list [expr {min($low, $x)}] [expr {max($high, $x)}] $level]
     }
-    dict for {key extent} $::extents {
-        lassign $key channel net
-        lassign $extent low high
-        set track [track_y $channel $net]
-        rect metal3 [expr {$low - 0.3}] [expr {$track - 0.3}] [expr {$high + 0.3}] [expr {$track + 0.3}]
-    }
-    dict for {net x} $::spines {
-        set levels {}
-        dict for {key extent} $::extents {
-            if {[lindex $key 1] eq $net} {
-                lappend levels [track_y [lindex $key 0] $net]
+
+    set used [dict create]
+    dict for {key extent} $extents {
+        lassign $key channel track net
+        lassign $extent low high level
+        foreach other [dict get [dict merge [dict create [list $channel $track] {}] $used] [list $channel $track]] {
+            lassign $other other_net other_low other_high
+            if {$low < $other_high + 1.5 && $other_low < $high + 1.5} {
+                error "nets $net and $other_net overlap on track $track of channel $channel"
             }
         }
-        foreach level $levels {
-            via2 $x $level
+        dict lappend used [list $channel $track] [list $net $low $high]
+        rect metal3 [expr {$low - 0.3}] [expr {$level - 0.3}] [expr {$high + 0.3}] [expr {$level + 0.3}]
+        if {[lsearch $::spines $net] >= 0} {
+            via2 $low $level
+            dict lappend ::spine_levels $net $level
         }
-        set levels [lsort -real $levels]
+    }
+
+    foreach net $::spines {
+        set x [spine_x $net]
+        set levels [lsort -real [dict get $::spine_levels $net]]
         set top [expr {[lindex $levels end] + 2.0}]
         rect metal2 [expr {$x - 0.25}] [lindex $levels 0] [expr {$x + 0.25}] $top
-        if {[lsearch $::ports $net] >= 0 && $::drawing} {
+        if {[lsearch $::ports $net] >= 0} {
             box [grid [expr {$x - 0.25}]] [grid [expr {$top - 0.5}]] [grid [expr {$x + 0.25}]] [grid $top]
             label $net c metal2
         }
@@ -510,38 +456,28 @@ proc draw_wires {} {
 # floorplan from the bottom: array channel, resistor array with the plates over it, then the rows
 proc build {} {
     set ::pins {}
+    set ::spine_levels [dict create]
     set ::unit_counts [dict create]
+    lassign $::resistor_unit w l
+    set ::unit_pitch [expr {$w + 0.48}]
+
     set y [channel -1 0.0]
     set array_y [expr {$y + 1.5}]
-    set units [resistor_sequence]
-    set unit [dict get $::devices [lindex $units 0 0] params]
-    set ::unit_pitch [expr {[dict get $unit w] + 0.48}]
-    set chains {}
-    foreach name $::order {
-        set index [lsearch -index 0 $units $name]
-        if {$index >= 0} {
-            lappend chains [lindex $units $index]
-        }
-    }
-    lassign [resistor_array resistors $units [resistor_sides $chains] [dict get $unit w] [dict get $unit l] $::x0 $array_y] \
-        array_right array_top
-    set segments [resistor_segments [dict get $unit l]]
-    if {[llength $segments]} {
-        lassign $::segment_size w l
-        resistor_array segments $segments [resistor_sides $segments] $w $l [expr {$array_right + 3.0}] $array_y
-    }
+    set units [resistor_units]
+    lassign [resistor_array resistors $units $w $l $::x0 $array_y] array_right array_top
+    guard_tie $::x0 $array_y $w
+    lassign $::segment w l
+    resistor_array segments $::segments $w $l [expr {$array_right + 3.0}] $array_y
     capacitors $array_y [expr {$array_top - 8.0}]
     set y [channel 0 [expr {$array_top + 0.8}]]
 
     set channel 1
     foreach units $::mirror_rows {
-        set row_y [expr {$y + 2.0}]
-        lassign [mos_row $units $row_y $channel vdd] right top
+        lassign [mos_row $units [expr {$y + 2.0}] $channel vdd] right top
         set y [channel $channel [expr {$top + 0.5}]]
         incr channel
     }
-    set row_y [expr {$y + 2.0}]
-    lassign [mos_row $::pfet_row $row_y $channel vdd] right top
+    lassign [mos_row $::pfet_row [expr {$y + 2.0}] $channel vdd] right top
     set y [channel $channel [expr {$top + 0.5}]]
     incr channel
 
@@ -552,21 +488,30 @@ proc build {} {
     channel $channel [expr {max($top, $pnp_top) + 0.5}]
 }
 
-lassign [read_netlist $netlist] devices order
-set track_count [dict create]
-set drawing 0
-build
-plan_channels
-dict for {name device} $devices {
-    if {[string match {[np]fet*} [dict get $device model]] && ![dict exists $unit_counts $name]} {
-        error "$name is in no row"
+# The strings' units are spread evenly along the array, each string in its own order, with
+# two end dummies at each side.
+proc resistor_units {} {
+    set keyed {}
+    dict for {string units} $::strings {
+        set count [llength $units]
+        set index 0
+        foreach unit $units {
+            lappend keyed [list [expr {($index + 0.5) / $count}] $unit]
+            incr index
+        }
     }
+    set sequence [lmap item [lsort -real -index 0 $keyed] {lindex $item 1}]
+    return [concat [lrange $::end_dummies 0 1] $sequence [lrange $::end_dummies 2 end]]
 }
 
 load $cell
-set drawing 1
 build
 draw_wires
+dict for {name device} $devices {
+    if {![dict exists $unit_counts $name]} {
+        error "$name is in no row"
+    }
+}
 select top cell
 file mkdir [file dirname $output]
 gds write $output
