@@ -18,8 +18,8 @@ proc mos_device {name model w l nets} {
 }
 
 # six units of 8.34 make the schematic's W=50, five fingers, and allow a common centroid
-mos_device XM2 pfet_01v8_lvt 8.34 20 {a ga vdd}
-mos_device XM3 pfet_01v8_lvt 8.34 20 {b ga vdd}
+mos_device XM2 pfet_01v8_lvt 8.34 20 {drain_a ga vdd}
+mos_device XM3 pfet_01v8_lvt 8.34 20 {drain_b ga vdd}
 mos_device XM4 pfet_01v8_lvt 8.34 20 {vbg ga vdd}
 
 mos_device XM5 pfet_01v8_lvt 5 8 {ibc ga vdd}
@@ -28,10 +28,14 @@ mos_device XM7 pfet_01v8_lvt 5 8 {ibb ga vdd}
 mos_device XM8 pfet_01v8_lvt 2 8 {sense ga vdd}
 mos_device XM20 pfet_01v8_lvt 4 16 {refd ga vdd}
 mos_device XM21 pfet_01v8_lvt 4 16 {low ga vdd}
-mos_device XM11 pfet_01v8 0.42 20 {pull off vss}
-mos_device XM12 pfet_01v8 0.42 20 {vdd vss pull}
-mos_device XM40 pfet_01v8 0.42 20 {rise vss vdd}
-mos_device XM41 pfet_01v8 0.42 20 {fade vss rise}
+
+# weak pull-ups, six units in series from vdd
+foreach {prefix net} {XM11 off XM40 fade} {
+    set nodes [list $net ${net}5 ${net}4 ${net}3 ${net}2 ${net}1 vdd]
+    foreach letter {F E D C B A} drain [lrange $nodes 0 end-1] source [lrange $nodes 1 end] {
+        mos_device $prefix$letter pfet_01v8 0.42 6.5 [list $drain vss $source]
+    }
+}
 mos_device XM36 pfet_01v8 0.42 2.5 {ibc fade vdd}
 mos_device XM14 pfet_01v8 0.84 1 {on off vdd}
 mos_device XM16 pfet_01v8 0.84 1 {start on vdd}
@@ -67,7 +71,9 @@ set mirror_rows {
     {D XM3 XM4 XM2 XM2 XM4 XM3 D}
     {D XM4 XM2 XM3 XM3 XM2 XM4 D}
 }
-set pfet_row {XM5 XM6 XM7 XM7 XM6 XM5 XM8 XM20 XM21 XM11 XM12 XM40 XM41 XM36 XM14 XM16 XM25 XM27 XM32 XM33 XM35 XM18}
+# each pull-up stack from its output end, so that every link spans one gap
+set pfet_row {XM5 XM6 XM7 XM7 XM6 XM5 XM8 XM20 XM21 XM11F XM11E XM11D XM11C XM11B XM11A \
+    XM40F XM40E XM40D XM40C XM40B XM40A XM36 XM14 XM16 XM25 XM27 XM32 XM33 XM35 XM18}
 set nfet_row {XM9 XM10 XM10 XM29 XM29 XM29 XM29 XM19 XM28 XM22 XM22 XM22 XM22 XM23 XM37 XM22 XM22 XM22 XM22 XM38 XM13 XM15 XM24 XM26 XM30 XM31 XM34 XM17 XM39}
 
 # resistor units, each {name first second side}: side 0 puts the first net at the lower end
@@ -109,15 +115,20 @@ dict set strings XRG [concat [series XRG 1 [concat vbg [nodes rg 1 43]] 0] \
     [parallel XRG 44 2 rg43 rg44 1] [parallel XRG 46 6 rg44 vss 0]]
 set end_dummies [parallel XRD 1 4 vss vss 0]
 
-# The schematic's threshold resistor is W=1, which no generator draws, so it is drawn at
-# W=1.41 with the same resistance, each half cut into four segments beside the array.
-set segment {1.41 79.25}
+# mirror drain resistors, 6 in series then 4 in parallel, the drain at the top
+set drain_strings [dict create]
+dict set drain_strings XRA [concat [series XRA 1 [concat drain_a [nodes ra 1 6]] 1] [parallel XRA 7 4 ra6 a 1]]
+dict set drain_strings XRB [concat [series XRB 1 [concat drain_b [nodes rb 1 6]] 1] [parallel XRB 7 4 rb6 b 1]]
+set drain_dummies [parallel XRD 5 2 vss vss 0]
+
+# Each half of the threshold resistor is cut into four segments, so that it stands no taller
+# than the array beside it.
+set segment {1.41 82.75}
 set segments [concat [series XRS 1 {deg XRS1_1 XRS1_2 XRS1_3 rs1} 0] [series XRS 5 {rs1 XRS2_1 XRS2_2 XRS2_3 vss} 0]]
 
-# MIM plates in groups of {top bottom names}, two rows a group over the resistor array
+# MIM plates in groups of {top bottom names side}, two rows a group over the resistor array
 set cap_pitch 34.0
-set capacitors [list [list ga vdd [nodes XC 1 10]] {fade vss XC11}]
-set plate {30 30}
+set capacitors [list [list ga vdd [nodes XC 1 10] 30] {fade vss {XC11 XC12} 22.3}]
 
 # PNP array, 5 x 5: Q1 in the centre, the eight Q2 around it, Q3 and dummies in the outer ring
 set pnp_centre a
@@ -127,18 +138,18 @@ set pnp_output_place {3 4}
 
 # tracks of each channel from the bottom; a resistor string's prefix stands for its links
 set tracks [dict create]
-dict set tracks -1 {vss 0 emit3 1 emit2 2 deg 3 b 4 vbg 5 XRC 6 XRT 7 XRG 8 XRS 9}
-dict set tracks 0 {ga 0 vdd 1 fade 2 vss 3 XRC 4 XRT 5 XRG 6 XRS 7}
+dict set tracks -1 {vss 0 emit3 1 emit2 2 deg 3 b 4 vbg 5 XRC 6 XRT 7 XRG 8 XRS 9 a 10 XRA 11 XRB 12}
+dict set tracks 0 {ga 0 vdd 1 fade 2 vss 3 XRC 4 XRT 5 XRG 6 XRS 7 drain_a 8 drain_b 9 XRA 10 XRB 11}
 foreach channel {1 2 3} {
-    dict set tracks $channel {vbg 0 b 1 a 2 ga 3 vdd 4}
+    dict set tracks $channel {vbg 0 drain_b 1 drain_a 2 ga 3 vdd 4}
 }
-dict set tracks 4 {ibc 0 ibg 1 ibb 2 ga 3 sense 4 refd 5 low 6 pull 7 off 8 rise 9 fade 10 start 11 on 12 lowb 13 \
+dict set tracks 4 {ibc 0 ibg 1 ibb 2 ga 3 sense 4 refd 5 low 6 off1 7 off2 7 off3 7 off4 7 off5 7 off 8 fade1 9 fade2 9 fade3 9 fade4 9 fade5 9 fade 10 start 11 on 12 lowb 13 \
     boost 14 nor 15 ready 16 readyb 17 core_ok 18 vss 19 vdd 20}
 dict set tracks 5 {sense 0 off 1 pulled 2 ga 3 start 4 boost 5 on 6 refd 7 deg 8 low 9 hold 10 lowb 11 ready 12 \
     readyb 13 core_ok 14 fade 15 a 16 emit2 17 emit3 18 vss 19}
 
 # nets that join channels, on m2 spines left of the rows, in order from the right
-set spines {vdd vss ga a b vbg ibc ibg ibb core_ok emit2 emit3 deg fade sense refd start low lowb boost on off ready readyb}
+set spines {vdd vss ga a b drain_a drain_b vbg ibc ibg ibb core_ok emit2 emit3 deg fade sense refd start low lowb boost on off ready readyb}
 
 # drawing primitives
 proc grid {value} {
@@ -273,11 +284,11 @@ proc between_units {x} {
 
 # MIM plates by their pair of nets, two rows a group; plates of a group are strapped together
 proc capacitors {array_bottom tab_y} {
-    lassign $::plate w l
     set column 0
     set y0 [expr {$array_bottom + 10.0}]
     foreach group $::capacitors {
-        lassign $group top bottom names
+        lassign $group top bottom names w
+        set l $w
         set rows [expr {[llength $names] > 1 ? 2 : 1}]
         set first_column $column
         set index 0
@@ -285,10 +296,10 @@ proc capacitors {array_bottom tab_y} {
             set row [expr {$index % $rows}]
             set column [expr {$first_column + $index / $rows}]
             set x [expr {$::x0 + 4.0 + $::cap_pitch * $column}]
-            set y [expr {$y0 + 33.0 * $row}]
+            set y [expr {$y0 + ($l + 3.0) * $row}]
             place cap_mim_m3_1 $name $x $y [dict create w $w l $l bconnect 0]
             if {$row == 1} {
-                rect metal3 [expr {$x + 20.0}] [expr {$y - 4.0}] [expr {$x + 22.0}] [expr {$y + 1.0}]
+                rect metal3 [expr {$x + $w - 10.0}] [expr {$y - 4.0}] [expr {$x + $w - 8.0}] [expr {$y + 1.0}]
                 rect metal4 [expr {$x + 8.0}] [expr {$y - 4.0}] [expr {$x + 10.0}] [expr {$y + 1.0}]
             }
             if {$column > $first_column} {
@@ -299,22 +310,22 @@ proc capacitors {array_bottom tab_y} {
 
         # The plates' own m4 contact to the bottom plate lies between columns, so the top
         # plates join on an m4 bar above the upper row instead.
-        set bar_y [expr {$y0 + 33.0 * ($rows - 1) + 32.5}]
+        set bar_y [expr {$y0 + ($l + 3.0) * ($rows - 1) + $l + 2.5}]
         for {set strap $first_column} {$strap <= $column} {incr strap} {
             set riser_x [between_units [expr {$::x0 + 4.0 + $::cap_pitch * $strap + 6.0}]]
-            rect metal4 [expr {$riser_x - 0.5}] [expr {$y0 + 20.0}] [expr {$riser_x + 0.5}] [expr {$bar_y + 0.5}]
+            rect metal4 [expr {$riser_x - 0.5}] [expr {$y0 + $l - 10.0}] [expr {$riser_x + 0.5}] [expr {$bar_y + 0.5}]
         }
         set first_x [between_units [expr {$::x0 + 4.0 + $::cap_pitch * $first_column + 6.0}]]
         rect metal4 [expr {$first_x - 0.5}] [expr {$bar_y - 0.5}] [expr {$riser_x + 0.5}] [expr {$bar_y + 0.5}]
 
         # taps up to the channel above the array
         set top_x $riser_x
-        set bottom_x [between_units [expr {$x + 24.0}]]
+        set bottom_x [between_units [expr {$x + $w - 6.0}]]
         rect metal4 [expr {$top_x - 0.5}] $bar_y [expr {$top_x + 0.5}] $tab_y
         via3 $top_x $tab_y
         via2 $top_x $tab_y
         pin $top $top_x $tab_y 0
-        rect metal3 [expr {$bottom_x - 0.5}] [expr {$y + 20.0}] [expr {$bottom_x + 0.5}] $tab_y
+        rect metal3 [expr {$bottom_x - 0.5}] [expr {$y + $l - 10.0}] [expr {$bottom_x + 0.5}] $tab_y
         via2 $bottom_x $tab_y
         pin $bottom $bottom_x $tab_y 0
         incr column
@@ -466,8 +477,11 @@ proc build {} {
     set units [resistor_units]
     lassign [resistor_array resistors $units $w $l $::x0 $array_y] array_right array_top
     guard_tie $::x0 $array_y $w
+    set drains_x [expr {$array_right + 3.0}]
+    lassign [resistor_array drains [drain_units] $w $l $drains_x $array_y] drains_right
+    guard_tie $drains_x $array_y $w
     lassign $::segment w l
-    resistor_array segments $::segments $w $l [expr {$array_right + 3.0}] $array_y
+    resistor_array segments $::segments $w $l [expr {$drains_right + 3.0}] $array_y
     capacitors $array_y [expr {$array_top - 8.0}]
     set y [channel 0 [expr {$array_top + 0.8}]]
 
@@ -502,6 +516,21 @@ proc resistor_units {} {
     }
     set sequence [lmap item [lsort -real -index 0 $keyed] {lindex $item 1}]
     return [concat [lrange $::end_dummies 0 1] $sequence [lrange $::end_dummies 2 end]]
+}
+
+# The two drain strings are interleaved A B B A, with a dummy at each end.
+proc drain_units {} {
+    set string_a [dict get $::drain_strings XRA]
+    set string_b [dict get $::drain_strings XRB]
+    set units [lrange $::drain_dummies 0 0]
+    for {set index 0} {$index < [llength $string_a]} {incr index} {
+        set pair [list [lindex $string_a $index] [lindex $string_b $index]]
+        if {$index % 2} {
+            set pair [lreverse $pair]
+        }
+        lappend units {*}$pair
+    }
+    return [concat $units [lrange $::drain_dummies 1 1]]
 }
 
 load $cell
