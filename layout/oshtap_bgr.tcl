@@ -137,8 +137,11 @@ set pnp_output emit3
 set pnp_output_place {3 4}
 
 # tracks of each channel from the bottom; a resistor string's prefix stands for its links
+# The branch from RA runs on a to Q1, and the branch from RB runs on b, the PTAT resistor and emit2
+# to Q2. a and emit2 share neighbouring tracks and spines, and the two wire paths come to nearly
+# equal lengths, so that their drops cancel in the loop.
 set tracks [dict create]
-dict set tracks -1 {vss 0 emit3 1 emit2 2 deg 3 b 4 vbg 5 XRC 6 XRT 7 XRG 8 XRS 9 a 10 XRA 11 XRB 12}
+dict set tracks -1 {vss 0 emit3 1 emit2 2 a 3 b 4 deg 5 vbg 6 XRC 7 XRT 8 XRG 9 XRS 10 XRA 11 XRB 12}
 dict set tracks 0 {ga 0 vdd 1 fade 2 vss 3 XRC 4 XRT 5 XRG 6 XRS 7 drain_a 8 drain_b 9 XRA 10 XRB 11}
 foreach channel {1 2 3} {
     dict set tracks $channel {vbg 0 drain_b 1 drain_a 2 ga 3 vdd 4}
@@ -149,7 +152,7 @@ dict set tracks 5 {sense 0 off 1 pulled 2 ga 3 start 4 boost 5 on 6 refd 7 deg 8
     readyb 13 core_ok 14 fade 15 a 16 emit2 17 emit3 18 vss 19}
 
 # nets that join channels, on m2 spines left of the rows, in order from the right
-set spines {vdd vss ga a b drain_a drain_b vbg ibc ibg ibb core_ok emit2 emit3 deg fade sense refd start low lowb boost on off ready readyb}
+set spines {vdd vss ga emit2 a b drain_a drain_b vbg ibc ibg ibb core_ok emit3 deg fade sense refd start low lowb boost on off ready readyb}
 
 # drawing primitives
 proc grid {value} {
