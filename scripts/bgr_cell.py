@@ -141,12 +141,6 @@ def cell():
     lines += [
         "XC11 fade vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 $ 2 pF in two plates, a step in the clamp bias while the chopper runs kicks ga by tens of mV",
         "XC12 fade vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 $ second plate",
-        "C1 ga vss 20f $ wire load estimate",
-        "C2 vbg vss 20f $ wire load estimate",
-        "C3 a vss 10f $ wire load estimate",
-        "C4 b vss 10f $ wire load estimate",
-        "C5 drain_a vss 10f $ wire load estimate",
-        "C6 drain_b vss 10f $ wire load estimate",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
