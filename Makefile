@@ -84,7 +84,8 @@ test: netlists pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 pending:

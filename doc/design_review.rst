@@ -110,3 +110,120 @@ covers a finding yet, the table says so.
        itself stays the specification's nominal check.
      - Row duty_offset_present in ``ci-5afc72f``: sigma of the split 11.6 mV over seeds 1 to 3
        (splits of -5.1, -28.2 and -14.6 mV). Run ``duty-tt-16`` covers seed 16.
+
+Closing the corners
+-------------------
+
+A review run of the whole circuit at the crossings of the specification's ranges found findings
+12 to 17, each reproduced with ``signoff sim`` on the schematic of commit a07d5ea. Their fixes
+changed the core before it was drawn. Run ``crossings-0d29f7d`` is ``make crossings`` on commit
+0d29f7d: tb, psrr, loop and taps at tt, ss, ff and at ss with resistors and MIM low and ff with
+them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - PSRR at 100 Hz is 40.4 dB at ff, 1.62 V, 125 C and 44.3 dB at tt, 1.62 V, 125 C. The
+       core's output device M4 has 0.625 V across it against a vdsat near 0.38 V, so its gds is
+       three times that of M2 and M3.
+     - high
+     - A string of 6.25 units of R between the drain of each of M2 and M3 and its emitter node
+       puts their drains on vbg at 125 C, so the three mirror devices share one gds. vbg stays
+       at 1.000 V, and the filter, gain stage and ladder are unchanged. This changes the core's
+       topology, and its review is findings 18 to 21.
+     - Run ``crossings-0d29f7d``: PSRR at 100 Hz is 61.1 to 74.7 dB. Project row
+       psrr_100hz_low_supply holds it at 1.62 V and both temperature ends at every corner in
+       CI.
+   * - 13
+     - The gain stage's output device XM6 is in triode at ff, 1.62 V, 125 C (-125 mV of
+       vds - vdsat), and the gain loop's DC gain falls to 47.8 dB.
+     - high
+     - XM6 is four units of the load mirror at L 8 and a gm/Id near 10.
+     - Run ``crossings-0d29f7d``: XM6 keeps at least 200 mV. Project row headroom holds every
+       gain-stage and buffer device at 100 mV or more at both supply and temperature ends of
+       every corner in CI.
+   * - 14
+     - The clamp's output cascode XM8 keeps 12 mV at ff, 1.98 V, 125 C, and its bias sink XM16
+       is in triode at ff, 1.62 V, 125 C.
+     - high
+     - The PMOS cascodes are pfet_01v8_lvt in weak inversion, biased from an lvt diode sized
+       as one finger of the core mirror, so their bias follows ga. The folding sources are
+       wider.
+     - Run ``crossings-0d29f7d``: XM8 keeps at least 149 mV and XM16 at least 600 mV.
+       Crossings row headroom_every_block (tb on the schematic) prints every clamp device.
+   * - 15
+     - The kit's Magic generators draw res_high_po and res_xhigh_po only at five widths and
+       cap_mim_m3_1 only up to 30 x 30 um a plate, so no leaf could be drawn as it was.
+     - medium
+     - Every resistor is 0.69, 1.41 or 2.85 um wide at its old value, and every plate is at
+       most 30 um. The start-up threshold is re-derived (83 to 91 % of the final current) and
+       the clamp's gm R stays 2.2.
+     - The core's layout matches its schematic (run ``core-layout``). The remaining leaves are
+       not drawn yet.
+   * - 16
+     - Without ngspice's model-check bypass the ss operating point stops on a Pclm check of the
+       core's XM41 (pfet_01v8, W 0.42, L 20).
+     - medium
+     - The core's weak pull-ups are six pfet_01v8 units of L 6.5 in series. The clamp's
+       cascode bias diode, which had the same fault, is now pfet_01v8_lvt.
+     - Run ``modcheck-0d29f7d``: every MOS instance of the six leaves passes the check at tt,
+       ss and ff and at -40, 27 and 125 C, and tb at ss converges with the check on.
+   * - 17
+     - The logic's synthesis script named the kit's install folder, so the logic did not build
+       where PDK_ROOT points elsewhere.
+     - low
+     - The synthesis script is Tcl and takes the Liberty from PDK_ROOT. It stops where
+       PDK_ROOT is unset.
+     - ``make build/ctrl/oshtap_ctrl.spice`` with PDK_ROOT set to a link to the kit gives the
+       same netlist, and without PDK_ROOT it stops with an error.
+
+Review of the core's drain resistors
+------------------------------------
+
+The change of finding 12 was reviewed against the specification by a reviewer who had no part
+in it and got only the specification, the locked limits, the plan of the circuit and a short plan
+of the change. The reviewer worked the cases on single-device decks and a stand-in core with an
+ideal clamp, and did not simulate the project's circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - With a pfet_01v8 mirror at gm/Id of 8, ga sits at 0.26 V at ss, 1.62 V, -40 C, where
+       the clamp's output may not stay saturated. The change does not cause this.
+     - medium
+     - None needed: the core mirror is pfet_01v8_lvt (finding 9), which puts ga near 0.7 V.
+     - Run ``crossings-0d29f7d``: the clamp's output devices XM8 and XM10 keep at least 149 and
+       85 mV over every crossing (see finding 22).
+   * - 19
+     - The drains of M2 and M3 sit 90 mV above vbg at -40 C, so M2 and M3 have the larger gds
+       when cold, and the rejection at vbg falls by about 3 dB there.
+     - low
+     - None needed. PSRR is run cold as well.
+     - Project row psrr_100hz_low_supply runs at -40 C too. Run ``crossings-0d29f7d``: at least
+       61.1 dB at -40 C.
+   * - 20
+     - vbg rises by 2.3 to 4.9 mV with temperature, which tilts it by about 12 uV/K and raises
+       the drift at typical from 22 to 27 ppm/C if the output resistor is not re-centred.
+     - low
+     - None: the drift stays far inside the specification's 80 ppm/C.
+     - Run ``drift-f5c9654``: 23.1, 23.3 and 24.6 ppm/C at tt, ss and ff on the schematic.
+   * - 21
+     - The pole of the 67 kohm strings with the drain and resistor capacitance is near 20 MHz,
+       not 100 MHz as the plan said.
+     - low
+     - None needed. The clamp loop crosses unity near 16 kHz.
+     - Run ``crossings-0d29f7d``: pm_clamp 93.1 to 93.6 deg.
