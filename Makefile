@@ -87,13 +87,19 @@ pending:
 	@cat signoff/pending
 
 # drawn core, checked by signoff
-layout: build/layout/oshtap_bgr.gds
+layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds
 
 build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl cells/oshtap_bgr.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_bgr.tcl > build/layout/oshtap_bgr.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error build/layout/oshtap_bgr.log; exit 1; }
+
+build/layout/oshtap_clamp.gds: layout/oshtap_clamp.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_clamp.tcl > build/layout/oshtap_clamp.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i error build/layout/oshtap_clamp.log; exit 1; }
 
 drc: layout
 	signoff run $(CORE) --only drc
@@ -102,7 +108,7 @@ lvs: layout netlists
 	signoff run $(CORE) --only lvs
 
 pex: layout netlists
-	signoff extract $(CORE) oshtap_bgr
+	signoff extract $(CORE) oshtap_bgr oshtap_clamp
 
 model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -92,9 +92,4 @@ XD23 phBb lateB vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 $ drives the 
 XD24 phBb lateB vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 $ drives the switch gates
 XD25 phB phBb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 $ drives the switch gates
 XD26 phB phBb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 $ drives the switch gates
-C1 ga vss 10f $ wire load estimate
-C2 phA vss 10f $ wire load estimate
-C3 phB vss 10f $ wire load estimate
-C4 phAb vss 10f $ wire load estimate
-C5 phBb vss 10f $ wire load estimate
 .ends
