@@ -111,14 +111,16 @@ proc over_rail {y side w pfet} {
     return [expr {$y + $side * ($w / 2.0 + ($pfet ? 0.83 : 0.785))}]
 }
 
-# stripe i up or down its channel to an m3 track at y
-proc drop {name i y} {
+# stripe i up or down its channel to an m3 track at y; the m2 may run on to depth, that of
+# the partner's track, so that both halves of a pair carry the same length of m2
+proc drop {name i y {depth ""}} {
     set x [stripe_x $name $i]
     set side [geometry $name side]
     set w [geometry $name w]
     set start [expr {[geometry $name y] + $side * max(0.0, $w / 2.0 - 0.16)}]
+    if {$depth eq "" || abs($depth - $start) < abs($y - $start)} { set depth $y }
     via1 $x $start
-    vertical m2 $x $start $y
+    vertical m2 $x $start $depth
     via2 $x $y
 }
 
@@ -136,7 +138,7 @@ proc tie {name i} {
 
 # gate contacts on the channel side joined, then to an m3 track at y; a short gate is taken out
 # sideways on m1 (to the left, or right with at = right) because its contact is wider than the finger
-proc gate {name y {at left}} {
+proc gate {name y {at left} {depth ""}} {
     set side [geometry $name side]
     set nf [geometry $name nf]
     set l [geometry $name l]
@@ -152,8 +154,9 @@ proc gate {name y {at left}} {
         set x [expr {[geometry $name x] + ($at eq "right" ? $reach : -$reach)}]
         rect m1 [expr {min($x, $left)}] [expr {$pad_y - 0.115}] [expr {max($x, $right)}] [expr {$pad_y + 0.115}]
     }
+    if {$depth eq "" || abs($depth - $pad_y) < abs($y - $pad_y)} { set depth $y }
     via1 $x $pad_y
-    vertical m2 $x $pad_y $y
+    vertical m2 $x $pad_y $depth
     via2 $x $y
 }
 
@@ -252,20 +255,24 @@ set units [dict create]
 set rail1 0.0
 set rail2 17.97
 set rail3 18.57
-set rail4 52.17
-set rail5 52.77
-set rail6 81.0
-set rail7 81.6
-set rail8 117.72
-set rail_driver_n 93.6
-set rail_driver_p 112.2
+set rail4 54.57
+set rail5 55.17
+set rail6 85.8
+set rail7 86.4
+set rail8 124.92
+set rail_driver_n 100.8
+set rail_driver_p 119.4
 
 channel c1 7.4 {deg_m1 mirror1 diode mirror2 deg_m2}
-channel c2 29.0 {phA phB - mirror1 mirror2 low1 low2 deg_c casc_n diode ga casc_p bias_n ibc bias_p
-    src1 src2}
-channel c3 60.14 {phA phB - a b src1 src2 in1 in2 fold1 fold2 bias_p bias_n casc_n}
-channel c4 92.06 {bias_p fold1 fold2 casc1 casc2 diode ga casc_p in1 in2 a b - phAb phBb}
-channel clock 96.86 {clk clkn norA stackA norB stackB - phAb phBb phA phB slowA slowB lateA lateB}
+# Each chopped pair is ordered mirror-wise about a supply shield, so that both halves see the
+# same neighbours.
+channel c2 29.0 {phA phB - shield1 mirror1 low1 shield2 low2 mirror2 shield3 deg_c casc_n diode ga
+    casc_p bias_n ibc bias_p src1 src2}
+channel c3 62.54 {phA phB - shield1 src1 in1 a shield2 b in2 src2 shield3 fold1 fold2 bias_p bias_n
+    casc_n}
+channel c4 96.86 {bias_p fold1 fold2 shield1 casc1 in1 a shield2 b in2 casc2 shield3 diode ga casc_p
+    - phAb phBb}
+channel clock 104.06 {clk clkn norA stackA norB stackB - phAb phBb phA phB slowA slowB lateA lateB}
 channel top 126.2 {deg_m2b vss deg_c deg_m1 deg_m2 src1 src2}
 channel bottom -10.0 {vss deg_m1c deg_m1a}
 
@@ -342,10 +349,10 @@ set end8 [expr {$x - 2.11}]
 # m4 trunks: left of the rows for the resistor strings and the supplies, right of the PMOS
 # cascodes for the chopper pairs and the bias lines
 set zone [expr {$end8 + 1.5}]
-array set trunk [list deg_m1 -1.0 deg_m2 -1.9 diode -2.8 ga -3.7 src1 -4.6 src2 -5.5 deg_c -6.4 \
-    vss -7.3 vdd -8.2 \
-    fold1 $zone fold2 [expr {$zone + 0.9}] in1 [expr {$zone + 1.8}] in2 [expr {$zone + 2.7}] \
-    a [expr {$zone + 3.6}] b [expr {$zone + 4.5}] casc_p [expr {$zone + 5.4}] \
+array set trunk [list diode -1.0 ga -1.9 deg_c -2.8 deg_m1 -3.7 deg_m2 -4.6 vss -5.5 src1 -6.4 \
+    src2 -7.3 vdd -8.2 \
+    casc_p $zone fold1 [expr {$zone + 0.9}] in1 [expr {$zone + 1.8}] a [expr {$zone + 2.7}] \
+    b [expr {$zone + 3.6}] in2 [expr {$zone + 4.5}] fold2 [expr {$zone + 5.4}] \
     bias_p [expr {$zone + 6.3}] bias_n [expr {$zone + 7.2}] casc_n [expr {$zone + 8.1}] \
     phA [expr {$zone + 9.0}] phB [expr {$zone + 9.9}] \
     mirror1 [expr {$end3 + 1.5}] mirror2 [expr {$end3 + 2.4}]]
@@ -391,9 +398,10 @@ foreach name $resistor_order {
 }
 
 # wells
-rect nwell -1.0 70.9 [expr {max($end6, $end7) + 1.0}] 91.7
-rect nwell -1.0 103.6 [expr {$end8 + 1.0}] 118.2
-rect nwell [expr {$driver - 2.0}] 108.4 [expr {$driver_end + 1.0}] 112.7
+rect nwell -1.0 [expr {$rail6 - 10.06}] [expr {max($end6, $end7) + 1.0}] [expr {$rail7 + 10.06}]
+rect nwell -1.0 [expr {$rail8 - 14.06}] [expr {$end8 + 1.0}] [expr {$rail8 + 0.4}]
+rect nwell [expr {$driver - 2.0}] [expr {$rail_driver_p - 3.74}] [expr {$driver_end + 1.0}] \
+    [expr {$rail_driver_p + 0.4}]
 
 # supplies: m1 rails along the rows, stacked to the m4 trunks
 rail $rail1 $trunk(vss) $end1
@@ -440,7 +448,7 @@ track $c1(mirror2) 10.0 $trunk(mirror2)
 
 # NMOS cascodes
 foreach name {XM9_1 XM9_2} {
-    drop $name 0 $c2(low1)
+    drop $name 0 $c2(low1) $c2(low2)
     drop $name 1 $c2(diode)
     gate $name $c2(casc_n)
 }
@@ -475,15 +483,15 @@ gate XM14 $c2(ibc)
 foreach {name net} {XM3_1 src1 XM3_2 src1 XM4_1 src2 XM4_2 src2} {
     tie $name 0
     tie $name 2
-    drop $name 1 $c2($net)
+    drop $name 1 $c2($net) $c2(src1)
     gate $name $c2(bias_n)
 }
 
 # load chopper
 foreach {name left right phase at} {XS13 mirror1 low1 phA left XS15 mirror1 low2 phB left
         XS16 low1 mirror2 phB right XS14 low2 mirror2 phA right} {
-    drop $name 0 $c2($left)
-    drop $name 1 $c2($right)
+    drop $name 0 $c2($left) $c2(mirror2)
+    drop $name 1 $c2($right) $c2(mirror2)
     gate $name $c2($phase) $at
 }
 set chopper3 [expr {[geometry XS13 x] - 1.5}]
@@ -507,10 +515,10 @@ track $c2(src2) $trunk(src2) $tails_end
 
 # input pair
 foreach name [dict keys $units XM1_?] {
-    drop $name 0 $c3(src1)
+    drop $name 0 $c3(src1) $c3(src2)
     drop $name 1 $c3(fold1)
-    drop $name 2 $c3(src1)
-    gate $name $c3(in1)
+    drop $name 2 $c3(src1) $c3(src2)
+    gate $name $c3(in1) left $c3(in2)
 }
 foreach name [dict keys $units XM2_?] {
     drop $name 0 $c3(src2)
@@ -522,8 +530,8 @@ foreach name [dict keys $units XM2_?] {
 # input chopper, NMOS half
 foreach {name left right phase at} {XS1 b in1 phA left XS5 a in1 phB left
         XS7 in2 b phB right XS3 in2 a phA right} {
-    drop $name 0 $c3($left)
-    drop $name 1 $c3($right)
+    drop $name 0 $c3($left) $c3(src2)
+    drop $name 1 $c3($right) $c3(src2)
     gate $name $c3($phase) $at
 }
 
@@ -578,9 +586,9 @@ track $c4(fold2) 2.0 $trunk(fold2)
 
 # PMOS cascodes and their bias diode
 foreach {name source drain} {XM7_1 casc1 diode XM7_2 casc1 diode XM8_1 casc2 ga XM8_2 casc2 ga} {
-    drop $name 0 $c4($source)
+    drop $name 0 $c4($source) $c4(casc1)
     drop $name 1 $c4($drain)
-    drop $name 2 $c4($source)
+    drop $name 2 $c4($source) $c4(casc1)
     gate $name $c4(casc_p)
 }
 tie XM17 0
@@ -591,8 +599,8 @@ gate XM17 $c4(casc_p)
 foreach {name left right phase at} {XS9 fold1 casc1 phAb left XS11 fold1 casc2 phBb left
         XS12 casc1 fold2 phBb right XS10 casc2 fold2 phAb right
         XS2 b in1 phAb left XS6 a in1 phBb left XS8 in2 b phBb right XS4 in2 a phAb right} {
-    drop $name 0 $c4($left)
-    drop $name 1 $c4($right)
+    drop $name 0 $c4($left) $c4(casc1)
+    drop $name 1 $c4($right) $c4(casc1)
     gate $name $c4($phase) $at
 }
 set chopper8 [expr {[geometry XS9 x] - 1.5}]
@@ -653,6 +661,16 @@ track $top(src2) [geometry XR4 x] $trunk(src1)
 track $bottom(vss) $resistors_start $trunk(vss)
 track $bottom(deg_m1a) [geometry XR5 x] [geometry XR6 x]
 track $bottom(deg_m1c) [geometry XR7 x] [geometry XR8 x]
+
+# shields
+foreach name {shield1 shield2 shield3} {
+    track $c2($name) $trunk(vss) [expr {$end3 + 1.0}]
+    via3 $trunk(vss) $c2($name)
+    track $c3($name) $trunk(vss) [expr {$end5 + 1.0}]
+    via3 $trunk(vss) $c3($name)
+    track $c4($name) $trunk(vdd) [expr {$trunk(fold2) + 0.5}]
+    via3 $trunk(vdd) $c4($name)
+}
 
 # trunks between channels
 trunk $trunk(deg_m1) $c1(deg_m1) $top(deg_m1)
