@@ -273,7 +273,7 @@ channel c3 62.54 {phA phB - shield1 src1 in1 a shield2 b in2 src2 shield3 fold1 
 channel c4 96.86 {bias_p fold1 fold2 shield1 casc1 in1 a shield2 b in2 casc2 shield3 diode ga casc_p
     - phAb phBb}
 channel clock 104.06 {clk clkn norA stackA norB stackB - phAb phBb phA phB slowA slowB lateA lateB}
-channel top 126.2 {deg_m2b vss deg_c deg_m1 deg_m2 src1 src2}
+channel top 126.2 {deg_m2b deg_c deg_m1 deg_m2 vss src1 src2 shield}
 channel bottom -10.0 {vss deg_m1c deg_m1a}
 
 # load mirror, common centroid over two rows facing one channel; the upper row is shifted by
@@ -415,7 +415,8 @@ vertical m1 [expr {$driver - 1.8}] $rail_driver_p $rail8
 foreach y [list $rail1 $rail2 $rail4 $top(vss) $bottom(vss)] {
     rail_stack $trunk(vss) $y
 }
-vertical m4 $trunk(vss) $bottom(vss) $top(vss)
+vertical m4 $trunk(vss) $bottom(vss) $top(shield)
+via3 $trunk(vss) $top(shield)
 foreach y [list $rail6 $rail8] {
     rail_stack $trunk(vdd) $y
 }
@@ -657,7 +658,8 @@ track $top(deg_c) [geometry XR17 x] $trunk(deg_c)
 track $top(deg_m1) [geometry XR5 x] $trunk(deg_m1)
 track $top(deg_m2) [geometry XR9 x] $trunk(deg_m1)
 track $top(src1) [geometry XR1 x] $trunk(src1)
-track $top(src2) [geometry XR4 x] $trunk(src1)
+track $top(src2) [geometry XR1 x] $trunk(src1)
+track $top(shield) [geometry XR1 x] $trunk(vss)
 track $bottom(vss) $resistors_start $trunk(vss)
 track $bottom(deg_m1a) [geometry XR5 x] [geometry XR6 x]
 track $bottom(deg_m1c) [geometry XR7 x] [geometry XR8 x]
