@@ -216,7 +216,6 @@ proc link {first second end} {
     rect m1 [geometry $first x] [expr {$y - 0.9}] [geometry $second x] [expr {$y + 0.9}]
 }
 
-
 # a row of units from the ring at x, rings 0.6 um apart; an item is {name w l nf}.
 # Returns the x of the last ring.
 proc row {model x rail side units} {
@@ -233,7 +232,7 @@ proc row {model x rail side units} {
     return [expr {$x + $previous}]
 }
 
-# a channel's tracks, 0.8 um apart from base; "-" leaves a track free
+# a channel's tracks in the order given, 0.8 um apart from base; "-" leaves a track free
 proc channel {name base nets} {
     upvar #0 $name tracks
     set y $base
@@ -347,14 +346,15 @@ foreach name {XS2 XS6 XS8 XS4} {
 set end8 [expr {$x - 2.11}]
 
 # m4 trunks: left of the rows for the resistor strings and the supplies, right of the PMOS
-# cascodes for the chopper pairs and the bias lines
+# cascodes for the chopper pairs and the bias lines; the phases rise beside the NMOS choppers,
+# clear of the pair
 set zone [expr {$end8 + 1.5}]
 array set trunk [list diode -1.0 ga -1.9 deg_c -2.8 deg_m1 -3.7 deg_m2 -4.6 vss -5.5 src1 -6.4 \
     src2 -7.3 vdd -8.2 \
     casc_p $zone fold1 [expr {$zone + 0.9}] in1 [expr {$zone + 1.8}] a [expr {$zone + 2.7}] \
     b [expr {$zone + 3.6}] in2 [expr {$zone + 4.5}] fold2 [expr {$zone + 5.4}] \
     bias_p [expr {$zone + 6.3}] bias_n [expr {$zone + 7.2}] casc_n [expr {$zone + 8.1}] \
-    phA [expr {$zone + 9.0}] phB [expr {$zone + 9.9}] \
+    phA [expr {$end5 + 1.6}] phB [expr {$end5 + 2.5}] \
     mirror1 [expr {$end3 + 1.5}] mirror2 [expr {$end3 + 2.4}]]
 
 # clock driver, away from the pair: an NMOS row and a PMOS row facing one channel, an inverter
@@ -496,8 +496,8 @@ foreach {name left right phase at} {XS13 mirror1 low1 phA left XS15 mirror1 low2
     gate $name $c2($phase) $at
 }
 set chopper3 [expr {[geometry XS13 x] - 1.5}]
-track $c2(phA) $trunk(phA) [expr {$end3 + 1.0}]
-track $c2(phB) $trunk(phB) [expr {$end3 + 1.0}]
+track $c2(phA) $chopper3 [expr {$end3 + 1.0}]
+track $c2(phB) $chopper3 [expr {$end3 + 1.0}]
 track $c2(mirror1) $chopper3 $trunk(mirror2)
 track $c2(mirror2) $chopper3 $trunk(mirror2)
 track $c2(low1) 2.0 [expr {$end3 + 1.0}]
@@ -568,8 +568,8 @@ foreach i {1 3 5 7} {
 gate XM15 $c4(bias_p)
 
 set chopper5 [expr {[geometry XS1 x] - 1.5}]
-track $c3(phA) $trunk(phA) [expr {$end5 + 1.0}]
-track $c3(phB) $trunk(phB) [expr {$end5 + 1.0}]
+track $c3(phA) $chopper5 [expr {$trunk(phB) + 0.3}]
+track $c3(phB) $chopper5 [expr {$trunk(phB) + 0.3}]
 track $c3(a) $trunk(fold1) [expr {$end5 + 1.0}]
 track $c3(b) $trunk(fold1) [expr {$end5 + 1.0}]
 track $c3(src1) $trunk(src2) $pair_end
