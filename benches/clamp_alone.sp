@@ -14,8 +14,8 @@ xclamp vdd 0 a b ga clk ibc oshtap_clamp
 * the core mirror's three gates and its loop plates, all returned to vdd
 cgate ga vdd 30p
 
-* A feedback path that is closed at DC only holds ga 0.75 V under vdd, where the core mirror's
-* gate sits at typical; 1 F and 1 TH open it above a few mHz.
+* A feedback path closed only at DC holds ga 0.75 V under vdd, where the core mirror's gate sits
+* at typical; 1 F and 1 TH open it above a few mHz.
 vlevel vdd level 0.75
 efeedback feedback common ga level 1
 lfeedback feedback drive_a 1e12
