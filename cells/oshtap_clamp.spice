@@ -5,11 +5,11 @@ XM13 ibc ibc vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 $ 2.5 uA from the cor
 XM14 bias_p ibc vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 $ 2.5 uA into the PMOS source diode
 XM15 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=64 nf=8 $ replica of the folding sources
 XM20 bias_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=32 nf=4 $ 1.25 uA, tail bias taken from the PMOS side
-XM21 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 $ tail diode
-XM16 casc_p bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 $ 1.25 uA
+XM21 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=4 $ tail diode, same unit as the tails
+XM16 casc_p bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=4 $ 1.25 uA
 XM17 casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=10 nf=1 $ one finger of the core mirror at 1.25 times its density, so casc_p follows ga and the cascodes keep 0.2 V over corners
 XM18 casc_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=32 nf=4 $ 1.25 uA
-XM19 casc_n casc_n deg_c vss sky130_fd_pr__nfet_01v8 L=4.5 W=0.42 nf=1 $ narrow diode leaves the load mirror 0.25 V
+XM19 casc_n casc_n deg_c vss sky130_fd_pr__nfet_01v8 L=4.5 W=0.55 nf=1 $ narrow diode leaves the load mirror 0.25 V; at 0.55 um the output cascode also keeps 100 mV at ss, 125 C with the resistors low
 XR17 deg_c deg_ca vss sky130_fd_pr__res_high_po W=1.41 L=130 $ 120 kohm, about the same drop as under the load mirror (1.25 against 1.1 uA), so the mirror keeps its 0.25 V
 XR18 deg_ca deg_cb vss sky130_fd_pr__res_high_po W=1.41 L=130 $ unit
 XR19 deg_cb deg_cc vss sky130_fd_pr__res_high_po W=1.41 L=130 $ unit
@@ -30,8 +30,8 @@ XR1 src1 deg1 vss sky130_fd_pr__res_high_po W=1.41 L=130 $ degeneration, 120 koh
 XR2 deg1 deg vss sky130_fd_pr__res_high_po W=1.41 L=130 $ degeneration
 XR3 deg deg2 vss sky130_fd_pr__res_high_po W=1.41 L=130 $ degeneration
 XR4 deg2 src2 vss sky130_fd_pr__res_high_po W=1.41 L=130 $ degeneration
-XM3 src1 bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 $ split tail, low vdsat, 256 um2 since its mismatch reaches ga through 1/Gm
-XM4 src2 bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 $ split tail
+XM3 src1 bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=4 $ split tail, 320 um2 since its mismatch reaches ga through 1/Gm, wide enough to keep 100 mV at ss, 125 C with the resistors low
+XM4 src2 bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=4 $ split tail
 * folding sources
 XM5 fold1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=64 nf=8 $ 2.5 uA, wide for a vdsat under 0.13 V, chopped so its mismatch does not count
 XM6 fold2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=64 nf=8 $ matches M5

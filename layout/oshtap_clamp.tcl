@@ -285,9 +285,9 @@ row nfet_01v8 1.0 $rail2 -1 {{XM12_d1 5 20 1} {XM12_3 5 20 1} {XM11_3 5 20 1} {X
 # NMOS cascodes, their bias, the tail bias and the load chopper
 set end3 [row nfet_01v8 0.0 $rail3 1 {{XM9_d1 8 4 1} {XM9_1 8 4 1} {XM10_1 8 4 1} {XM10_2 8 4 1}
     {XM9_2 8 4 1} {XM9_d2 8 4 1}}]
-set end3 [row nfet_01v8 [expr {$end3 + 1.0}] $rail3 1 {{XM19 0.42 4.5 1}}]
-set end3 [row nfet_01v8 [expr {$end3 + 1.0}] $rail3 1 {{XM21 8 8 4}}]
-set end3 [row nfet_01v8 [expr {$end3 + 1.0}] $rail3 1 {{XM16 8 8 4}}]
+set end3 [row nfet_01v8 [expr {$end3 + 1.0}] $rail3 1 {{XM19 0.55 4.5 1}}]
+set end3 [row nfet_01v8 [expr {$end3 + 1.0}] $rail3 1 {{XM21 10 8 4}}]
+set end3 [row nfet_01v8 [expr {$end3 + 1.0}] $rail3 1 {{XM16 10 8 4}}]
 set x [expr {$end3 + 2.39}]
 foreach name {XS13 XS15 XS16 XS14} {
     unit $name nfet_01v8 $x [over_rail $rail3 1 2 0] 2 0.15 1 1
@@ -296,8 +296,8 @@ foreach name {XS13 XS15 XS16 XS14} {
 set end3 [expr {$x - 2.21}]
 
 # tails, common centroid, and the bias input
-set end4 [row nfet_01v8 0.0 $rail4 -1 {{XM3_d1 8 8 1} {XM3_1 8 8 2} {XM4_1 8 8 2} {XM4_2 8 8 2}
-    {XM3_2 8 8 2} {XM3_d2 8 8 1}}]
+set end4 [row nfet_01v8 0.0 $rail4 -1 {{XM3_d1 10 8 1} {XM3_1 10 8 2} {XM4_1 10 8 2} {XM4_2 10 8 2}
+    {XM3_2 10 8 2} {XM3_d2 10 8 1}}]
 set tails_end $end4
 set end4 [row nfet_01v8 [expr {$end4 + 1.0}] $rail4 -1 {{XM13 4 2 4}}]
 set end4 [row nfet_01v8 [expr {$end4 + 1.0}] $rail4 -1 {{XM14 4 2 4}}]
