@@ -15,6 +15,6 @@ cload vref 0 2p
 .control
 set filetype=ascii
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast)
-tran 20n 1.4m 0 100n uic
+tran 20n 1.3m 0 100n uic
 write startslow.raw
 .endc

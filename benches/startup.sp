@@ -15,6 +15,6 @@ cload vref 0 2p
 .control
 set filetype=ascii
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast)
-tran 20n 400u 0 100n uic
+tran 20n 300u 0 100n uic
 write startup.raw
 .endc

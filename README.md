@@ -23,6 +23,13 @@ pick taps 8 to 15. A unity-gain buffer with a pfet_01v8_lvt pair drives the pin.
 logic closes a 200 kohm path across the filter resistor for 32 clock periods, so the filter
 charges in microseconds rather than in 5 time constants of 80 us.
 
+The core's output device M4 has only vdd - vbg across it, about 0.62 V at 1.62 V. Its mirror
+partners M2 and M3 therefore drain through 6.25 units of R each before they reach the emitter
+nodes a and b. The drop is 6.25 VT ln 8, which does not depend on the resistor corner and puts
+their drains on vbg at 125 C, so all three devices have the same output conductance and a supply
+step moves their currents alike. Without these strings PSRR at 100 Hz was 40.4 dB at ff, 1.62 V,
+125 C.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -88,33 +95,70 @@ the model and the flow). Other runs named in this project's documents:
 | `tb-ss-5afc72f` | `make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7`, commit 5afc72f |
 | `tb-ff-5afc72f` | `make tb CORNER=ff VDD=1.98 TEMP=125 CODE=0`, commit 5afc72f: 119.3 uA of supply current, 0.7 uA under the limit that the specification sets at typical |
 
+## Layout of the core
+
+The bandgap core (oshtap_bgr) and the chopped clamp (oshtap_clamp) are drawn, each by a Magic Tcl
+script in layout/ that places the kit's device generators and draws every wire itself (see Layout of the drawn core
+in the documents). `make layout` writes the GDS under build/layout, `make
+drc` and `make lvs` run the sign-off's checks on both cells, and `make pex` extracts them. Every
+row of the whole circuit in the sign-off runs with both cells extracted (capacitance only), and
+the kind analog configuration for the core checks DRC, LVS and one row on each cell alone.
+
+![Core layout](doc/plots/layout_oshtap_bgr.png)
+
+The core is 410 x 270 um. R, RT and RG share one array of 84 res_high_po units (2.85 x 93 um),
+with the units of each string spread evenly along it and two end dummies at each side. The two
+drain strings of M2 and M3 are interleaved A B B A in a second array of 22 units beside it. The
+mirror devices M2, M3 and M4 are six units each in a three-row common centroid with dummies at
+the row ends, and the bias copies are interdigitated. Q1 sits in the centre of a 5 x 5 PNP array
+with the eight Q2 units around it and Q3 in the outer ring, the rest being dummies. The ten loop
+plates lie over the resistor array with their bottom plates on vdd, which shields ga from the
+resistors. The branch from a to Q1 and the branch from b through R to Q2 run on neighbouring
+tracks and spines, about 826 and 808 um long.
+
+![Clamp layout](doc/plots/layout_oshtap_clamp.png)
+
+The clamp is 225 x 142 um. The input pair is sixteen two-finger units interdigitated A B B A
+with dummies at both ends, and the tails and both cascode pairs are A B B A rows with end dummies.
+The load mirror and the folding sources are each a common centroid over two rows. The three
+choppers are placed mirror-symmetrically, and in every wiring channel each chopped pair's tracks
+are ordered mirror-wise about a supply shield. The non-overlapping clock driver sits in a corner
+about 45 um from the pair, and its phase lines rise beside the NMOS choppers, clear of the pair.
+
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | cells/ | the leaf blocks as device lists, one block a file (oshtap_bgr is typed out by scripts/bgr_cell.py) |
+| layout/ | the Magic Tcl scripts of the drawn core, oshtap_bgr and oshtap_clamp |
 | xschem/ | the leaf schematics, typed out from cells/ by scripts/schematic.py and netlisted by xschem in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
-| rtl/ | the logic in SystemVerilog and its Yosys script; scripts/ctrl_netlist.py writes it as kit cells |
-| benches/ | one ngspice deck for each figure of the limits file, plus tb and duty (the project's duty-cycle rows) |
+| rtl/ | the logic in SystemVerilog and its Yosys script (Tcl); scripts/ctrl_netlist.py writes it as kit cells |
+| benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the two drawn cells' own benches |
 | oshtap/ | the measurements (Python, numpy and scipy) that turn each deck's raw files into figures |
 | tests/ | pytest cases of the measurements and generators, and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures and plots |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn core of kind analog), the locked limits and the open items |
+| crossings/ | the extra corners that `make crossings` runs |
+| doc/ | design review, design failures, layout conventions, the crossing tables and plots |
 
 ## Use
 
-The tools come with the machine: ngspice, xschem, Yosys and the sky130A kit under $PDK_ROOT.
+The tools come with the machine: ngspice, xschem, Yosys, Magic, Netgen, KLayout and the sky130A
+kit under $PDK_ROOT.
 `signoff` is the project's sign-off tool and is needed too. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. OPEN means that what failed is on the list of open items
 (signoff/pending). Python packages:
 
     python3 -m pip install -r requirements.txt
 
-The main job prints VBG, VREF, the supply current and the headroom of the critical devices at one
-point:
+The main job prints VBG, VREF, the supply current and the headroom (vds - vdsat) of every device
+that must stay saturated, in both held phases, at one point:
 
     make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7
+
+tb probes devices by their schematic names, which the extracted core does not keep, so it always
+runs on the schematic. The sign-off's own headroom row runs on the gain stage and buffer, and the
+drawn core is held by its function (the clamp's own gain, PSRR, the loop margins).
 
 The tests build the netlists, run pytest, run the whole sign-off and print the open items:
 
@@ -122,8 +166,9 @@ The tests build the netlists, run pytest, run the whole sign-off and print the o
 
 Other targets: `make mc SEEDS=20` (untrimmed spread at codes 7 and 0, with vbg and the held-phase
 split of each seed), `make psrr CODE=7` (10 Hz to 10 MHz, both held phases, with a plot in
-doc/plots), `make ripple SEEDS=20` (ripple and held-phase split of each seed). `make layout`,
-`drc`, `lvs`, `pex`, `model` and `datasheet` stop with 'not built yet'.
+doc/plots), `make ripple SEEDS=20` (ripple and held-phase split of each seed), `make layout drc
+lvs pex` (the drawn core, see above) and `make crossings` (see Crossings). `make model` and
+`make datasheet` stop with 'not built yet'.
 
 ## How the benches hold the circuit
 
