@@ -116,8 +116,9 @@ Closing the corners
 
 A review run of the whole circuit at the crossings of the specification's ranges found findings
 12 to 17, each reproduced with ``signoff sim`` on the schematic of commit a07d5ea. Their fixes
-changed the core before it was drawn. Run ``crossings-0d29f7d`` is ``make crossings`` on commit
-0d29f7d: tb, psrr, loop and taps at tt, ss, ff and at ss with resistors and MIM low and ff with
+changed the core before it was drawn, and the first crossing run of the fixed circuit found
+finding 18. Runs ``crossings-0d29f7d`` and ``crossings-d41231c`` are ``make crossings`` on those
+commits: tb, psrr, loop and taps at tt, ss, ff and at ss with resistors and MIM low and ff with
 them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
 
 .. list-table::
@@ -137,8 +138,8 @@ them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
      - A string of 6.25 units of R between the drain of each of M2 and M3 and its emitter node
        puts their drains on vbg at 125 C, so the three mirror devices share one gds. vbg stays
        at 1.000 V, and the filter, gain stage and ladder are unchanged. This changes the core's
-       topology, and its review is findings 18 to 21.
-     - Run ``crossings-0d29f7d``: PSRR at 100 Hz is 61.1 to 74.7 dB. Project row
+       topology, and its review is findings 19 to 22.
+     - Run ``crossings-d41231c``: PSRR at 100 Hz is 61.1 to 75.3 dB. Project row
        psrr_100hz_low_supply holds it at 1.62 V and both temperature ends at every corner in
        CI.
    * - 13
@@ -146,7 +147,7 @@ them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
        vds - vdsat), and the gain loop's DC gain falls to 47.8 dB.
      - high
      - XM6 is four units of the load mirror at L 8 and a gm/Id near 10.
-     - Run ``crossings-0d29f7d``: XM6 keeps at least 200 mV. Project row headroom holds every
+     - Run ``crossings-d41231c``: XM6 keeps at least 199 mV. Project row headroom holds every
        gain-stage and buffer device at 100 mV or more at both supply and temperature ends of
        every corner in CI.
    * - 14
@@ -156,8 +157,9 @@ them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
      - The PMOS cascodes are pfet_01v8_lvt in weak inversion, biased from an lvt diode sized
        as one finger of the core mirror, so their bias follows ga. The folding sources are
        wider.
-     - Run ``crossings-0d29f7d``: XM8 keeps at least 149 mV and XM16 at least 600 mV.
-       Crossings row headroom_every_block (tb on the schematic) prints every clamp device.
+     - Run ``crossings-d41231c``: XM8 keeps at least 132 mV and XM16 at least 600 mV.
+       Crossings row headroom_every_block (tb on the schematic) holds every device of every
+       block at 100 mV, and its least figure is 104 mV.
    * - 15
      - The kit's Magic generators draw res_high_po and res_xhigh_po only at five widths and
        cap_mim_m3_1 only up to 30 x 30 um a plate, so no leaf could be drawn as it was.
@@ -173,7 +175,7 @@ them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
      - medium
      - The core's weak pull-ups are six pfet_01v8 units of L 6.5 in series. The clamp's
        cascode bias diode, which had the same fault, is now pfet_01v8_lvt.
-     - Run ``modcheck-0d29f7d``: every MOS instance of the six leaves passes the check at tt,
+     - Run ``modcheck-d41231c``: every MOS instance of the six leaves passes the check at tt,
        ss and ff and at -40, 27 and 125 C, and tb at ss converges with the check on.
    * - 17
      - The logic's synthesis script named the kit's install folder, so the logic did not build
@@ -183,6 +185,16 @@ them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
        PDK_ROOT is unset.
      - ``make build/ctrl/oshtap_ctrl.spice`` with PDK_ROOT set to a link to the kit gives the
        same netlist, and without PDK_ROOT it stops with an error.
+   * - 18
+     - At ss with the resistors and MIM low, 125 C, the clamp's NMOS output cascode XM10 keeps
+       85 mV at 1.62 V and its tails XM3 and XM4 keep 98 mV. The bias current rises with the low
+       resistors while the input common mode is at its lowest.
+     - medium
+     - The NMOS cascode-bias diode XM19 is 0.55 um wide instead of 0.42 um, which lowers the
+       cascode gate, and the tails, their bias diode and the cascode-bias sink are W 40 instead
+       of 32 at the same current. The layout follows, and LVS and DRC pass.
+     - Run ``crossings-d41231c``: XM10 keeps at least 143 mV and the tails 104 mV there. The
+       load mirror, whose margin the lower cascode gate takes, keeps at least 118 mV.
 
 Review of the core's drain resistors
 ------------------------------------
@@ -201,29 +213,29 @@ ideal clamp, and did not simulate the project's circuit.
      - Severity
      - Fix
      - Test or run
-   * - 18
+   * - 19
      - With a pfet_01v8 mirror at gm/Id of 8, ga sits at 0.26 V at ss, 1.62 V, -40 C, where
        the clamp's output may not stay saturated. The change does not cause this.
      - medium
      - None needed: the core mirror is pfet_01v8_lvt (finding 9), which puts ga near 0.7 V.
-     - Run ``crossings-0d29f7d``: the clamp's output devices XM8 and XM10 keep at least 149 and
-       85 mV over every crossing (see finding 22).
-   * - 19
+     - Run ``crossings-d41231c``: the clamp's output devices XM8 and XM10 keep at least 132 and
+       143 mV over every crossing (see finding 18).
+   * - 20
      - The drains of M2 and M3 sit 90 mV above vbg at -40 C, so M2 and M3 have the larger gds
        when cold, and the rejection at vbg falls by about 3 dB there.
      - low
      - None needed. PSRR is run cold as well.
-     - Project row psrr_100hz_low_supply runs at -40 C too. Run ``crossings-0d29f7d``: at least
+     - Project row psrr_100hz_low_supply runs at -40 C too. Run ``crossings-d41231c``: at least
        61.1 dB at -40 C.
-   * - 20
+   * - 21
      - vbg rises by 2.3 to 4.9 mV with temperature, which tilts it by about 12 uV/K and raises
        the drift at typical from 22 to 27 ppm/C if the output resistor is not re-centred.
      - low
      - None: the drift stays far inside the specification's 80 ppm/C.
      - Run ``drift-f5c9654``: 23.1, 23.3 and 24.6 ppm/C at tt, ss and ff on the schematic.
-   * - 21
+   * - 22
      - The pole of the 67 kohm strings with the drain and resistor capacitance is near 20 MHz,
        not 100 MHz as the plan said.
      - low
      - None needed. The clamp loop crosses unity near 16 kHz.
-     - Run ``crossings-0d29f7d``: pm_clamp 93.1 to 93.6 deg.
+     - Run ``crossings-d41231c``: pm_clamp 92.8 to 93.7 deg.

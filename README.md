@@ -95,6 +95,35 @@ the model and the flow). Other runs named in this project's documents:
 | `tb-ss-5afc72f` | `make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7`, commit 5afc72f |
 | `tb-ff-5afc72f` | `make tb CORNER=ff VDD=1.98 TEMP=125 CODE=0`, commit 5afc72f: 119.3 uA of supply current, 0.7 uA under the limit that the specification sets at typical |
 
+## Crossings
+
+Beyond the three sign-off corners, the whole circuit was run once at each process corner and at
+two mixed corners, ss with the resistors and MIM low and ff with them high, each at 1.62 and
+1.98 V and at -40 and 125 C (run `crossings-d41231c`, `make crossings` on commit d41231c, on the
+schematic). The table gives the worst figure over both supplies and both temperatures at each
+corner, with both codes 0 and 7 for the headroom. The full tables of the run, with the place of
+each worst figure, are in the documents under Crossings.
+
+| Figure | tt | ss | ff | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|
+| PSRR 100 Hz (dB, least) | 62.42 | 61.08 | 63.85 | 62.31 | 62.58 |
+| PSRR 1 MHz (dB, least) | 35.89 | 38.74 | 33.03 | 33.46 | 38.35 |
+| pm_clamp (deg, least) | 93.07 | 93.11 | 93.03 | 93.33 | 92.84 |
+| pm_gain (deg, least) | 82.38 | 90.12 | 73.05 | 76.73 | 86.91 |
+| pm_buffer (deg, least) | 74.23 | 79.05 | 68.73 | 68.23 | 79.62 |
+| tap error (%, most) | 0.2289 | 0.1763 | 0.2843 | 0.198 | 0.2511 |
+| headroom (mV, least) | 130.9 | 122.9 | 126.5 | 104.2 | 117.7 |
+| vbg (V, least) | 0.9977 | 0.9983 | 0.9972 | 0.9979 | 0.9975 |
+| vbg (V, most) | 0.9984 | 0.9987 | 0.9985 | 0.9992 | 0.9981 |
+
+Start-up at the two mixed corners, at both temperature ends, takes 40.2 to 53.5 us (limit
+600 us). Every device that must stay saturated keeps at least 104 mV, the least being the
+clamp's tails at ss with the passives low, 125 C, 1.98 V. Two project rows of the sign-off keep
+the crossings that failed before: psrr_100hz_low_supply (1.62 V at both temperature ends, every
+corner) and headroom (the gain stage and buffer at both ends of supply and temperature, every
+corner). The drawn core is judged there by its function, since tb's device probes need the
+schematic.
+
 ## Layout of the core
 
 The bandgap core (oshtap_bgr) and the chopped clamp (oshtap_clamp) are drawn, each by a Magic Tcl
