@@ -129,9 +129,12 @@ schematic.
 The bandgap core (oshtap_bgr) and the chopped clamp (oshtap_clamp) are drawn, each by a Magic Tcl
 script in layout/ that places the kit's device generators and draws every wire itself (see Layout of the drawn core
 in the documents). `make layout` writes the GDS under build/layout, `make
-drc` and `make lvs` run the sign-off's checks on both cells, and `make pex` extracts them. Every
-row of the whole circuit in the sign-off runs with both cells extracted (capacitance only), and
-the kind analog configuration for the core checks DRC, LVS and one row on each cell alone.
+drc` and `make lvs` run the sign-off's checks on both cells, and `make pex` extracts them. The
+core's own configuration (kind analog) checks DRC and LVS and runs one row on each cell alone,
+extracted (capacitance only): vbg at the balance point of the core, and the clamp's DC gain in
+each held phase. The rows of the whole circuit still run on the schematic. With both cells
+extracted, each start-up transient ran for more than 24 minutes, past the half hour that the
+sign-off allows a run, so the extracted whole circuit is an open item (signoff/pending).
 
 ![Core layout](doc/plots/layout_oshtap_bgr.png)
 
