@@ -161,3 +161,55 @@ tt, ss and ff.
 **False DC point in the drift sweep at ff (chip run).** In phase B an upward temperature sweep
 stepped onto the xhigh resistor's false state at 125 C, which the guard rejected. An operating
 point at 125 C and a downward sweep both solve correctly, so the drift bench sweeps down.
+
+## Drawing the core
+
+These were met while the core and the clamp were drawn (`make layout`, `signoff extract` and
+`signoff run` of the core's own configuration).
+
+**Generator instances lost (layout build).** `gencell` with an instance name that was already
+used replaced the earlier instance, so only one mirror row was extracted. Instance names are now
+unique. In the clamp, Magic refused to place a generator cell on an exact copy of itself, so each
+unit is placed far off first and then moved into place.
+
+**Widths cut to whole numbers (layout build).** Tcl divided W = 50 by six units as integers, so
+the mirror units were drawn 8 um wide. The division is in floating point.
+
+**Loop plates shorted to vdd (LVS).** The MIM generator draws its bottom-plate contact on m4
+beside the top plate even with bconnect off, so an m4 strap between columns joined ga to vdd. The
+top plates join on an m4 bar above the rows.
+
+**Notches and close pads (DRC, met2, met3, mcon).** Via pads wider than their tracks left notches
+(met3.2), neighbouring devices' pads stood 0.67 um apart, and the full-length guard-ring bars of
+abutting units collided at their ends. Tracks are as wide as the via pads, the device gap is
+2.6 um, and bar contacts cover half the bar and are centred. Guard rings of units of different
+heights stand 0.6 um apart with their rails joined in m1.
+
+**Resistor ends left open (LVS).** The core's end dummies took the vss side from the strings, so
+their lower ends were unconnected, and the guard tie on a string's first pad shorted deg to the
+substrate. Sides are given per unit, and the guard is tied only to a dummy.
+
+**vdd shorted to vss in the clamp (LVS).** A new procedure argument reused the name of a local
+variable, so the switches' gate stubs ran down to the bottom rail. The argument was renamed.
+
+**Asymmetric coupling in the clamp's first extraction.** a to in2 was 6.9 fF against 2.9 fF from
+b to in1, and casc1 and casc2 differed by 13 %. Each chopped pair's tracks are now ordered
+mirror-wise about a supply shield, both halves of a pair drop the same length of m2, and the
+phase lines rise beside the NMOS choppers, clear of the pair. The pairs now match within 0.1 fF
+except casc1 and casc2 (33.9 and 32.4 fF).
+
+**Clamp-alone DC sweep too slow (block run).** A DC sweep of the clamp alone needed gmin stepping
+at most of its points and ran for over 10 minutes. The bench takes an operating point and an AC
+sweep, with ga held by a loop closed only at DC (4 s a run).
+
+**Running mean 0.533 mV with the extracted clamp (chip run, chopmean, tt).** The schematic gives
+0.217 mV, against the 1 mV allowed. The cause is not found. The drawn phase lines carry 19 to
+30 fF against the 10 fF estimate, which may slow the edges within the 5 ns dead time, but no run
+has tested that.
+
+**Whole circuit too slow with the core extracted (run `ci-a1f19d3`, stopped).** With both drawn
+cells extracted in every row of the whole circuit, each 300 us start-up transient was still
+running after 24 minutes on 8 cores, against about 9 minutes for 400 us on the schematic, and
+the sign-off allows a run 30 minutes. The whole circuit runs on the schematic again, and the
+extracted whole circuit is an open item. Shorter transients or fewer extracted coupling
+capacitors are the ways left to try.
