@@ -167,8 +167,8 @@ them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
      - Every resistor is 0.69, 1.41 or 2.85 um wide at its old value, and every plate is at
        most 30 um. The start-up threshold is re-derived (83 to 91 % of the final current) and
        the clamp's gm R stays 2.2.
-     - The core's layout matches its schematic (run ``core-layout``). The remaining leaves are
-       not drawn yet.
+     - The core's and the clamp's layouts match their schematics (run ``ci-f1dbc3d``, the
+       core's own configuration). The remaining leaves are not drawn yet.
    * - 16
      - Without ngspice's model-check bypass the ss operating point stops on a Pclm check of the
        core's XM41 (pfet_01v8, W 0.42, L 20).

@@ -52,43 +52,58 @@ not.
 
 ## Results
 
-Figures are from the schematic netlists (xschem, with estimated wire loads and junction areas);
-nothing is drawn or extracted yet. Each figure names its run, and the runs are listed below the
+The rows of the whole circuit run on the schematic netlists (xschem, with junction areas, and
+with estimated wire loads in every leaf but the two drawn cells, which are checked extracted in
+the core's own configuration). Each figure names its run, and the runs are listed below the
 table. Figures at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and
-ff (1.98 V, 125 C, res and cap low).
+ff (1.98 V, 125 C, res and cap low). Run `ci-f1dbc3d` had not finished every row when this table
+was written, so the rows that it had not reached still give the figure of `ci-5afc72f`, which ran
+the circuit before the corners were closed.
 
-| Row | Figure | Limit | Result | Where (worst) |
-|---|---|---|---|---|
-| spread_code7 | 3-sigma spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.180 % (3-sigma 0.54 %) | tt, 20 seeds |
-| spread_code0 | 3-sigma spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.266 % (3-sigma 0.80 %) | tt, 20 seeds |
-| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.180 % | tt, 20 seeds |
-| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 27.6 ppm/C | ss (22.7 at best) |
-| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 57.6 dB | ff |
-| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 30.5 dB | ff |
-| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.045 mV | ff, seed 16 |
-| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 70.5 us | ss, 125 C |
-| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.6 us | ss |
-| chop_mean | running mean against held-phase mean | at most 1 mV | 0.168 mV | tt |
-| supply_current | supply current, chopper running | at most 120 uA | 81.4 uA | tt |
-| taps_typical | tap error, every code | at most 1 % | 0.030 % | tt, code 7 |
-| taps_corners | tap error, every code | at most 2 % | 0.349 % | ff, code 0 |
-| pm_clamp | phase margin, core loop | at least 45 deg | 92.0 deg | ff |
-| pm_gain | phase margin, gain stage | at least 45 deg | 63.8 deg | ff |
-| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 69.5 deg | ff |
-| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 23.7 us, missed | tt |
-| logic_bench | failed checks of the logic bench | 0 | 0 | Icarus |
-| logic_reset | outputs unknown after reset | 0 | 0 | Icarus |
-| duty_mean | running against held mean at 49 and 51 % duty (project row) | at most 1 mV | 0.372 mV | tt, seeds 1 to 3 |
-| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 11.6 mV | tt, seeds 1 to 3 |
-| model_agreement | model against transistors | at most 3 mV | not built yet |  |
-| flow_setup, flow_hold, flow_route | routed logic: slack and violations |  | not built yet |  |
+| Row | Figure | Limit | Result | Where (worst) | Run |
+|---|---|---|---|---|---|
+| spread_code7 | 3-sigma spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.22 % (3-sigma 0.67 %) | tt, 20 seeds | ci-f1dbc3d |
+| spread_code0 | 3-sigma spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.28 % (3-sigma 0.83 %) | tt, 20 seeds | ci-f1dbc3d |
+| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.22 % | tt, 20 seeds | ci-f1dbc3d |
+| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.6 ppm/C | ff (23.1 at tt) | ci-f1dbc3d |
+| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.9 dB | ff | ci-f1dbc3d |
+| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.0 dB | ff | ci-f1dbc3d |
+| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.062 mV over the tt and ss samples | ss, seed 7 | ci-f1dbc3d |
+| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 70.5 us | ss, 125 C | ci-5afc72f |
+| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.6 us | ss | ci-5afc72f |
+| chop_mean | running mean against held-phase mean | at most 1 mV | 0.168 mV | tt | ci-5afc72f |
+| supply_current | supply current, chopper running | at most 120 uA | 81.4 uA | tt | ci-5afc72f |
+| taps_typical | tap error, every code | at most 1 % | 0.229 % at its worst crossing | tt | crossings-d41231c |
+| taps_corners | tap error, every code | at most 2 % | 0.284 % at its worst crossing | ff, 1.62 V, -40 C | crossings-d41231c |
+| pm_clamp | phase margin, core loop | at least 45 deg | 92.8 deg at its worst crossing | ff, res and cap high | crossings-d41231c |
+| pm_gain | phase margin, gain stage | at least 45 deg | 73.1 deg at its worst crossing | ff, 1.62 V | crossings-d41231c |
+| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 68.2 deg at its worst crossing | ss, res and cap low, 125 C | crossings-d41231c |
+| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 23.7 us, missed | tt | ci-5afc72f |
+| logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | ci-5afc72f |
+| logic_reset | outputs unknown after reset | 0 | 0 | Icarus | ci-5afc72f |
+| duty_mean | running against held mean at 49 and 51 % duty (project row) | at most 1 mV | 0.372 mV | tt, seeds 1 to 3 | ci-5afc72f |
+| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 11.6 mV | tt, seeds 1 to 3 | ci-5afc72f |
+| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 104.2 mV over every block (tb) at its worst crossing | ss, res and cap low, 125 C, 1.98 V | crossings-d41231c |
+| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.1 dB at its worst crossing | ss, 1.98 V, -40 C | crossings-d41231c |
+| model_agreement | model against transistors | at most 3 mV | not built yet |  |  |
+| flow_setup, flow_hold, flow_route | routed logic: slack and violations |  | not built yet |  |  |
 
-Every result above is from run `ci-5afc72f`: `bash .ci/run` in a fresh clone of commit 5afc72f with
-an empty HOME, which ran `signoff run signoff/oshtap.toml` whole (SIGNOFF OPEN; the open items are
-the model and the flow). Other runs named in this project's documents:
+The drawn core's own configuration (run `ci-f1dbc3d`, `signoff run signoff/oshtap_core.toml`):
+DRC clean in the kit's KLayout deck and in Magic's full rules for both cells, LVS matched, vbg at
+the core's balance point and the clamp's DC gain (at least 70 dB in each held phase) met at tt,
+ss and ff on the extracted cells, and the layout fault caught by LVS (SIGNOFF PASS). The core is
+110,745 um2 and the clamp 31,984 um2.
+
+Other runs named in this project's documents:
 
 | Run | What was run |
 |---|---|
+| `ci-f1dbc3d` | `bash .ci/run` in a fresh clone of commit f1dbc3d beside a copy of the shared folder, with an empty HOME |
+| `ci-a1f19d3` | the same on commit a1f19d3, with both drawn cells extracted in the whole circuit; stopped after the start-up transients had run 24 minutes |
+| `crossings-d41231c` | `make crossings` on commit d41231c: tb, psrr, loop and taps at five corners, both supply ends and both temperature ends, and start-up at the two mixed corners, on the schematic (tables in the documents under Crossings) |
+| `crossings-0d29f7d` | `make crossings` on commit 0d29f7d, before finding 18 of the design review was fixed; tb, psrr, loop and taps only |
+| `drift-f5c9654` | `signoff sim signoff/oshtap.toml drift --corner tt,ss,ff --schematic` on commit f5c9654 |
+| `modcheck-d41231c` | every MOS instance of the six leaves in a scratch deck with the kit's model check on, at tt, ss and ff and -40, 27 and 125 C, and the tb deck at ss run by ngspice without signoff's model-check bypass, on the circuit of commit d41231c |
 | `ci-5afc72f` | `bash .ci/run`, commit 5afc72f; its mc rows are also called `mc-tt-20` |
 | `duty-tt-16` | `signoff sim signoff/oshtap.toml duty --corner tt --samples 16 --schematic`, commit 5afc72f: at most 0.709 mV (seed 16, 49 %) |
 | `review-5afc72f` | `scripts/review_runs.sh` (as committed next) on the circuit of commit 5afc72f: the design review's findings 3, 5, 6 and 7 on test copies |
