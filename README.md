@@ -68,7 +68,7 @@ the circuit before the corners were closed.
 | drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.6 ppm/C | ff (23.1 at tt) | ci-f1dbc3d |
 | psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.9 dB | ff | ci-f1dbc3d |
 | psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.0 dB | ff | ci-f1dbc3d |
-| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.062 mV over the tt and ss samples | ss, seed 7 | ci-f1dbc3d |
+| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.071 mV | ff, seed 7 | ci-f1dbc3d |
 | startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 70.5 us | ss, 125 C | ci-5afc72f |
 | startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.6 us | ss | ci-5afc72f |
 | chop_mean | running mean against held-phase mean | at most 1 mV | 0.168 mV | tt | ci-5afc72f |
