@@ -9,7 +9,7 @@ XM21 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=4 $ tail diode, s
 XM16 casc_p bias_n vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=4 $ 1.25 uA
 XM17 casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=10 nf=1 $ one finger of the core mirror at 1.25 times its density, so casc_p follows ga and the cascodes keep 0.2 V over corners
 XM18 casc_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=32 nf=4 $ 1.25 uA
-XM19 casc_n casc_n deg_c vss sky130_fd_pr__nfet_01v8 L=4.5 W=0.55 nf=1 $ narrow diode leaves the load mirror 0.25 V; at 0.55 um the output cascode also keeps 100 mV at ss, 125 C with the resistors low
+XM19 casc_n casc_n deg_c vss sky130_fd_pr__nfet_01v8 L=4.5 W=0.55 nf=1 $ narrow diode sets the NMOS cascode gate; at 0.55 um the output cascode keeps 100 mV at ss, 125 C with the resistors low, and the load mirror at least 118 mV over the crossings
 XR17 deg_c deg_ca vss sky130_fd_pr__res_high_po W=1.41 L=130 $ 120 kohm, about the same drop as under the load mirror (1.25 against 1.1 uA), so the mirror keeps its 0.25 V
 XR18 deg_ca deg_cb vss sky130_fd_pr__res_high_po W=1.41 L=130 $ unit
 XR19 deg_cb deg_cc vss sky130_fd_pr__res_high_po W=1.41 L=130 $ unit
