@@ -1,17 +1,24 @@
-* Oshtap VREF with the chopper running for 500 us against the mean of the two held phases
+* Oshtap VREF with the chopper running against the mean of the two held phases, started at that mean
 .include ../spice/oshtap.spice
 .include pins.sp
+* rst_n is held low, so the quick start stays off and the logic does not count. The filter
+* starts at the mean of the held phases, and a difference between the running and the held mean
+* reaches VREF with the filter's time constant of 80 us: the mean over 300 to 400 us reads about
+* 1.3 % short of it. The tight tolerance stays although nothing counts: at the default, a variant
+* of this deck read half the figure of the extracted core (Design failures, the extracted core
+* in the whole circuit).
 .option reltol=1e-4
-.param code=7 phase=0 clocked=0 released=0
+.param code=7 phase=0 clocked=0 filter_start=1.0
 .nodeset v(xchip.xcore.vbgf)=1.0 v(xchip.xcore.vbg)=1.0 v(xchip.xcore.vr12)=1.2 v(xchip.fb)=1.0
 .nodeset v(xchip.xcore.vtapf)={0.4+0.05*code} v(vref)={0.4+0.05*code}
+.ic v(xchip.xcore.vbgf)={filter_start}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vclock clock_drive clock_run {phase*vdd}
 vrun clock_run 0 pulse(0 {clocked*vdd} 1u 2n 2n 998n 2u)
 rclock clock_drive clk 50
-vreset reset_drive 0 pwl(0 0 1u 0 1.01u {released*vdd})
+vreset reset_drive 0 0
 rreset reset_drive rst_n 1k
 xchip vdd 0 code0 code1 code2 clk rst_n vref oshtap
 cload vref 0 2p
@@ -20,15 +27,17 @@ cload vref 0 2p
 set filetype=ascii
 op
 write op_a.raw
+let filter_a = v(xchip.xcore.vbgf)
 alterparam phase=1
 reset
 op
 write op_b.raw
+let filter_mean = (op1.filter_a + v(xchip.xcore.vbgf)) / 2
+alterparam filter_start = $&filter_mean
 alterparam phase=0
 alterparam clocked=1
-alterparam released=1
 reset
-save v(vref) v(xchip.xcore.vbgf) v(xchip.xcore.fast)
-tran 10n 500u 0 50n
+save v(vref) v(xchip.xcore.vbgf)
+tran 10n 400u 0 50n
 write chopmean.raw
 .endc

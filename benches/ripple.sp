@@ -16,6 +16,8 @@ rreset reset_drive rst_n 1k
 xchip vdd 0 code0 code1 code2 clk rst_n vref oshtap
 cload vref 0 2p
 
+* The core starts from phase A and reaches its running mean with a time constant of about 9 us;
+* the last ten periods, 40 to 60 us, are measured.
 .control
 set filetype=ascii
 op
@@ -31,6 +33,6 @@ alterparam phase=0
 alterparam clocked=1
 reset
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf)
-tran 10n 100u 0 20n
+tran 10n 60u 0 20n
 write ripple.raw
 .endc

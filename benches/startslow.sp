@@ -12,9 +12,10 @@ rreset vdd rst_n 1k
 xchip vdd 0 code0 code1 code2 clk rst_n vref oshtap
 cload vref 0 2p
 
+* the 1 ms ramp and 160 us after it
 .control
 set filetype=ascii
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast)
-tran 20n 1.3m 0 100n uic
+tran 20n 1.16m 0 100n uic
 write startslow.raw
 .endc

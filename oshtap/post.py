@@ -183,9 +183,9 @@ def transient(run, name, vector="v(vref)"):
 def ripple(run):
     phase_a, phase_b = held_phases(run, "op_")
     time, vref, plot = transient(run, "ripple.raw")
-    run.figure("ripple_pp_mv", measure.ripple_pp(time, vref, CLOCK_PERIOD, periods=10, earliest=50e-6) * 1e3)
-    run.figure("vbg_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbg)"], CLOCK_PERIOD, periods=10, earliest=50e-6) * 1e3)
-    run.figure("vbgf_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbgf)"], CLOCK_PERIOD, periods=10, earliest=50e-6) * 1e3)
+    run.figure("ripple_pp_mv", measure.ripple_pp(time, vref, CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
+    run.figure("vbg_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbg)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
+    run.figure("vbgf_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbgf)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
     run.figure("vbg_split_mv", (scalar(phase_a, f"v({CHIP}vbg)") - scalar(phase_b, f"v({CHIP}vbg)")) * 1e3)
 

@@ -202,14 +202,38 @@ except casc1 and casc2 (33.9 and 32.4 fF).
 at most of its points and ran for over 10 minutes. The bench takes an operating point and an AC
 sweep, with ga held by a loop closed only at DC (4 s a run).
 
-**Running mean 0.533 mV with the extracted clamp (chip run, chopmean, tt).** The schematic gives
-0.217 mV, against the 1 mV allowed. The cause is not found. The drawn phase lines carry 19 to
-30 fF against the 10 fF estimate, which may slow the edges within the 5 ns dead time, but no run
-has tested that.
+**Running mean 0.533 mV with the extracted clamp (chip run, chopmean, tt).** The schematic gave
+0.217 mV, against the 1 mV allowed, with the bench of that time, which ran the quick start. The
+drawn phase lines carry 19 to 30 fF against the 10 fF estimate, which may slow the edges within
+the 5 ns dead time, but no run has tested that. See also the running mean of the extracted core
+below.
+
+## The extracted core in the whole circuit
 
 **Whole circuit too slow with the core extracted (run `ci-a1f19d3`, stopped).** With both drawn
 cells extracted in every row of the whole circuit, each 300 us start-up transient was still
 running after 24 minutes on 8 cores, against about 9 minutes for 400 us on the schematic, and
-the sign-off allows a run 30 minutes. The whole circuit runs on the schematic again, and the
-extracted whole circuit is an open item. Shorter transients or fewer extracted coupling
-capacitors are the ways left to try.
+the sign-off allows a run 30 minutes. The extraction costs 1.3 to 1.5 times the schematic's time
+a point. The fix cuts the simulated time that no figure needs, and the whole circuit runs on the
+extracted core again: start-up 160 us (VREF settles within 72 us at the slowest corner, and the
+final value moved by 0.12 mV against the 300 us run at ss, 125 C), the slow ramp 1 ms and 160 us
+after it, ripple 60 us and chopmean 400 us with rst_n held low, so that the quick start does not
+run. The solver is KLU, about 15 % faster on this circuit. Compared on the schematic (runs
+`cut-1bf97b6`), one run each: start-up at ss, 125 C 62.19 against 62.00 us, the slow ramp at ss
+17.05 against 17.06 us, the ripple of seeds 1 to 7 at ff at most 0.062 mV (0.071 mV at 100 us in
+run `ci-f1dbc3d`), and the chop mean at tt 0.255 against 0.251 mV.
+
+**Ripple runs that measured the core's settling (runs `cut-1bf97b6`, ff, seeds 1 to 7).** Cut to
+40 us, the ripple bench read 0.31 mV at seed 7 against 0.07 mV at 100 us: the core starts from
+phase A, about 35 mV off its running mean at vbg, and settles with a time constant of about 9
+us, which the straight line does not take off. Starting ga at the mean of the held phases as
+well fixed that on the schematic, but on the extracted core three of five operating points with
+the two initial conditions failed gmin and source stepping, and ngspice's transient operating
+point then left vbgf 50 mV from its initial condition without an error. The bench keeps the one
+initial condition on vbgf and runs 60 us.
+
+**Running mean 0.56 mV with the extracted core (runs `cut-1bf97b6`, chopmean, tt).** The
+schematic gives 0.255 mV, against the 1 mV allowed. The cause is not found. At ngspice's default
+tolerance a variant of the bench, which also started ga at its held-phase mean and whose
+operating point fell back on ngspice's transient operating point, read 0.258 mV on the extracted
+core; the bench keeps reltol at 1e-4 and the one initial condition.
