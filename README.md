@@ -147,9 +147,7 @@ in the documents). `make layout` writes the GDS under build/layout, `make
 drc` and `make lvs` run the sign-off's checks on both cells, and `make pex` extracts them. The
 core's own configuration (kind analog) checks DRC and LVS and runs one row on each cell alone,
 extracted (capacitance only): vbg at the balance point of the core, and the clamp's DC gain in
-each held phase. The rows of the whole circuit still run on the schematic. With both cells
-extracted, each start-up transient ran for more than 24 minutes, past the half hour that the
-sign-off allows a run, so the extracted whole circuit is an open item (signoff/pending).
+each held phase. Every row of the whole circuit runs with both cells extracted as well.
 
 ![Core layout](doc/plots/layout_oshtap_bgr.png)
 
@@ -204,7 +202,7 @@ that must stay saturated, in both held phases, at one point:
     make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7
 
 tb probes devices by their schematic names, which the extracted core does not keep, so it always
-runs on the schematic. The sign-off's own headroom row runs on the gain stage and buffer, and the
+runs on the schematic. The other benches run with the drawn core extracted. The sign-off's own headroom row runs on the gain stage and buffer, and the
 drawn core is held by its function (the clamp's own gain, PSRR, the loop margins).
 
 The tests build the netlists, run pytest, run the whole sign-off and print the open items:
@@ -228,6 +226,10 @@ stops the bench if a node lies outside -0.3 V to vdd + 0.3 V, if vbgf and vbg di
 outside 20 to 250 uA. ngspice otherwise keeps a transient operating point, or a false state of
 the xhigh resistor, without an error. The loop bench breaks each of the three loops between two
 leaves with a series voltage probe and a shunt current probe and combines the two (general
-feedback theorem). The ripple bench starts vbgf at the mean of the two held phases and takes the
-peak to peak of the last ten periods after 50 us, less a straight line. Benches whose logic is
+feedback theorem). The ripple bench starts vbgf at the mean of the two held phases, runs 60 us
+and takes the peak to peak of the last ten periods, less a straight line. The chop-mean bench
+holds rst_n low, so that the quick start stays off, starts vbgf at the held-phase mean as well
+and takes the mean of VREF over 300 to 400 us. The start-up benches run to 160 us after the
+start of the 10 us ramp and to 160 us after the end of the 1 ms ramp, and take the final value
+as the mean of the last ten periods. Benches whose logic is
 clocked run at a reltol of 1e-4, because the kit's flip-flops miscount at ngspice's default.
