@@ -218,7 +218,7 @@ a point. The fix cuts the simulated time that no figure needs, and the whole cir
 extracted core again: start-up 160 us (VREF settles within 72 us at the slowest corner, and the
 final value moved by 0.12 mV against the 300 us run at ss, 125 C), the slow ramp 1 ms and 160 us
 after it, ripple 60 us and chopmean 400 us with rst_n held low, so that the quick start does not
-run. Compared on the schematic (runs `cut-1bf97b6`), one run each: start-up at ss, 125 C 62.19
+run, and the solver is KLU. Compared on the schematic (runs `cut-1bf97b6`), one run each: start-up at ss, 125 C 62.19
 against 62.00 us, the slow ramp at ss 17.05 against 17.06 us, the ripple of seeds 1 to 7 at ff
 at most 0.062 mV (0.071 mV at 100 us in run `ci-f1dbc3d`), and the chop mean at tt 0.255 against
 0.251 mV.
@@ -238,8 +238,13 @@ tolerance a variant of the bench, which also started ga at its held-phase mean a
 operating point fell back on ngspice's transient operating point, read 0.258 mV on the extracted
 core; the bench keeps reltol at 1e-4 and the one initial condition.
 
-**False operating point with the KLU solver (run `ci-10bc710`, mc, tt, seed 2).** KLU solved the
-whole circuit about 15 % faster, but with the extracted core the fourth operating point of seed
-2 (code 0, phase A) converged to vbg = 2.79 V and vbgf = -2.56 V, the xhigh resistor's false
-state, which the guard rejected, so the spread rows had no figure. ngspice's own solver, from
-the same node sets, finds the true point (runs `cut-1bf97b6`), and the sign-off uses it again.
+**False operating points of the extracted core (runs `ci-10bc710` and `ci-1cd87ec`, mc, tt).**
+With the drawn core extracted, the fourth operating point of one mismatch sample (code 0, phase
+A) converged to a false point that the guard rejected, so the spread rows had no figure: seed 2
+with the KLU solver (vbg = 2.79 V, vbgf = -2.56 V) and, on ngspice's own solver, seed 3 (vbg =
+-432 V). Node sets on the filter's inner nodes, a larger iteration limit, source stepping in
+place of gmin stepping and ngspice's transient operating point each failed on at least one of
+the two (runs `cut-1bf97b6`). Node sets on ga, a and b as well took all 20 seeds at tt to the
+true point with KLU, and seeds 1 to 3 with ngspice's own solver; every whole-chip bench with an
+operating point now sets them. KLU stays, since it took a third less time than ngspice's own
+solver over the whole sign-off (131 against 195 CPU-minutes in the two runs).
