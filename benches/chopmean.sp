@@ -12,7 +12,7 @@
 .nodeset v(xchip.xcore.vbgf)=1.0 v(xchip.xcore.vbg)=1.0 v(xchip.xcore.vr12)=1.2 v(xchip.fb)=1.0
 .nodeset v(xchip.xcore.vtapf)={0.4+0.05*code} v(vref)={0.4+0.05*code}
 * the core's gate and emitter nodes as well: without them ngspice's gmin stepping took some
-* mismatch samples of the extracted core to a false point
+* mismatch samples of the extracted core to a false point (see op_checked.inc)
 .nodeset v(xchip.ga)={vdd-0.78} v(xchip.xcore.a)=0.72 v(xchip.xcore.b)=0.72
 .ic v(xchip.xcore.vbgf)={filter_start}
 
@@ -28,14 +28,15 @@ cload vref 0 2p
 
 .control
 set filetype=ascii
-op
+.include op_checked.inc
 write op_a.raw
 let filter_a = v(xchip.xcore.vbgf)
+set filter_a_value = "$&filter_a"
 alterparam phase=1
 reset
-op
+.include op_checked.inc
 write op_b.raw
-let filter_mean = (op1.filter_a + v(xchip.xcore.vbgf)) / 2
+let filter_mean = ($filter_a_value + v(xchip.xcore.vbgf)) / 2
 alterparam filter_start = $&filter_mean
 alterparam phase=0
 alterparam clocked=1

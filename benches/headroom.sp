@@ -5,7 +5,7 @@
 .nodeset v(xchip.xcore.vbgf)=1.0 v(xchip.xcore.vbg)=1.0 v(xchip.xcore.vr12)=1.2 v(xchip.fb)=1.0
 .nodeset v(xchip.xcore.vtapf)={0.4+0.05*code} v(vref)={0.4+0.05*code}
 * the core's gate and emitter nodes as well: without them ngspice's gmin stepping took some
-* mismatch samples of the extracted core to a false point
+* mismatch samples of the extracted core to a false point (see op_checked.inc)
 .nodeset v(xchip.ga)={vdd-0.78} v(xchip.xcore.a)=0.72 v(xchip.xcore.b)=0.72
 
 vsupply supply 0 {vdd}
@@ -24,7 +24,7 @@ let phase_index = 0
 while phase_index < 2
   alterparam phase = $&phase_index
   reset
-  op
+.include op_checked.inc
 .include margins_amps.inc
   write phases.raw
   let phase_index = phase_index + 1

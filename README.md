@@ -224,7 +224,9 @@ two phases where the figure is a level. Each of their operating points first pas
 stops the bench if a node lies outside -0.3 V to vdd + 0.3 V, if vbgf and vbg differ by more than
 0.2 mV, if the core's emitter nodes lie outside 0.40 to 0.95 V, or if the supply current lies
 outside 20 to 250 uA. ngspice otherwise keeps a transient operating point, or a false state of
-the xhigh resistor, without an error. The loop bench breaks each of the three loops between two
+the xhigh resistor, without an error. Where gmin stepping lands on such a false point (vbg more
+than 0.4 V from 1 V, or vbgf more than 1 mV from vbg), a bench solves that point once more by
+source stepping and says so in its log, and the guard judges what comes out. The loop bench breaks each of the three loops between two
 leaves with a series voltage probe and a shunt current probe and combines the two (general
 feedback theorem). The ripple bench starts vbgf at the mean of the two held phases, runs 60 us
 and takes the peak to peak of the last ten periods, less a straight line. The chop-mean bench

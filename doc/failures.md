@@ -218,10 +218,10 @@ a point. The fix cuts the simulated time that no figure needs, and the whole cir
 extracted core again: start-up 160 us (VREF settles within 72 us at the slowest corner, and the
 final value moved by 0.12 mV against the 300 us run at ss, 125 C), the slow ramp 1 ms and 160 us
 after it, ripple 60 us and chopmean 400 us with rst_n held low, so that the quick start does not
-run, and the solver is KLU. Compared on the schematic (runs `cut-1bf97b6`), one run each: start-up at ss, 125 C 62.19
-against 62.00 us, the slow ramp at ss 17.05 against 17.06 us, the ripple of seeds 1 to 7 at ff
-at most 0.062 mV (0.071 mV at 100 us in run `ci-f1dbc3d`), and the chop mean at tt 0.255 against
-0.251 mV.
+run, and the solver is KLU. Compared on the schematic (runs `cut-1bf97b6`), one run each:
+start-up at ss, 125 C 62.19 against 62.00 us, the slow ramp at ss 17.05 against 17.06 us, the
+ripple of seeds 1 to 7 at ff at most 0.062 mV (0.071 mV at 100 us in run `ci-f1dbc3d`), and the
+chop mean at tt 0.255 against 0.251 mV.
 
 **Ripple runs that measured the core's settling (runs `cut-1bf97b6`, ff, seeds 1 to 7).** Cut to
 40 us, the ripple bench read 0.31 mV at seed 7 against 0.07 mV at 100 us: the core starts from
@@ -238,13 +238,17 @@ tolerance a variant of the bench, which also started ga at its held-phase mean a
 operating point fell back on ngspice's transient operating point, read 0.258 mV on the extracted
 core; the bench keeps reltol at 1e-4 and the one initial condition.
 
-**False operating points of the extracted core (runs `ci-10bc710` and `ci-1cd87ec`, mc, tt).**
-With the drawn core extracted, the fourth operating point of one mismatch sample (code 0, phase
-A) converged to a false point that the guard rejected, so the spread rows had no figure: seed 2
-with the KLU solver (vbg = 2.79 V, vbgf = -2.56 V) and, on ngspice's own solver, seed 3 (vbg =
--432 V). Node sets on the filter's inner nodes, a larger iteration limit, source stepping in
-place of gmin stepping and ngspice's transient operating point each failed on at least one of
-the two (runs `cut-1bf97b6`). Node sets on ga, a and b as well took all 20 seeds at tt to the
-true point with KLU, and seeds 1 to 3 with ngspice's own solver; every whole-chip bench with an
-operating point now sets them. KLU stays, since it took a third less time than ngspice's own
-solver over the whole sign-off (131 against 195 CPU-minutes in the two runs).
+**False operating points of the extracted core (runs `ci-10bc710`, `ci-1cd87ec` and
+`ci-c1e24e0`).** With the drawn core extracted, one of the some 350 operating points of each
+sign-off run converged to a false point, with vbg and vbgf volts outside the rails, which the
+guard rejected, so the row had no figure: mc at tt, seed 2 with the KLU solver (vbg = 2.79 V,
+vbgf = -2.56 V) and seed 3 with ngspice's own solver (vbg = -432 V); then, with node sets on ga,
+a and b, which took all 20 mc seeds to the true point, taps at ff, code 3 (vbg = 2.85 V). Node
+sets on the filter's inner nodes, a larger iteration limit and ngspice's transient operating
+point each failed on at least one of these cases, and source stepping alone on another seed
+(runs `cut-1bf97b6`). Every whole-chip bench with an operating point now keeps the node sets and
+solves each point once more by source stepping where gmin stepping lands on a false point (vbg
+more than 0.4 V from 1 V, or vbgf more than 1 mV from vbg), and says so in its log; an AC
+analysis that follows keeps the same option, so that its own operating point is the same. The
+taps case then gives its true VREF. KLU stays, since it took a third less time than ngspice's
+own solver over the whole sign-off (131 against 195 CPU-minutes in the first two runs).
