@@ -52,43 +52,48 @@ not.
 
 ## Results
 
-The rows of the whole circuit run on the schematic netlists (xschem, with junction areas, and
-with estimated wire loads in every leaf but the two drawn cells, which are checked extracted in
-the core's own configuration). Each figure names its run, and the runs are listed below the
-table. Figures at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and
-ff (1.98 V, 125 C, res and cap low). Run `ci-f1dbc3d` had not finished every row when this table
-was written, so the rows that it had not reached still give the figure of `ci-5afc72f`, which ran
-the circuit before the corners were closed.
+Every row of the whole circuit runs with the drawn core, oshtap_bgr and oshtap_clamp, extracted
+from its layout (capacitance only), and with the other leaves on their schematic netlists
+(xschem, with junction areas and estimated wire loads) and the logic as kit cells. The sign-off's
+table calls these figures "met on the schematic", since five cells run from their netlists; its
+note names those five. Figures at all three corners are the worst of tt, ss (1.62 V, -40 C, res
+and cap high) and ff (1.98 V, 125 C, res and cap low). All figures below come from run
+`ci-da21e70`, except the last column, which gives the worst figure of the crossing run
+`crossings-d41231c` (schematic, core included) where that run has the row.
 
-| Row | Figure | Limit | Result | Where (worst) | Run |
+| Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
 |---|---|---|---|---|---|
-| spread_code7 | 3-sigma spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.22 % (3-sigma 0.67 %) | tt, 20 seeds | ci-f1dbc3d |
-| spread_code0 | 3-sigma spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.28 % (3-sigma 0.83 %) | tt, 20 seeds | ci-f1dbc3d |
-| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.22 % | tt, 20 seeds | ci-f1dbc3d |
-| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.6 ppm/C | ff (23.1 at tt) | ci-f1dbc3d |
-| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.9 dB | ff | ci-f1dbc3d |
-| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.0 dB | ff | ci-f1dbc3d |
-| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.071 mV | ff, seed 7 | ci-f1dbc3d |
-| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 70.5 us | ss, 125 C | ci-5afc72f |
-| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.6 us | ss | ci-5afc72f |
-| chop_mean | running mean against held-phase mean | at most 1 mV | 0.168 mV | tt | ci-5afc72f |
-| supply_current | supply current, chopper running | at most 120 uA | 81.4 uA | tt | ci-5afc72f |
-| taps_typical | tap error, every code | at most 1 % | 0.229 % at its worst crossing | tt | crossings-d41231c |
-| taps_corners | tap error, every code | at most 2 % | 0.284 % at its worst crossing | ff, 1.62 V, -40 C | crossings-d41231c |
-| pm_clamp | phase margin, core loop | at least 45 deg | 92.8 deg at its worst crossing | ff, res and cap high | crossings-d41231c |
-| pm_gain | phase margin, gain stage | at least 45 deg | 73.1 deg at its worst crossing | ff, 1.62 V | crossings-d41231c |
-| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 68.2 deg at its worst crossing | ss, res and cap low, 125 C | crossings-d41231c |
-| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 23.7 us, missed | tt | ci-5afc72f |
-| logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | ci-5afc72f |
-| logic_reset | outputs unknown after reset | 0 | 0 | Icarus | ci-5afc72f |
-| duty_mean | running against held mean at 49 and 51 % duty (project row) | at most 1 mV | 0.372 mV | tt, seeds 1 to 3 | ci-5afc72f |
-| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 11.6 mV | tt, seeds 1 to 3 | ci-5afc72f |
-| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 104.2 mV over every block (tb) at its worst crossing | ss, res and cap low, 125 C, 1.98 V | crossings-d41231c |
-| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.1 dB at its worst crossing | ss, 1.98 V, -40 C | crossings-d41231c |
-| model_agreement | model against transistors | at most 3 mV | not built yet |  |  |
-| flow_setup, flow_hold, flow_route | routed logic: slack and violations |  | not built yet |  |  |
+| spread_code7 | spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.19 % (3-sigma 0.58 %) | tt, 20 seeds | |
+| spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.23 % (3-sigma 0.70 %) | tt, 20 seeds | |
+| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.19 % | tt, 20 seeds | |
+| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.6 ppm/C | ff (23.1 at tt, 23.3 at ss) | |
+| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.5 dB | ff | 61.1 dB (ss, 1.98 V, -40 C) |
+| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.1 dB | ff | 33.0 dB (ff) |
+| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.071 mV | ss, seed 6 | |
+| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 72.0 us | ss, 125 C | 53.5 us (mixed corners) |
+| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 19.8 us | ss | |
+| chop_mean | running mean against held-phase mean | at most 1 mV | 0.555 mV | tt | |
+| supply_current | supply current, chopper running | at most 120 uA | 82.1 uA | tt | |
+| taps_typical | tap error, every code | at most 1 % | 0.182 % | tt, code 0 | 0.229 % |
+| taps_corners | tap error, every code | at most 2 % | 0.182 % | tt, code 0 | 0.284 % (ff, 1.62 V, -40 C) |
+| pm_clamp | phase margin, core loop | at least 45 deg | 93.1 deg | ff | 92.8 deg (ff, res and cap high) |
+| pm_gain | phase margin, gain stage | at least 45 deg | 73.3 deg | ff | 73.1 deg (ff, 1.62 V) |
+| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 69.2 deg | ff | 68.2 deg (ss, res and cap low, 125 C) |
+| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 23.8 us, missed | tt | |
+| logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | |
+| logic_reset | outputs unknown after reset | 0 | 0 | Icarus | |
+| duty_mean | running against held mean at 49 and 51 % duty (project row) | at most 1 mV | 0.702 mV | tt, 49 %, seed 3 | |
+| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 24.1 mV | tt, seeds 1 to 3 | |
+| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 160.3 mV | ff, code 0, 125 C, 1.98 V | 104.2 mV over every block (tb) |
+| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 62.4 dB | ss, 125 C | 61.1 dB (ss, -40 C, 1.98 V: the crossing run swept both supplies) |
+| model_agreement | model against transistors | at most 3 mV | not built yet | | |
+| flow_setup, flow_hold, flow_route | routed logic: slack and violations | | not built yet | | |
 
-The drawn core's own configuration (run `ci-f1dbc3d`, `signoff run signoff/oshtap_core.toml`):
+The spread is drawn on the extracted core, whose devices draw their own mismatch, so its seeds
+are not the schematic's: the duty runs of seeds 1 to 3, for one, carry a held-phase split of
+24.1 mV (sigma) here against 15.5 mV on the schematic (runs `cut-1bf97b6`).
+
+The drawn core's own configuration (run `ci-da21e70`, `signoff run signoff/oshtap_core.toml`):
 DRC clean in the kit's KLayout deck and in Magic's full rules for both cells, LVS matched, vbg at
 the core's balance point and the clamp's DC gain (at least 70 dB in each held phase) met at tt,
 ss and ff on the extracted cells, and the layout fault caught by LVS (SIGNOFF PASS). The core is
@@ -98,6 +103,9 @@ Other runs named in this project's documents:
 
 | Run | What was run |
 |---|---|
+| `ci-da21e70` | `bash .ci/run` in a fresh clone of commit da21e70 beside a copy of the shared folder, with an empty HOME: rc 0 in 22 minutes on 8 cores, the core's configuration SIGNOFF PASS, the whole circuit SIGNOFF OPEN with only the model's and the flow's rows open |
+| `ci-10bc710`, `ci-1cd87ec`, `ci-c1e24e0` | the same on commits 10bc710, 1cd87ec and c1e24e0; each failed on one false operating point of the extracted core (see the design failures), and 1cd87ec, on ngspice's own solver, took 31 minutes |
+| `cut-1bf97b6` | `signoff sim` runs, one bench at one corner, that compared the shortened transients with the old ones on the schematic of commit 1bf97b6 and timed them on the extracted core, and the operating-point trials on the extracted core (mc at tt, taps at ff) |
 | `ci-f1dbc3d` | `bash .ci/run` in a fresh clone of commit f1dbc3d beside a copy of the shared folder, with an empty HOME |
 | `ci-a1f19d3` | the same on commit a1f19d3, with both drawn cells extracted in the whole circuit; stopped after the start-up transients had run 24 minutes |
 | `crossings-d41231c` | `make crossings` on commit d41231c: tb, psrr, loop and taps at five corners, both supply ends and both temperature ends, and start-up at the two mixed corners, on the schematic (tables in the documents under Crossings) |
@@ -109,6 +117,25 @@ Other runs named in this project's documents:
 | `review-5afc72f` | `scripts/review_runs.sh` (as committed next) on the circuit of commit 5afc72f: the design review's findings 3, 5, 6 and 7 on test copies |
 | `tb-ss-5afc72f` | `make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7`, commit 5afc72f |
 | `tb-ff-5afc72f` | `make tb CORNER=ff VDD=1.98 TEMP=125 CODE=0`, commit 5afc72f: 119.3 uA of supply current, 0.7 uA under the limit that the specification sets at typical |
+
+## What the sign-off costs
+
+Run `ci-da21e70` took 22 minutes from clone to verdict on 8 cores (AMD EPYC, 8 MB L3). Of these
+the whole circuit took 21 minutes of wall time for 136 CPU-minutes of ngspice, each run on one
+thread, and the core's configuration under a minute. The long runs, with the drawn
+core extracted, while eight shared the machine:
+
+| Bench | Runs | Simulated time | Longest run | All runs |
+|---|---|---|---|---|
+| ripple | 60 (20 seeds at each corner) | 60 us | 1.0 min | 53 min |
+| startup | 6 (both temperature ends at each corner) | 160 us, reltol 1e-4 | 6.9 min | 33 min |
+| startslow | 3 | 1.16 ms, reltol 1e-4 | 6.8 min | 19 min |
+| duty | 6 (seeds 1 to 3 at 49 and 51 %) | 100 us | 1.8 min | 10 min |
+| chopmean | 1 | 400 us, reltol 1e-4 | 8.9 min | 9 min |
+| the other eight benches | 85 | operating points, AC, DC sweeps, short transients | 1.5 min | 12 min |
+
+The planted faults rerun the taps row at every corner, 18 s in all. On 2 cores the 136
+CPU-minutes would take about 70 minutes.
 
 ## Crossings
 
@@ -202,8 +229,9 @@ that must stay saturated, in both held phases, at one point:
     make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7
 
 tb probes devices by their schematic names, which the extracted core does not keep, so it always
-runs on the schematic. The other benches run with the drawn core extracted. The sign-off's own headroom row runs on the gain stage and buffer, and the
-drawn core is held by its function (the clamp's own gain, PSRR, the loop margins).
+runs on the schematic. The other benches run with the drawn core extracted. The sign-off's own
+headroom row runs on the gain stage and buffer, and the drawn core is held by its function (the
+clamp's own gain, PSRR, the loop margins).
 
 The tests build the netlists, run pytest, run the whole sign-off and print the open items:
 

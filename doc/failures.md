@@ -213,15 +213,15 @@ below.
 **Whole circuit too slow with the core extracted (run `ci-a1f19d3`, stopped).** With both drawn
 cells extracted in every row of the whole circuit, each 300 us start-up transient was still
 running after 24 minutes on 8 cores, against about 9 minutes for 400 us on the schematic, and
-the sign-off allows a run 30 minutes. The extraction costs 1.3 to 1.5 times the schematic's time
-a point. The fix cuts the simulated time that no figure needs, and the whole circuit runs on the
-extracted core again: start-up 160 us (VREF settles within 72 us at the slowest corner, and the
-final value moved by 0.12 mV against the 300 us run at ss, 125 C), the slow ramp 1 ms and 160 us
-after it, ripple 60 us and chopmean 400 us with rst_n held low, so that the quick start does not
-run, and the solver is KLU. Compared on the schematic (runs `cut-1bf97b6`), one run each:
-start-up at ss, 125 C 62.19 against 62.00 us, the slow ramp at ss 17.05 against 17.06 us, the
-ripple of seeds 1 to 7 at ff at most 0.062 mV (0.071 mV at 100 us in run `ci-f1dbc3d`), and the
-chop mean at tt 0.255 against 0.251 mV.
+the sign-off allows a run 30 minutes. The fix cuts the simulated time that no figure needs, and
+the whole circuit runs on the extracted core again: start-up 160 us (VREF settles within 72 us
+at the slowest corner, and the final value moved by 0.12 mV against the 300 us run at ss, 125
+C), the slow ramp 1 ms and 160 us after it, ripple 60 us and chopmean 400 us with rst_n held
+low, so that the quick start does not run, and the solver is KLU. Compared on the schematic
+(runs `cut-1bf97b6`), one run each: start-up at ss, 125 C 62.19 against 62.00 us, the slow ramp
+at ss 17.05 against 17.06 us, the ripple of seeds 1 to 7 at ff at most 0.062 mV (0.071 mV at 100
+us in run `ci-f1dbc3d`), and the chop mean at tt 0.255 against 0.251 mV. With the core extracted, the whole
+CI then took 22 minutes on 8 cores (run `ci-da21e70`).
 
 **Ripple runs that measured the core's settling (runs `cut-1bf97b6`, ff, seeds 1 to 7).** Cut to
 40 us, the ripple bench read 0.31 mV at seed 7 against 0.07 mV at 100 us: the core starts from
