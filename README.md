@@ -104,6 +104,7 @@ Other runs named in this project's documents:
 | Run | What was run |
 |---|---|
 | `ci-da21e70` | `bash .ci/run` in a fresh clone of commit da21e70 beside a copy of the shared folder, with an empty HOME: rc 0 in 22 minutes on 8 cores, the core's configuration SIGNOFF PASS, the whole circuit SIGNOFF OPEN with only the model's and the flow's rows open |
+| `ci-3234365` | the same on commit 3234365, which adds this table and comments: rc 0 in 22 minutes, with the same sign-off table as `ci-da21e70` |
 | `ci-10bc710`, `ci-1cd87ec`, `ci-c1e24e0` | the same on commits 10bc710, 1cd87ec and c1e24e0; each failed on one false operating point of the extracted core (see the design failures), and 1cd87ec, on ngspice's own solver, took 31 minutes |
 | `cut-1bf97b6` | `signoff sim` runs, one bench at one corner, that compared the shortened transients with the old ones on the schematic of commit 1bf97b6 and timed them on the extracted core, and the operating-point trials on the extracted core (mc at tt, taps at ff) |
 | `ci-f1dbc3d` | `bash .ci/run` in a fresh clone of commit f1dbc3d beside a copy of the shared folder, with an empty HOME |
