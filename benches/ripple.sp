@@ -2,11 +2,7 @@
 .include ../spice/oshtap.spice
 .include pins.sp
 .param code=7 phase=0 clocked=0 filter_start=1.0
-.nodeset v(xchip.xcore.vbgf)=1.0 v(xchip.xcore.vbg)=1.0 v(xchip.xcore.vr12)=1.2 v(xchip.fb)=1.0
-.nodeset v(xchip.xcore.vtapf)={0.4+0.05*code} v(vref)={0.4+0.05*code}
-* the core's gate and emitter nodes as well: without them ngspice's gmin stepping took some
-* mismatch samples of the extracted core to a false point (see op_checked.inc)
-.nodeset v(xchip.ga)={vdd-0.78} v(xchip.xcore.a)=0.72 v(xchip.xcore.b)=0.72
+.include nodesets.sp
 .ic v(xchip.xcore.vbgf)={filter_start}
 
 vsupply supply 0 {vdd}

@@ -180,9 +180,21 @@ def transient(run, name, vector="v(vref)"):
     return plot["time"], plot[vector], plot
 
 
+def check_filter_start(plot, phase_a, phase_b, tolerance=1e-3):
+    """A chopped transient starts vbgf at the held-phase mean by an initial condition, which
+    ngspice's transient operating point can leave without an error."""
+    vbgf = f"v({CHIP}vbgf)"
+    held = (scalar(phase_a, vbgf) + scalar(phase_b, vbgf)) / 2
+    start = float(plot[vbgf][0])
+    if abs(start - held) > tolerance:
+        raise BenchError(f"vbgf starts at {start:.5f} V, {abs(start - held) * 1e3:.2f} mV from the held-phase mean "
+                         f"{held:.5f} V that its initial condition sets")
+
+
 def ripple(run):
     phase_a, phase_b = held_phases(run, "op_")
     time, vref, plot = transient(run, "ripple.raw")
+    check_filter_start(plot, phase_a, phase_b)
     run.figure("ripple_pp_mv", measure.ripple_pp(time, vref, CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
     run.figure("vbg_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbg)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
     run.figure("vbgf_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbgf)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
@@ -193,7 +205,8 @@ def ripple(run):
 def chopmean(run):
     phase_a, phase_b = held_phases(run, "op_")
     held = (scalar(phase_a, "v(vref)") + scalar(phase_b, "v(vref)")) / 2
-    time, vref, _ = transient(run, "chopmean.raw")
+    time, vref, plot = transient(run, "chopmean.raw")
+    check_filter_start(plot, phase_a, phase_b)
     running = measure.period_mean(time, vref, CLOCK_PERIOD, periods=50, earliest=300e-6)
     run.figure("held_mean", held)
     run.figure("running_mean", running)
@@ -206,7 +219,8 @@ def duty(run):
     phase_a, phase_b = held_phases(run, "op_")
     vbg = f"v({CHIP}vbg)"
     held = (scalar(phase_a, vbg) + scalar(phase_b, vbg)) / 2
-    time, running, _ = transient(run, "duty.raw", vbg)
+    time, running, plot = transient(run, "duty.raw", vbg)
+    check_filter_start(plot, phase_a, phase_b)
     mean = measure.period_mean(time, running, CLOCK_PERIOD, periods=10, earliest=50e-6)
     vref_per_vbg = measure.ideal_tap(run.code_value()) / NOMINAL_VBG
     run.figure("mean_error_mv", abs(mean - held) * vref_per_vbg * 1e3)

@@ -140,3 +140,26 @@ def test_headroom_without_margins_fails(tmp_path, capsys):
 def test_headroom_with_one_phase_fails(tmp_path, capsys):
     write(tmp_path / "phases.raw", [("Operating Point", {**operating_point(), "margin_gain_xm6": 0.2})])
     assert run("headroom", tmp_path) == 1
+
+
+def ripple_files(folder, filter_start):
+    """Held phases with vbgf at 0.99 and 1.01 V, and a 60 us run whose vbgf starts at filter_start."""
+    op(folder, "op_a.raw", **{"v(vref)": 0.74, f"v({TOP}vbg)": 0.99, f"v({TOP}vbgf)": 0.99})
+    op(folder, "op_b.raw", **{"v(vref)": 0.76, f"v({TOP}vbg)": 1.01, f"v({TOP}vbgf)": 1.01})
+    time = np.linspace(0, 60e-6, 6001)
+    triangle = np.abs((time / 2e-6) % 1 - 0.5) - 0.25
+    vbgf = 1.0 + (filter_start - 1.0) * np.exp(-time / 80e-6) + 20e-6 * triangle
+    write(folder / "ripple.raw", [("Transient Analysis", {"time": time, "v(vref)": 0.75 * vbgf,
+                                                           f"v({TOP}vbg)": 1.0 + 4e-3 * triangle, f"v({TOP}vbgf)": vbgf})])
+
+
+def test_ripple_started_at_the_held_mean_is_measured(tmp_path, capsys):
+    ripple_files(tmp_path, 1.0)
+    assert run("ripple", tmp_path) == 0
+    assert figures(capsys)["ripple_pp_mv"] == pytest.approx(0.75 * 20e-3 * 0.5, rel=0.05)
+
+
+def test_ripple_whose_filter_left_its_initial_condition_fails(tmp_path, capsys):
+    ripple_files(tmp_path, 0.95)
+    assert run("ripple", tmp_path) == 1
+    assert "initial condition" in capsys.readouterr().err

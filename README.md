@@ -248,19 +248,22 @@ lvs pex` (the drawn core, see above) and `make crossings` (see Crossings). `make
 
 Every bench instantiates the whole chip, with vdd through 1 ohm, clk through 50 ohm with 2 ns
 edges, code and rst_n through 1 kohm and 2 pF at vref. DC and AC benches hold clk low (phase A)
-and high (phase B), hold rst_n low so that the flip-flops are in reset, and print the mean of the
-two phases where the figure is a level. Each of their operating points first passes a guard that
-stops the bench if a node lies outside -0.3 V to vdd + 0.3 V, if vbgf and vbg differ by more than
-0.2 mV, if the core's emitter nodes lie outside 0.40 to 0.95 V, or if the supply current lies
-outside 20 to 250 uA. ngspice otherwise keeps a transient operating point, or a false state of
-the xhigh resistor, without an error. Where gmin stepping lands on such a false point (vbg more
-than 0.4 V from 1 V, or vbgf more than 1 mV from vbg), a bench solves that point once more by
-source stepping and says so in its log, and the guard judges what comes out. The loop bench breaks each of the three loops between two
-leaves with a series voltage probe and a shunt current probe and combines the two (general
-feedback theorem). The ripple bench starts vbgf at the mean of the two held phases, runs 60 us
-and takes the peak to peak of the last ten periods, less a straight line. The chop-mean bench
-holds rst_n low, so that the quick start stays off, starts vbgf at the held-phase mean as well
-and takes the mean of VREF over 300 to 400 us. The start-up benches run to 160 us after the
-start of the 10 us ramp and to 160 us after the end of the 1 ms ramp, and take the final value
-as the mean of the last ten periods. Benches whose logic is
-clocked run at a reltol of 1e-4, because the kit's flip-flops miscount at ngspice's default.
+and high (phase B), hold rst_n low so that the flip-flops are in reset, and print the mean of
+the two phases where the figure is a level. Each of their operating points first passes a guard
+that stops the bench if a node lies outside -0.3 V to vdd + 0.3 V, if vbgf and vbg differ by
+more than 0.2 mV, if the core's emitter nodes lie outside 0.40 to 0.95 V, or if the supply
+current lies outside 20 to 250 uA. ngspice otherwise keeps a transient operating point, or a
+false state of the xhigh resistor, without an error. Where gmin stepping lands on such a false
+point (vbg more than 0.4 V from 1 V, or vbgf more than 1 mV from vbg), a bench solves that point
+once more by source stepping and says so in its log, and the guard judges what comes out. The
+chopped benches stop where vbgf does not start within 1 mV of the held-phase mean that their
+initial condition sets, since ngspice's transient operating point can leave it without an error.
+The loop bench breaks each of the three loops between two leaves with a series voltage probe and
+a shunt current probe and combines the two (general feedback theorem). The ripple bench starts
+vbgf at the mean of the two held phases, runs 60 us and takes the peak to peak of the last ten
+periods, less a straight line. The chop-mean bench holds rst_n low, so that the quick start
+stays off, starts vbgf at the held-phase mean as well and takes the mean of VREF over 300 to 400
+us. The start-up benches run to 160 us after the start of the 10 us ramp and to 160 us after the
+end of the 1 ms ramp, and take the final value as the mean of the last ten periods. Benches
+whose logic is clocked run at a reltol of 1e-4, because the kit's flip-flops miscount at
+ngspice's default.

@@ -220,8 +220,8 @@ C), the slow ramp 1 ms and 160 us after it, ripple 60 us and chopmean 400 us wit
 low, so that the quick start does not run, and the solver is KLU. Compared on the schematic
 (runs `cut-1bf97b6`), one run each: start-up at ss, 125 C 62.19 against 62.00 us, the slow ramp
 at ss 17.05 against 17.06 us, the ripple of seeds 1 to 7 at ff at most 0.062 mV (0.071 mV at 100
-us in run `ci-f1dbc3d`), and the chop mean at tt 0.255 against 0.251 mV. With the core extracted, the whole
-CI then took 22 minutes on 8 cores (run `ci-da21e70`).
+us in run `ci-f1dbc3d`), and the chop mean at tt 0.255 against 0.251 mV. With the core
+extracted, the whole CI then took 22 minutes on 8 cores (run `ci-da21e70`).
 
 **Ripple runs that measured the core's settling (runs `cut-1bf97b6`, ff, seeds 1 to 7).** Cut to
 40 us, the ripple bench read 0.31 mV at seed 7 against 0.07 mV at 100 us: the core starts from
@@ -230,7 +230,9 @@ us, which the straight line does not take off. Starting ga at the mean of the he
 well fixed that on the schematic, but on the extracted core three of five operating points with
 the two initial conditions failed gmin and source stepping, and ngspice's transient operating
 point then left vbgf 50 mV from its initial condition without an error. The bench keeps the one
-initial condition on vbgf and runs 60 us.
+initial condition on vbgf and runs 60 us. The ripple, duty and chop-mean posts now stop a run
+whose vbgf starts more than 1 mV from the held-phase mean; in run `ci-3234365` the 61 ripple and
+chop-mean runs started within 6 uV of it.
 
 **Running mean 0.56 mV with the extracted core (runs `cut-1bf97b6`, chopmean, tt).** The
 schematic gives 0.255 mV, against the 1 mV allowed. The cause is not found. At ngspice's default
