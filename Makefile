@@ -20,7 +20,7 @@ TEMP ?=
 AT := code=$(CODE)
 TB_AT := --at code=$(CODE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlists schematics tb mc psrr ripple crossings test pytest signoff pending clean \
+.PHONY: all netlists schematics tb mc psrr ripple noise crossings test pytest signoff pending clean \
 	layout drc lvs pex model datasheet
 
 all: netlists
@@ -59,6 +59,10 @@ psrr: netlists
 
 ripple: netlists
 	signoff sim $(CONFIG) ripple --corner $(CORNER) --samples $(SEEDS) --out build/ripple
+
+# output noise in each held phase, an estimate from .noise (see the datasheet)
+noise: netlists layout
+	signoff sim $(CONFIG) noise --corner $(CORNER) --at code=$(CODE) --out build/noise
 
 # every process corner and both passive corners at both ends of supply and temperature, once,
 # on the schematic, since tb probes devices by their schematic names

@@ -154,3 +154,20 @@ def settling_time(times, values, final, tolerance, start=0.0):
     share = (outside_value - edge) / (outside_value - inside_value) if outside_value != inside_value else 1.0
     entry = times[last] + share * (times[last + 1] - times[last])
     return float(entry - start)
+
+
+def rms_noise(frequencies, density, low, high, points=2000):
+    """RMS of a noise density (per root hertz) from low to high, integrated on a fine log grid."""
+    frequencies, density = _arrays(frequencies, density)
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise MeasureError("frequencies must be positive and rise")
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise MeasureError(f"{low:g} to {high:g} Hz is outside the sweep {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+
+    # the density squared is interpolated in log-log, where 1/f and flat parts are straight lines
+    grid = np.logspace(np.log10(low), np.log10(high), points)
+    power = np.maximum(density, 1e-30) ** 2
+    power_grid = 10 ** np.interp(np.log10(grid), np.log10(frequencies), np.log10(power))
+    return float(np.sqrt(integrate.trapezoid(power_grid, grid)))

@@ -254,8 +254,42 @@ def codestep(run):
     run.figure("t_settle_us", measure.settling_time(time, vref, final, 0.001, start=10e-6) * 1e6)
 
 
+# bands of the output noise: the low-frequency band of a reference, and the regulator's band
+NOISE_BANDS = {"0p1_10hz": (0.1, 10.0), "10hz_100khz": (10.0, 1e5)}
+
+
+def clamp_flicker(spectrum):
+    """Flicker noise of the clamp's devices at VREF. The running chopper moves it to the clock
+    frequency and its odd harmonics, where the filter takes it out."""
+    names = [name for name in spectrum.data if f".{CHIP}xclamp." in name and name.endswith(".1overf")]
+    if not names:
+        raise BenchError("the noise run wrote no flicker share of the clamp's devices")
+    return np.sqrt(sum(np.abs(spectrum[name]) ** 2 for name in names))
+
+
+def noise(run):
+    """Output noise at VREF, the worse held phase. A held phase leaves the clamp's flicker noise
+    unchopped, so a second figure takes it out as an estimate of the running chopper."""
+    held_phases(run, "op_")
+    worst = {}
+    for phase in "ab":
+        spectrum = run.plot(f"noise_{phase}.raw")
+        frequency = np.real(spectrum["frequency"])
+        held = np.abs(spectrum["onoise_spectrum"])
+        chopped = np.sqrt(np.maximum(held ** 2 - clamp_flicker(spectrum) ** 2, 0.0))
+        for kind, density in (("held", held), ("chopped", chopped)):
+            for label, (low, high) in NOISE_BANDS.items():
+                key = f"{kind}_{label}_uv"
+                worst[key] = max(worst.get(key, 0.0), measure.rms_noise(frequency, density, low, high) * 1e6)
+            key = f"{kind}_1khz_nv"
+            at_1khz = 10 ** np.interp(3.0, np.log10(frequency), np.log10(np.maximum(density, 1e-30))) * 1e9
+            worst[key] = max(worst.get(key, 0.0), at_1khz)
+    for key, value in worst.items():
+        run.figure(key, value)
+
+
 BENCHES = {function.__name__: function for function in
-           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep)}
+           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise)}
 
 
 def main(argv, environment=os.environ):

@@ -158,3 +158,16 @@ def test_tap_error_is_positive_on_both_sides():
 def test_unequal_lengths_fail():
     with pytest.raises(measure.MeasureError):
         measure.ripple_pp([0, 1, 2], [0, 1], 1.0, periods=1)
+
+
+def test_rms_noise_of_white_and_flicker_densities():
+    frequency = np.logspace(-1, 6, 71)
+    assert measure.rms_noise(frequency, np.full_like(frequency, 10e-9), 10, 1e5) == pytest.approx(10e-9 * np.sqrt(1e5 - 10), rel=1e-6)
+    flicker = 1e-6 / np.sqrt(frequency)
+    assert measure.rms_noise(frequency, flicker, 0.1, 10) == pytest.approx(np.sqrt(1e-12 * np.log(100)), rel=1e-5)
+
+
+def test_rms_noise_outside_the_sweep_fails():
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.rms_noise(frequency, np.ones_like(frequency), 0.1, 10)

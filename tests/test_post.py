@@ -163,3 +163,35 @@ def test_ripple_whose_filter_left_its_initial_condition_fails(tmp_path, capsys):
     ripple_files(tmp_path, 0.95)
     assert run("ripple", tmp_path) == 1
     assert "initial condition" in capsys.readouterr().err
+
+
+def noise_spectrum(folder, phase, white, clamp_flicker_at_1hz):
+    frequency = np.logspace(-1, 6, 36)
+    flicker = clamp_flicker_at_1hz / np.sqrt(frequency)
+    write(folder / f"noise_{phase}.raw", [("Noise Spectral Density Curves", {
+        "frequency": frequency, "onoise_spectrum": np.sqrt(white ** 2 + flicker ** 2),
+        f"onoise.m.{TOP}xclamp.x1.msky130_fd_pr__nfet_01v8.1overf": flicker})])
+
+
+def test_noise_takes_the_worse_phase_and_removes_the_clamp_flicker(tmp_path, capsys):
+    op(tmp_path, "op_a.raw")
+    op(tmp_path, "op_b.raw")
+    noise_spectrum(tmp_path, "a", 100e-9, 10e-6)
+    noise_spectrum(tmp_path, "b", 200e-9, 10e-6)
+    assert run("noise", tmp_path) == 0
+    found = figures(capsys)
+    assert found["chopped_10hz_100khz_uv"] == pytest.approx(200e-9 * np.sqrt(1e5 - 10) * 1e6, rel=1e-3)
+    assert found["chopped_1khz_nv"] == pytest.approx(200, rel=1e-3)
+    held = np.sqrt((200e-9) ** 2 * 9.9 + (10e-6) ** 2 * np.log(100)) * 1e6
+    assert found["held_0p1_10hz_uv"] == pytest.approx(held, rel=1e-3)
+
+
+def test_noise_without_the_clamp_share_fails(tmp_path, capsys):
+    op(tmp_path, "op_a.raw")
+    op(tmp_path, "op_b.raw")
+    frequency = np.logspace(-1, 6, 36)
+    for phase in "ab":
+        write(tmp_path / f"noise_{phase}.raw", [("Noise Spectral Density Curves", {
+            "frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-7)})])
+    assert run("noise", tmp_path) == 1
+    assert "clamp" in capsys.readouterr().err
