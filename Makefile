@@ -21,7 +21,7 @@ AT := code=$(CODE)
 TB_AT := --at code=$(CODE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: all netlists schematics tb mc psrr ripple noise crossings test pytest signoff pending clean \
-	layout drc lvs pex model datasheet
+	layout drc lvs pex model datasheet record-mc
 
 all: netlists
 
@@ -49,15 +49,15 @@ $(CTRL): build/ctrl/oshtap_ctrl.json scripts/ctrl_netlist.py
 tb: netlists
 	signoff sim $(CONFIG) tb --corner $(CORNER) $(TB_AT) --schematic
 
-mc: netlists
+mc: netlists layout
 	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS) --out build/mc
 	$(PYTHON) -m oshtap.spread build/mc/spec/mc vref_code7 vbg_code7 split_code7_mv vref_code0
 
-psrr: netlists
+psrr: netlists layout
 	signoff sim $(CONFIG) psrr --corner $(CORNER) --at code=$(CODE) --out build/psrr
 	$(PYTHON) -m oshtap.plots psrr build/psrr/spec/psrr doc/plots/psrr_$(CORNER)_code$(CODE).png
 
-ripple: netlists
+ripple: netlists layout
 	signoff sim $(CONFIG) ripple --corner $(CORNER) --samples $(SEEDS) --out build/ripple
 
 # output noise in each held phase, an estimate from .noise (see the datasheet)
@@ -120,8 +120,27 @@ lvs: layout netlists
 pex: layout netlists
 	signoff extract $(CORE) oshtap_bgr oshtap_clamp
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# the datasheet, from the last sign-off's tables and runs; a clone without them runs the sign-off first
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+RUN ?= signoff-$(COMMIT)
+SIGNOFF_VALUES := build/signoff/oshtap/spec/values.csv
+
+$(SIGNOFF_VALUES):
+	$(MAKE) signoff
+
+datasheet: $(SIGNOFF_VALUES) noise
+	$(PYTHON) -m oshtap.datasheet --run $(RUN) --noise-run noise-$(COMMIT)
+
+# a mismatch run too long for CI, recorded for the datasheet (make record-mc SEEDS=100)
+JOBS ?= 4
+record-mc: netlists layout
+	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS) -j $(JOBS) --out build/mc_record
+	@mkdir -p doc/records
+	$(PYTHON) -m oshtap.spread build/mc_record/spec/mc vref_code7 vref_code0 vbg_code7 \
+		--record doc/records/mismatch.md mc$(SEEDS)-$(COMMIT)
 
 clean:
 	rm -rf build

@@ -254,3 +254,26 @@ more than 0.4 V from 1 V, or vbgf more than 1 mV from vbg), and says so in its l
 analysis that follows keeps the same option, so that its own operating point is the same. The
 taps case then gives its true VREF. KLU stays, since it took a third less time than ngspice's
 own solver over the whole sign-off (131 against 195 CPU-minutes in the first two runs).
+
+## Code-step settling
+
+**A code step settles in 23.8 us against the stretch of 2 us (run `ci-da21e70`).** A step from
+code 0 to code 7 moves VREF by 350 mV, and 0.1 % of the final value is 0.75 mV, so the RF2/CF2
+low-pass before the buffer must settle through ln(350/0.75), about 6.1 time constants. Its time
+constant is CF2 (16 pF) times RF2 (200 kohm) plus the tap's own source resistance (56 kohm at tap
+15), about 4.1 us, which gives the 24 us seen. Three attempts on copies of the ladder's netlist
+(run `codestep-1a625f0`: the codestep bench at tt and psrr at tt, ss and ff with both supply and
+temperature ends, core extracted) show that no fixed low-pass meets both the stretch and PSRR at
+1 MHz:
+
+| Attempt | RF2 | CF2 | Code step at tt | PSRR at 1 MHz, worst |
+|---|---|---|---|---|
+| now | 200 kohm | 16 pF | 23.8 us | 33.1 dB (ff) |
+| 1 | 50 kohm | 16 pF | 8.7 us | 25.3 dB (ff) |
+| 2 | 50 kohm | 3.2 pF | 2.07 us | 12.0 dB (ff), below the limit of 20 dB |
+| 3 | none | 1.6 pF | 1.07 us | 6.2 dB (ff), below the limit of 20 dB |
+
+The low-pass is what makes PSRR at 1 MHz, so a 2 us step needs a pole near 500 kHz, where it no
+longer rejects 1 MHz. The stretch needs a code-change mode that shorts RF2 and drives CF2 from a
+low impedance for one clock period after a code change, which is beyond this specification. The
+design keeps 200 kohm and 16 pF, and the row stays listed as missed with 23.8 us.
