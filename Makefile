@@ -116,7 +116,12 @@ lvs: layout netlists
 pex: layout netlists
 	signoff extract $(CORE) oshtap_bgr oshtap_clamp
 
-model datasheet:
+# the model's fit and its comparison with the whole chip, core extracted
+model: netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+	$(PYTHON) -m oshtap.plots model build/model/spec/model doc/plots/model_$(CORNER).png
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

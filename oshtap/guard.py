@@ -16,17 +16,29 @@ class GuardError(Exception):
     pass
 
 
-def check(plot, vdd, top, supply="vsupply"):
-    """Raise GuardError unless the point is a working Oshtap. top is the chip's prefix, e.g. 'xchip.xcore.'."""
-    faults = []
+def _rail_faults(plot, vdd):
     voltages = plot.voltages()
     if not voltages:
         raise GuardError(f"the plot '{plot.name}' holds no node voltage")
+    faults = []
     for name, values in voltages.items():
         worst = max(abs(values.min() - vdd / 2), abs(values.max() - vdd / 2))
         if worst > vdd / 2 + NODE_MARGIN:
             faults.append(f"{name} at {values.max() if values.max() > vdd else values.min():.4g} V lies outside "
                           f"-{NODE_MARGIN} V to vdd + {NODE_MARGIN} V")
+    return faults
+
+
+def check_nodes(plot, vdd):
+    """Raise GuardError where a node lies outside the rails, for a block without the core."""
+    faults = _rail_faults(plot, vdd)
+    if faults:
+        raise GuardError(f"operating point '{plot.name}' rejected: " + "; ".join(faults))
+
+
+def check(plot, vdd, top, supply="vsupply"):
+    """Raise GuardError unless the point is a working Oshtap. top is the chip's prefix, e.g. 'xchip.xcore.'."""
+    faults = _rail_faults(plot, vdd)
 
     vbg, vbgf = plot[f"v({top}vbg)"], plot[f"v({top}vbgf)"]
     error = abs(vbgf - vbg).max()

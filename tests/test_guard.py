@@ -50,3 +50,12 @@ def test_a_point_without_the_filter_nodes_fails(tmp_path):
     plot, = spiceraw.read(write(tmp_path / "op.raw", [("Operating Point", {"v(vref)": [0.75], "i(vsupply)": [-9e-5]})]))
     with pytest.raises(spiceraw.RawError):
         guard.check(plot, 1.8, TOP)
+
+
+def test_a_block_without_the_core_passes_within_the_rails(tmp_path):
+    guard.check_nodes(point(tmp_path), 1.8)
+
+
+def test_a_block_node_above_the_rail_fails(tmp_path):
+    with pytest.raises(guard.GuardError, match="outside"):
+        guard.check_nodes(point(tmp_path, **{"v(vtapf)": 2.2}), 1.8)
