@@ -86,7 +86,7 @@ and cap high) and ff (1.98 V, 125 C, res and cap low). All figures below come fr
 | duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 24.1 mV | tt, seeds 1 to 3 | |
 | headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 160.3 mV | ff, code 0, 125 C, 1.98 V | 104.2 mV over every block (tb) |
 | psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 62.4 dB | ss, 125 C | 61.1 dB (ss, -40 C, 1.98 V: the crossing run swept both supplies) |
-| model_agreement | model against transistors | at most 3 mV | not built yet | | |
+| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.123 mV (run `model-tt-5a76940`) | tt | |
 | flow_setup, flow_hold, flow_route | routed logic: slack and violations | | not built yet | | |
 
 The spread is drawn on the extracted core, whose devices draw their own mismatch, so its seeds
@@ -113,6 +113,8 @@ Other runs named in this project's documents:
 | `crossings-0d29f7d` | `make crossings` on commit 0d29f7d, before finding 18 of the design review was fixed; tb, psrr, loop and taps only |
 | `drift-f5c9654` | `signoff sim signoff/oshtap.toml drift --corner tt,ss,ff --schematic` on commit f5c9654 |
 | `modcheck-d41231c` | every MOS instance of the six leaves in a scratch deck with the kit's model check on, at tt, ss and ff and -40, 27 and 125 C, and the tb deck at ss run by ngspice without signoff's model-check bypass, on the circuit of commit d41231c |
+| `model-tt-5a76940` | `make model` on commit 5a76940: `signoff sim signoff/oshtap.toml model --corner tt`, core extracted, and the plot; 59 s of wall time on one core, 58.6 s of CPU |
+| `fault-model-5a76940` | the model's planted fault applied to a copy of commit 5a76940, `make netlists`, then the model bench at tt |
 | `ci-5afc72f` | `bash .ci/run`, commit 5afc72f; its mc rows are also called `mc-tt-20` |
 | `duty-tt-16` | `signoff sim signoff/oshtap.toml duty --corner tt --samples 16 --schematic`, commit 5afc72f: at most 0.709 mV (seed 16, 49 %) |
 | `review-5afc72f` | `scripts/review_runs.sh` (as committed next) on the circuit of commit 5afc72f: the design review's findings 3, 5, 6 and 7 on test copies |
@@ -198,6 +200,65 @@ choppers are placed mirror-symmetrically, and in every wiring channel each chopp
 are ordered mirror-wise about a supply shield. The non-overlapping clock driver sits in a corner
 about 45 um from the pair, and its phase lines rise beside the NMOS choppers, clear of the pair.
 
+## Model
+
+model/oshtap.va is a Verilog-A model of the whole IP, compiled with OpenVAF and loaded into ngspice
+as an OSDI device with the chip's ports (vdd vss code0 code1 code2 clk rst_n vref). It follows the
+signal chain one relation a block:
+
+| Block | Relation in the model |
+|---|---|
+| core | vbg = vbg_X + tc1 dT + tc2 dT^2 + supply (vdd - supply_fit) in each held phase X (A or B) |
+| filter | vbgf = vbg - filter_drop - filter_leak exp((T - 398.15 K) / 13 K), the junction leakage at vbgf |
+| gain stage | vr12 = (gain + gain_tc1 dT) (vbgf + gain_offset(T)), with the ladder's feedback tap inside gain |
+| ladder | vtap = tap_ratioK x vr12 for code K |
+| buffer | VREF = vtap + buffer_offset(T) + buffer_offset_input (vtap - 0.75 V), behind buffer_rout |
+| supply | idd(T) + idd_supply (vdd - supply_fit) from vdd to vss |
+
+Here dT is the temperature less temperature_fit, and every offset(T) is a quadratic in dT. OpenVAF
+has no event functions, so the model is static in clk. A clk held low gives phase A and a clk held
+high gives phase B, and a running clock is modelled by setting chopper_running = 1 on the
+instance, which gives the mean of the two phases. rst_n is a port only, since the quick start does
+not change VREF at DC. Every parameter is an instance parameter.
+
+The parameters come from block runs at the corner, made by `python3 -m oshtap.model`, the
+sign-off's model bench (benches/model_*.sp). The core and clamp run with their filter in each held
+phase at the corner's supply and at the far end of the supply range (1.62 V at tt), from -40 to
+125 C. The gain stage runs with the ladder wired as its feedback in the deck itself, fed at 1.00
+and 0.98 V, and the buffer at unity gain is fed at 0.75 and 0.40 V and loaded with 5 uA for its
+output resistance. Both amplifiers take their bias from a core in the same deck. The ladder runs
+with a 1.2 V source at its top and its taps chosen by the decoder for every code. Every operating
+point passes the same guard as the chip's DC benches. The bench then compiles the model, runs it
+and the whole chip (spice/oshtap.spice, core extracted) at code 7 over the same temperatures in
+both held phases, and prints the largest difference of the held-phase mean of VREF as
+vref_error_mv, beside every fitted parameter. Its run at tt takes about a minute of CPU.
+
+At tt the model agrees with the transistors within 0.123 mV (run `model-tt-5a76940`, limit
+3 mV). Most of that is the quadratic's residue on the core's curvature (0.165 mV at vbg).
+
+![Model against transistors](doc/plots/model_tt.png)
+
+| Parameter at tt | Value | Parameter at tt | Value |
+|---|---|---|---|
+| vbg_a, vbg_b | 1.001514 V | gain | 1.199664 |
+| vbg_a_tc1 | 17.90 uV/K | gain_tc1 | -2.77e-7 /K |
+| vbg_a_tc2 | -0.5421 uV/K^2 | gain_offset | 0.278 mV |
+| vbg_a_supply | 0.433 mV/V | gain_offset_tc1 | 1.21 uV/K |
+| filter_drop | 0.79 uV | buffer_offset | -0.003 mV |
+| filter_leak | 19.6 uV | buffer_offset_tc1 | -1.47 uV/K |
+| tap_ratio0 | 0.3333338 | buffer_offset_input | -0.318 mV/V |
+| tap_ratio7 | 0.6250001 | buffer_rout | 73.5 ohm |
+| idd | 81.56 uA | idd_tc1 | 0.213 uA/K |
+| idd_supply | 2.31 uA/V | temperature_fit, supply_fit | 300.15 K, 1.8 V |
+
+Phase B's parameters equal phase A's at tt, which has no mismatch. The bench prints the rest
+(second-order terms and the other tap ratios).
+
+The model's planted fault takes the gain stage's inverting input from the selected tap (vtapf)
+instead of the feedback tap (fb) in spice/oshtap.spice. The block runs wire that loop themselves
+and don't see it, while the whole chip puts VREF near vbg, so model_agreement reads 250.2 mV
+(run `fault-model-5a76940`).
+
 ## Layout of the project
 
 | Folder | Content |
@@ -207,11 +268,12 @@ about 45 um from the pair, and its phase lines rise beside the NMOS choppers, cl
 | xschem/ | the leaf schematics, typed out from cells/ by scripts/schematic.py and netlisted by xschem in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
 | rtl/ | the logic in SystemVerilog and its Yosys script (Tcl); scripts/ctrl_netlist.py writes it as kit cells |
-| benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the two drawn cells' own benches |
+| benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the two drawn cells' own benches; the model bench's block decks are model_*.sp |
 | oshtap/ | the measurements (Python, numpy and scipy) that turn each deck's raw files into figures |
 | tests/ | pytest cases of the measurements and generators, and the planted faults |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn core of kind analog), the locked limits and the open items |
 | crossings/ | the extra corners that `make crossings` runs |
+| model/ | the Verilog-A model of the whole IP (see Model) |
 | doc/ | design review, design failures, layout conventions, the crossing tables and plots |
 
 ## Use
@@ -241,8 +303,8 @@ The tests build the netlists, run pytest, run the whole sign-off and print the o
 Other targets: `make mc SEEDS=20` (untrimmed spread at codes 7 and 0, with vbg and the held-phase
 split of each seed), `make psrr CODE=7` (10 Hz to 10 MHz, both held phases, with a plot in
 doc/plots), `make ripple SEEDS=20` (ripple and held-phase split of each seed), `make layout drc
-lvs pex` (the drawn core, see above) and `make crossings` (see Crossings). `make model` and
-`make datasheet` stop with 'not built yet'.
+lvs pex` (the drawn core, see above), `make crossings` (see Crossings) and `make model
+CORNER=tt` (see Model). `make datasheet` stops with 'not built yet'.
 
 ## How the benches hold the circuit
 
