@@ -120,8 +120,10 @@ lvs: layout netlists
 pex: layout netlists
 	signoff extract $(CORE) oshtap_bgr oshtap_clamp
 
-model:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the model's fit and its comparison with the whole chip, core extracted
+model: netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+	$(PYTHON) -m oshtap.plots model build/model/spec/model doc/plots/model_$(CORNER).png
 
 # the datasheet, from the last sign-off's tables and runs; a clone without them runs the sign-off first
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
