@@ -21,7 +21,7 @@ AT := code=$(CODE)
 TB_AT := --at code=$(CODE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: all netlists schematics tb mc psrr ripple noise crossings test pytest signoff pending clean \
-	layout drc lvs pex model datasheet record-mc
+	layout drc lvs pex model sweep datasheet record-mc
 
 all: netlists
 
@@ -124,6 +124,12 @@ pex: layout netlists
 model: netlists layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 	$(PYTHON) -m oshtap.plots model build/model/spec/model doc/plots/model_$(CORNER).png
+
+# every code over temperature and supply through the model of make model, recorded for the datasheet
+sweep: model
+	@mkdir -p doc/records
+	$(PYTHON) -m oshtap.sweep build/model/spec/model/$(CORNER) build/sweep \
+		--record doc/records/model_sweep.md model-$(CORNER)-$(COMMIT)
 
 # the datasheet, from the last sign-off's tables and runs; a clone without them runs the sign-off first
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)

@@ -13,7 +13,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from . import plots, spread
+from . import plots, spiceraw, spread, sweep
 
 CORNERS = {
     "tt": "tt, 1.80 V, 27 C",
@@ -82,9 +82,7 @@ def source_of(folder, bench):
     runs = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
     if not runs:
         raise DatasheetError(f"the sign-off holds no run of bench {bench}")
-    cells = runs[0].read_text()
-    extracted = all(f"* {cell}, extracted by Magic" in cells for cell in ("oshtap_bgr", "oshtap_clamp"))
-    return "extracted" if extracted else "schematic"
+    return "extracted" if sweep.core_extracted(runs[0].parent) else "schematic"
 
 
 def corner_of(where):
@@ -158,6 +156,52 @@ def noise_section(folder, run):
     return "\n".join(lines) + f"\n\nRun `{run}`: {corner}, code {int(float(code))}, extracted core."
 
 
+# what each fitted parameter of the model stands for, with its unit
+MODEL_PARAMETERS = {
+    "vbg_a": ("vbg in phase A at the fit's temperature and supply", "V"),
+    "vbg_a_tc1": ("its first-order temperature coefficient", "V/K"),
+    "vbg_a_tc2": ("its second-order temperature coefficient", "V/K2"),
+    "vbg_a_supply": ("its supply coefficient", "V/V"),
+    "vbg_b": ("vbg in phase B", "V"),
+    "vbg_b_tc1": ("its first-order temperature coefficient", "V/K"),
+    "vbg_b_tc2": ("its second-order temperature coefficient", "V/K2"),
+    "vbg_b_supply": ("its supply coefficient", "V/V"),
+    "filter_drop": ("drop across the filter at the fit's temperature", "V"),
+    "filter_leak": ("junction leakage drop at the filter at 125 C", "V"),
+    "gain": ("closed-loop gain of the gain stage", ""),
+    "gain_offset": ("input offset of the gain stage", "V"),
+    "tap_ratio0": ("ladder tap ratio at code 0 (8/24)", ""),
+    "tap_ratio7": ("ladder tap ratio at code 7 (15/24)", ""),
+    "buffer_offset": ("buffer offset at 0.75 V", "V"),
+    "buffer_offset_input": ("change of the buffer offset with its input level", "V/V"),
+    "buffer_rout": ("buffer output resistance", "ohm"),
+    "idd": ("supply current", "A"),
+    "idd_supply": ("supply current's supply coefficient", "A/V"),
+}
+
+
+def model_section(folder, run):
+    logs = sorted(Path(folder).glob("spec/model/*/command.log"))
+    if len(logs) != 1:
+        raise DatasheetError(f"{folder} should hold one run of the model bench, and holds {len(logs)}")
+    found = spread.figures(logs[0])
+    corner = logs[0].parent.name
+    netlist = "core extracted" if sweep.core_extracted(logs[0].parent) else "core on its schematic"
+    lines = [f"The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, "
+             f"times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the "
+             f"buffer's offset, behind its output resistance. The model bench fits every parameter from block runs "
+             f"at {corner} ({netlist}) and then runs the model beside the whole circuit at code 7 from -40 to "
+             f"125 C. In run `{run}` the two differ by at most {found['vref_error_mv']:.3g} mV (limit 3 mV), and "
+             f"the fit of vbg leaves {found['vbg_fit_residue_mv']:.3g} mV. A running clock is modelled as the mean "
+             f"of the two held phases (instance parameter chopper_running = 1).", "",
+             "| Parameter | Meaning | Value | Unit |", "|---|---|---|---|"]
+    for name, (meaning, unit) in MODEL_PARAMETERS.items():
+        if name not in found:
+            raise DatasheetError(f"the model run printed no {name}")
+        lines.append(f"| {name} | {meaning} | {found[name]:.6g} | {unit} |")
+    return "\n".join(lines), logs[0].parent
+
+
 def pending_section(path):
     rows = []
     for line in Path(path).read_text().splitlines():
@@ -186,7 +230,7 @@ def schematics_section(folder, output):
     for picture in pictures:
         lines.append(f"![{picture.stem} schematic]({picture.relative_to(Path(output).parent).as_posix()})")
         lines.append("")
-    return "\n".join(lines) + "The leaves' schematics, as xschem draws them."
+    return "\n".join(lines + ["The leaves' schematics, as xschem draws them."])
 
 
 def write(arguments):
@@ -205,12 +249,16 @@ def write(arguments):
         "mismatch": plots.mismatch(folder / "spec" / "mc", figures / "datasheet_mismatch.png"),
         "ripple": plots.ripple(folder / "spec" / "ripple", folder / "spec" / "values.csv",
                                figures / "datasheet_ripple.png"),
-        "model": plots.model_codes(Path(arguments.model), figures / "datasheet_vref_temperature.png"),
     }
+    model_text, model_run = model_section(folder, run)
+    sweeps = sweep.run(model_run, Path(arguments.work) / "sweep")
+    made["model"] = (sweep.plot(sweeps, figures / "datasheet_vref_temperature.png"),
+                     f"run `{run}`, chopper running, the band spans 1.62 to 1.98 V")
     template = Path(arguments.template).read_text()
     text = template.format(
         run=run,
         characteristics=characteristics(config, values, status, folder, run),
+        model=model_text,
         noise=noise_section(arguments.noise, arguments.noise_run),
         records=records_section(arguments.records),
         pending=pending_section(arguments.pending),
@@ -228,7 +276,7 @@ def main(argv):
     parser.add_argument("--config", default="signoff/oshtap.toml")
     parser.add_argument("--signoff", default="build/signoff/oshtap")
     parser.add_argument("--run", required=True, help="name of the sign-off run")
-    parser.add_argument("--model", default="build/model", help="run folder of make model")
+    parser.add_argument("--work", default="build/datasheet", help="folder for the datasheet's own model runs")
     parser.add_argument("--noise", default="build/noise", help="run folder of make noise")
     parser.add_argument("--noise-run", required=True)
     parser.add_argument("--records", default="doc/records")
@@ -240,7 +288,7 @@ def main(argv):
     arguments = parser.parse_args(argv[1:])
     try:
         write(arguments)
-    except (DatasheetError, spread.SpreadError, plots.PlotError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (DatasheetError, spread.SpreadError, plots.PlotError, sweep.SweepError, spiceraw.RawError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0
