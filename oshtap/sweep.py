@@ -52,10 +52,13 @@ def fitted_parameters(folder):
             break
     parameters = {}
     for word in words:
-        match = re.fullmatch(r"(\w+)=(\S+)", word)
+        match = re.fullmatch(r"(\w+)=([-+0-9.eE]+)", word)
         if not match:
             raise SweepError(f"{deck}: unreadable parameter '{word}'")
-        parameters[match[1]] = float(match[2])
+        try:
+            parameters[match[1]] = float(match[2])
+        except ValueError:
+            raise SweepError(f"{deck}: unreadable parameter '{word}'") from None
     if "vbg_a" not in parameters or "tap_ratio7" not in parameters:
         raise SweepError(f"{deck} holds no fitted model instance")
     return parameters
