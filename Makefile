@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/oshtap.toml
 CORE := signoff/oshtap_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -38,12 +37,14 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-build/ctrl/oshtap_ctrl.json: rtl/oshtap_ctrl.sv rtl/oshtap_ctrl.tcl
-	@mkdir -p build/ctrl
-	TMPDIR=/tmp CTRL_JSON=$@ yosys -q -c rtl/oshtap_ctrl.tcl > build/ctrl/yosys.log
+# The analog benches simulate the logic as the stock flow routed it, with its buffers and tie cells.
+FLOW_SOURCES := rtl/oshtap_ctrl.sv flow/config.mk flow/oshtap_ctrl.sdc flow/report.tcl flow/run.sh \
+	scripts/ctrl_netlist.py oshtap/flow.py
 
-$(CTRL): build/ctrl/oshtap_ctrl.json scripts/ctrl_netlist.py
-	$(PYTHON) scripts/ctrl_netlist.py $< $@
+$(CTRL): $(FLOW_SOURCES)
+	bash flow/run.sh build/flow
+	@mkdir -p build/ctrl
+	cp build/flow/oshtap_ctrl.spice $@
 
 # benches, one at a time
 tb: netlists

@@ -63,6 +63,12 @@ module tb_oshtap_ctrl;
   int high_periods;
   int edges_to_rise;
 
+  task automatic check_quick_start(input string after, input int rise, input int high);
+    $display("%s: fast rose at clk edge %0d, high for %0d periods", after, rise, high);
+    if (rise != 2) fail($sformatf("%s: fast rose %0d edges after release, not 2", after, rise));
+    if (high != 32) fail($sformatf("%s: fast was high for %0d periods, not 32", after, high));
+  endtask
+
   initial begin
     // reset held
     #(3.3 * PERIOD);
@@ -80,9 +86,7 @@ module tb_oshtap_ctrl;
     #(PERIOD / 4);
     rst_n = 1'b1;
     measure_quick_start(high_periods, edges_to_rise);
-    $display("first release: fast rose at clk edge %0d, high for %0d periods", edges_to_rise, high_periods);
-    if (edges_to_rise != 2) fail($sformatf("fast rose %0d edges after release, not 2", edges_to_rise));
-    if (high_periods != 32) fail($sformatf("fast was high for %0d periods, not 32", high_periods));
+    check_quick_start("first release", edges_to_rise, high_periods);
 
     // stays low, decoder follows code
     repeat (100) begin
@@ -91,16 +95,30 @@ module tb_oshtap_ctrl;
     end
     check_decoder("running");
 
-    // core_ok low in the middle of a quick start clears fast at once
+    // rst_n low and high again while running restarts the timer behind the synchroniser
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    if (fast !== 1'b0) fail("fast rose with rst_n low while running");
+    rst_n = 1'b1;
+    measure_quick_start(high_periods, edges_to_rise);
+    check_quick_start("rst_n toggled while running", edges_to_rise, high_periods);
+
+    // core_ok drops while running and returns: a whole quick start again
+    repeat (20) @(negedge clk);
     core_ok = 1'b0;
-    #(3 * PERIOD);
+    repeat (3) @(negedge clk);
+    if (fast !== 1'b0) fail("fast rose with core_ok low while running");
     core_ok = 1'b1;
     measure_quick_start(high_periods, edges_to_rise);
-    if (high_periods != 32) fail($sformatf("after core_ok: fast high for %0d periods", high_periods));
+    check_quick_start("core_ok returned while running", edges_to_rise, high_periods);
+
+    // core_ok drops in the middle of a quick start: reset at once, then a whole quick start again
+    @(negedge clk);
     rst_n = 1'b0;
-    #(3 * PERIOD);
+    @(negedge clk);
     rst_n = 1'b1;
-    repeat (10) @(posedge clk);
+    repeat (12) @(posedge clk);
     #(PERIOD / 4);
     if (fast !== 1'b1) fail("fast not high 10 periods into a quick start");
     core_ok = 1'b0;
@@ -110,20 +128,46 @@ module tb_oshtap_ctrl;
     #1;
     if (fast !== 1'b0) fail("fast rose with core_ok low");
     check_decoder("core_ok low");
+    @(negedge clk);
+    core_ok = 1'b1;
+    measure_quick_start(high_periods, edges_to_rise);
+    check_quick_start("core_ok returned in a quick start", edges_to_rise, high_periods);
 
     // rst_n low in the middle of a quick start clears fast at once
-    core_ok = 1'b1;
-    repeat (6) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (8) @(posedge clk);
     #(PERIOD / 4);
-    if (fast !== 1'b1) fail("fast not high after core_ok returned");
+    if (fast !== 1'b1) fail("fast not high 6 periods into a quick start");
     rst_n = 1'b0;
     #20;
     if (fast !== 1'b0) fail("fast did not fall at once with rst_n low");
     #(2 * PERIOD);
     rst_n = 1'b1;
     measure_quick_start(high_periods, edges_to_rise);
-    $display("after rst_n pulse: fast high for %0d periods", high_periods);
-    if (high_periods != 32) fail($sformatf("after rst_n: fast high for %0d periods", high_periods));
+    check_quick_start("rst_n pulse in a quick start", edges_to_rise, high_periods);
+
+    // code changes while the quick start runs: sel follows at once, fast runs on
+    @(negedge clk);
+    rst_n = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    fork
+      measure_quick_start(high_periods, edges_to_rise);
+      begin
+        repeat (6) @(negedge clk);
+        for (int k = 7; k >= 0; k--) begin
+          code = 3'(k);
+          #10;
+          if (sel !== 8'(1 << k)) fail($sformatf("quick start: sel is not one-hot for code %0d", k));
+          if (fast !== 1'b1) fail($sformatf("quick start: fast fell when code went to %0d", k));
+          @(negedge clk);
+        end
+      end
+    join
+    check_quick_start("code changed in a quick start", edges_to_rise, high_periods);
 
     // a reset pulse shorter than a clk period still restarts the timer
     repeat (40) @(posedge clk);

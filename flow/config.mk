@@ -1,0 +1,25 @@
+# ORFS design configuration of oshtap_ctrl on sky130hd, read by flow/run.sh
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = oshtap_ctrl
+export DESIGN_NICKNAME = oshtap_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/oshtap_ctrl.sv
+export SDC_FILE = $(FLOW_DIR)/oshtap_ctrl.sdc
+
+# Yosys here has the slang frontend built in, which reads the SystemVerilog as it is.
+export SYNTH_HDL_FRONTEND = slang
+
+# setup at the slowest library at the low supply end, hold at the fastest at the high end
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.2
+
+# About 30 cells: a fixed block wide enough for two met4 and two met5 power straps
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.28 54.4
+
+export OR_SEED = 1
