@@ -149,7 +149,7 @@ def differences(first, second):
 def compare(first, second):
     found = differences(read_subcircuit(first), read_subcircuit(second))
     if found:
-        print(f"{first} and {second} differ in {len(found)} places:", file=sys.stderr)
+        print(f"{first} and {second} differ ({len(found)} differences):", file=sys.stderr)
         for line in found[:20]:
             print(f"  {line}", file=sys.stderr)
         return 1

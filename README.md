@@ -54,11 +54,13 @@ not.
 
 Every row of the whole circuit runs with the drawn core, oshtap_bgr and oshtap_clamp, extracted
 from its layout (capacitance only), and with the other leaves on their schematic netlists
-(xschem, with junction areas and estimated wire loads) and the logic as kit cells. The sign-off's
+(xschem, with junction areas and estimated wire loads) and the logic as the kit cells that the
+stock OpenROAD flow routed (see The logic's flow). The sign-off's
 table calls these figures "met on the schematic", since five cells run from their netlists; its
 note names those five. Figures at all three corners are the worst of tt, ss (1.62 V, -40 C, res
 and cap high) and ff (1.98 V, 125 C, res and cap low). All figures below come from run
-`ci-da21e70`, except the last column, which gives the worst figure of the crossing run
+`ci-da21e70`, except the flow's three rows, which come from run `flowbench-a2c2f52` (see The
+logic's flow), and the last column, which gives the worst figure of the crossing run
 `crossings-d41231c` (schematic, core included) where that run has the row.
 
 | Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
@@ -87,7 +89,9 @@ and cap high) and ff (1.98 V, 125 C, res and cap low). All figures below come fr
 | headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 160.3 mV | ff, code 0, 125 C, 1.98 V | 104.2 mV over every block (tb) |
 | psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 62.4 dB | ss, 125 C | 61.1 dB (ss, -40 C, 1.98 V: the crossing run swept both supplies) |
 | model_agreement | model against transistors | at most 3 mV | not built yet | | |
-| flow_setup, flow_hold, flow_route | routed logic: slack and violations | | not built yet | | |
+| flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.12 ns | count[5] to fast, slow corner | |
+| flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.205 ns | sync[0] to sync[1], fast corner | |
+| flow_route | violations left by the detailed router | 0 | 0 | | |
 
 The spread is drawn on the extracted core, whose devices draw their own mismatch, so its seeds
 are not the schematic's: the duty runs of seeds 1 to 3, for one, carry a held-phase split of
@@ -198,6 +202,55 @@ choppers are placed mirror-symmetrically, and in every wiring channel each chopp
 are ordered mirror-wise about a supply shield. The non-overlapping clock driver sits in a corner
 about 45 um from the pair, and its phase lines rise beside the NMOS choppers, clear of the pair.
 
+## The logic's flow
+
+The logic (oshtap_ctrl) goes through the stock OpenROAD flow scripts for sky130hd, unchanged, by
+
+    bash flow/run.sh build/flow
+
+which `make netlists` runs as well. The script calls the flow's own Makefile with flow/config.mk
+and keeps every result in the folder it is given, starting afresh each time. The flow's synthesis
+reads the SystemVerilog with the slang frontend that this Yosys has built in (the flow's variable
+SYNTH_HDL_FRONTEND = slang). Placement, the clock tree and the router run on two threads with a
+fixed router seed, and two runs gave the same routed netlist. The block is 60 x 60 um.
+
+The flow repairs and times two corners of the kit's Liberty: slow (ss, -40 C, 1.60 V, the
+project's ss corner) and fast (ff, -40 C, 1.95 V, the fastest library the kit has), with a hold
+margin of 0.2 ns and a derate of 0.95 on early and 1.05 on late delays. Once the flow has
+finished, OpenSTA reads the final database with the flow's extracted parasitics and prints the
+worst setup and hold slack over both corners. The violations are counted in the detailed router's
+report, and the count must agree with the router's own last count in its log. A missing report or
+an unparsed line stops the script with an error.
+
+| Figure | Result | Where |
+|---|---|---|
+| setup slack | 996.12 ns | count[5] to the output fast, whose output delay is half the period, at the slow corner |
+| hold slack | 0.205 ns | sync[0] to sync[1], at the fast corner |
+| violations left by the router | 0 | |
+| cells | 47 | 8 flip-flops, 20 gates (4 of them half adders), 14 port buffers, 3 clock buffers, 1 hold buffer, 1 tie cell |
+| time | 50 s | the whole flow bench on 2 threads, 59 s of CPU |
+
+These figures come from run `flowbench-a2c2f52`, `signoff sim signoff/oshtap.toml flow --corner tt
+--out build/flowbench` on commit a2c2f52.
+
+The constraints follow the port table:
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 2000 ns period, 1 ns of setup uncertainty | 500 kHz. Jitter does not move a hold check, which compares one edge with itself. |
+| rst_n, core_ok | false path | Both are asynchronous. They clear the synchroniser at once, and its two flip-flops retime the release. |
+| code[2:0] | false path | Static, and its only path is the decoder to sel. |
+| fast | output delay of half a period | It drives a switch, not a flip-flop, but stays tied to the clk edge that made it. |
+| sel[7:0] | none | It follows code alone. |
+| every output | 20 fF load | Switch gates, local inverters and their wires. |
+| every input | driven by an inv_2 | |
+
+The analog benches simulate what was routed. The flow writes its final netlist without taps and
+fill, Yosys reads it, and scripts/ctrl_netlist.py writes build/ctrl/oshtap_ctrl.spice with each
+kit cell connected by pin name, so the benches see the flow's port buffers, clock tree, hold
+buffer and tie cell. The flow bench runs the flow again in its own folder and fails where its
+routed netlist differs from build/ctrl/oshtap_ctrl.spice in any cell or connection.
+
 ## Layout of the project
 
 | Folder | Content |
@@ -206,7 +259,8 @@ about 45 um from the pair, and its phase lines rise beside the NMOS choppers, cl
 | layout/ | the Magic Tcl scripts of the drawn core, oshtap_bgr and oshtap_clamp |
 | xschem/ | the leaf schematics, typed out from cells/ by scripts/schematic.py and netlisted by xschem in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
-| rtl/ | the logic in SystemVerilog and its Yosys script (Tcl); scripts/ctrl_netlist.py writes it as kit cells |
+| rtl/ | the logic in SystemVerilog and its testbench |
+| flow/ | the logic's configuration, constraints and script for the stock OpenROAD flow; scripts/ctrl_netlist.py writes the routed netlist as kit cells |
 | benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the two drawn cells' own benches |
 | oshtap/ | the measurements (Python, numpy and scipy) that turn each deck's raw files into figures |
 | tests/ | pytest cases of the measurements and generators, and the planted faults |
@@ -216,8 +270,8 @@ about 45 um from the pair, and its phase lines rise beside the NMOS choppers, cl
 
 ## Use
 
-The tools come with the machine: ngspice, xschem, Yosys, Magic, Netgen, KLayout and the sky130A
-kit under $PDK_ROOT.
+The tools come with the machine: ngspice, xschem, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen,
+KLayout, the sky130A kit under $PDK_ROOT and the OpenROAD flow scripts under $FLOW_HOME.
 `signoff` is the project's sign-off tool and is needed too. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. OPEN means that what failed is on the list of open items
 (signoff/pending). Python packages:

@@ -254,3 +254,13 @@ more than 0.4 V from 1 V, or vbgf more than 1 mV from vbg), and says so in its l
 analysis that follows keeps the same option, so that its own operating point is the same. The
 taps case then gives its true VREF. KLU stays, since it took a third less time than ngspice's
 own solver over the whole sign-off (131 against 195 CPU-minutes in the first two runs).
+
+## Logic flow
+
+**Thirty hold buffers in a block of 20 gates (first flow run).** The first SDC set 1 ns of clock
+uncertainty for both checks, so every register-to-register path of the synchroniser and the
+counter needed 1 ns more than its own hold time, and the flow put 30 delay cells
+(dlygate4sd3_1) into them. Jitter of the clock source cannot move a hold check, which compares
+one edge with itself, so the uncertainty now applies to setup alone. One delay cell is left,
+between the synchroniser's two flip-flops, for the hold margin of 0.2 ns at the fast corner.
+
