@@ -277,3 +277,13 @@ The low-pass is what makes PSRR at 1 MHz, so a 2 us step needs a pole near 500 k
 longer rejects 1 MHz. The stretch needs a code-change mode that shorts RF2 and drives CF2 from a
 low impedance for one clock period after a code change, which is beyond this specification. The
 design keeps 200 kohm and 16 pF, and the row stays listed as missed with 23.8 us.
+
+## Logic flow
+
+**Thirty hold buffers in a block of 20 gates (first flow run).** The first SDC set 1 ns of clock
+uncertainty for both checks, so every register-to-register path of the synchroniser and the
+counter needed 1 ns more than its own hold time, and the flow put 30 delay cells
+(dlygate4sd3_1) into them. Jitter of the clock source cannot move a hold check, which compares
+one edge with itself, so the uncertainty now applies to setup alone. One delay cell is left,
+between the synchroniser's two flip-flops, for the hold margin of 0.2 ns at the fast corner.
+
