@@ -181,10 +181,12 @@ them high, each at 1.62 and 1.98 V and at -40 and 125 C, on the schematic.
      - The logic's synthesis script named the kit's install folder, so the logic did not build
        where PDK_ROOT points elsewhere.
      - low
-     - The synthesis script is Tcl and takes the Liberty from PDK_ROOT. It stops where
-       PDK_ROOT is unset.
-     - ``make build/ctrl/oshtap_ctrl.spice`` with PDK_ROOT set to a link to the kit gives the
-       same netlist, and without PDK_ROOT it stops with an error.
+     - The synthesis script was made Tcl and took the Liberty from PDK_ROOT. The logic is now
+       synthesised by the stock OpenROAD flow, whose configuration (flow/config.mk) takes the
+       Liberty from PDK_ROOT, and the flow script stops where PDK_ROOT is unset.
+     - ``make build/ctrl/oshtap_ctrl.spice`` with PDK_ROOT set to a link to the kit gave the
+       same netlist, and without PDK_ROOT it stopped with an error (on the Tcl script, before
+       the flow replaced it). The flow script has not been run with PDK_ROOT on a link.
    * - 18
      - At ss with the resistors and MIM low, 125 C, the clamp's NMOS output cascode XM10 keeps
        85 mV at 1.62 V and its tails XM3 and XM4 keep 98 mV. The bias current rises with the low
