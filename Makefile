@@ -8,7 +8,6 @@ CORE := signoff/oshtap_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES := oshtap_bgr oshtap_clamp oshtap_filter oshtap_gain oshtap_ladder oshtap_buffer
-SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/oshtap_ctrl.spice
 
@@ -20,23 +19,36 @@ TEMP ?=
 AT := code=$(CODE)
 TB_AT := --at code=$(CODE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlists schematics tb mc psrr ripple crossings test pytest signoff pending clean \
+.PHONY: all netlists schematic-plots tb mc psrr ripple crossings test pytest signoff pending clean \
 	layout drc lvs pex model datasheet
 
 all: netlists
 
 netlists: $(NETLISTS) $(CTRL)
 
-# schematics are typed out from the device lists in cells/ and committed
-schematics: $(SCHEMATICS)
-
-xschem/%.sch: cells/%.spice scripts/schematic.py
-	$(PYTHON) scripts/schematic.py $< $@
-
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# pictures of the leaf schematics for the documents, committed
+SCHEMATIC_PLOTS := $(LEAVES:%=doc/plots/schematics/%.png)
+PLOT_SIZE := 1800 1000
+doc/plots/schematics/oshtap_bgr.png: PLOT_SIZE := 3000 1600
+doc/plots/schematics/oshtap_clamp.png: PLOT_SIZE := 2200 1500
+doc/plots/schematics/oshtap_ladder.png: PLOT_SIZE := 1200 1800
+
+schematic-plots: $(SCHEMATIC_PLOTS)
+
+# xschem draws only into a window, so a virtual display stands in for one
+doc/plots/schematics/%.png: xschem/%.sch
+	@mkdir -p build/plots doc/plots/schematics $(HOME)/.xschem
+	rm -f build/plots/$*.png
+	xvfb-run -a -s '-screen 0 3200x2000x24' xschem -q --tcl 'set dark_colorscheme 0; set undo_type memory' \
+		--rcfile $(XSCHEMRC) --command 'xschem print png $(CURDIR)/build/plots/$*.png $(PLOT_SIZE); exit' \
+		$< > build/plots/$*.log 2>&1
+	@test -s build/plots/$*.png || { echo "xschem drew no picture for $*"; exit 1; }
+	magick build/plots/$*.png -trim -bordercolor white -border 10 +repage -colors 64 PNG8:$@
 
 build/ctrl/oshtap_ctrl.json: rtl/oshtap_ctrl.sv rtl/oshtap_ctrl.tcl
 	@mkdir -p build/ctrl

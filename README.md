@@ -202,9 +202,8 @@ about 45 um from the pair, and its phase lines rise beside the NMOS choppers, cl
 
 | Folder | Content |
 |---|---|
-| cells/ | the leaf blocks as device lists, one block a file (oshtap_bgr is typed out by scripts/bgr_cell.py) |
 | layout/ | the Magic Tcl scripts of the drawn core, oshtap_bgr and oshtap_clamp |
-| xschem/ | the leaf schematics, typed out from cells/ by scripts/schematic.py and netlisted by xschem in the build |
+| xschem/ | the six leaf schematics, the source of every leaf netlist, which xschem writes in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
 | rtl/ | the logic in SystemVerilog and its Yosys script (Tcl); scripts/ctrl_netlist.py writes it as kit cells |
 | benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the two drawn cells' own benches |
