@@ -115,6 +115,10 @@ Other runs named in this project's documents:
 | `modcheck-d41231c` | every MOS instance of the six leaves in a scratch deck with the kit's model check on, at tt, ss and ff and -40, 27 and 125 C, and the tb deck at ss run by ngspice without signoff's model-check bypass, on the circuit of commit d41231c |
 | `model-tt-5a76940` | `make model` on commit 5a76940: `signoff sim signoff/oshtap.toml model --corner tt`, core extracted, and the plot; 59 s of wall time on one core, 58.6 s of CPU |
 | `fault-model-5a76940` | the model's planted fault applied to a copy of commit 5a76940, `make netlists`, then the model bench at tt |
+| `netgen-ed753e6` | each leaf netlist that xschem writes from the redrawn schematics of commit ed753e6 against the one written on commit b4c365f from the schematics typed out of the old device lists, with `netgen -batch lvs "old.spice NAME" "new.spice NAME" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl` (netlists wrapped in .subckt): oshtap_bgr, oshtap_clamp, oshtap_filter, oshtap_gain, oshtap_ladder and oshtap_buffer each "Circuits match uniquely" with no property error; the instance names, parameters, port order and device order are also identical line by line |
+| `core-lvs-ed753e6` | `make layout netlists`, `signoff extract signoff/oshtap_core.toml oshtap_bgr oshtap_clamp` and `signoff run signoff/oshtap_core.toml --only lvs` on commit ed753e6: the drawn core matches the new netlists |
+| `schcheck-ed753e6` | `signoff sim signoff/oshtap.toml taps --corner tt` and `signoff sim signoff/oshtap.toml headroom --corner tt --at code=7 --at vdd=1.62 --at temp=-40` on commit ed753e6 and on commit c216cf2 (the old schematics): identical figures, tap error at most 0.18246 % (code 0) and headroom at least 245.93 mV (buffer XM5a) |
+| `fault-taps-ed753e6` | the tap-switch fault applied to a copy of commit ed753e6, `make netlists layout`, then `signoff sim signoff/oshtap.toml taps --corner tt`: code 3 gives 0.60097 V, the VREF of code 4, and taps_typical is missed at 9.27 % |
 | `ci-5afc72f` | `bash .ci/run`, commit 5afc72f; its mc rows are also called `mc-tt-20` |
 | `duty-tt-16` | `signoff sim signoff/oshtap.toml duty --corner tt --samples 16 --schematic`, commit 5afc72f: at most 0.709 mV (seed 16, 49 %) |
 | `review-5afc72f` | `scripts/review_runs.sh` (as committed next) on the circuit of commit 5afc72f: the design review's findings 3, 5, 6 and 7 on test copies |
@@ -168,6 +172,30 @@ the crossings that failed before: psrr_100hz_low_supply (1.62 V at both temperat
 corner) and headroom (the gain stage and buffer at both ends of supply and temperature, every
 corner). The drawn core is judged there by its function, since tb's device probes need the
 schematic.
+
+## Schematics
+
+The six analog leaves are xschem schematics in xschem/, drawn with the kit's symbols, and they are
+the source: `make netlists` has xschem write build/xschem/NAME.spice from each one, and the
+sign-off simulates those netlists. Each sheet reads from left to right in the direction of the
+signal, with vdd at the top and vss at the bottom, matched devices side by side, and the reason for
+each size written beside the device or its group. Ports and long bias or clock lines are joined by
+labels, the rest by wires. The netlister lists devices in the order of the instances in the file,
+and a mismatch seed draws in that order, so moving an instance within the file changes what every
+later device draws and the recorded mismatch figures no longer apply. Instance names must stay as
+they are too, because benches probe devices by name.
+
+Two habits of xschem matter when a sheet is edited. A wire connects where one of its ends, or a
+pin, lies on another wire, so a wire that ends on a rail or on a device's source line shorts to
+it, while two wires that only cross stay apart. A label or wire that touches nothing, or two
+labels of different names on one net, makes xschem exit with an error, and the netlist step
+fails.
+
+![oshtap_bgr schematic](doc/plots/schematics/oshtap_bgr.png)
+
+The pictures in doc/plots/schematics are made by `make schematic-plots`, which runs xschem under a
+virtual display (xvfb-run, from the Debian package xvfb) and reduces the result with ImageMagick.
+They are committed, so CI needs neither.
 
 ## Layout of the core
 
@@ -278,7 +306,7 @@ and don't see it, while the whole chip puts VREF near vbg, so model_agreement re
 ## Use
 
 The tools come with the machine: ngspice, xschem, Yosys, Magic, Netgen, KLayout and the sky130A
-kit under $PDK_ROOT.
+kit under $PDK_ROOT. Only `make schematic-plots` needs xvfb-run and ImageMagick besides.
 `signoff` is the project's sign-off tool and is needed too. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. OPEN means that what failed is on the list of open items
 (signoff/pending). Python packages:
@@ -302,7 +330,7 @@ The tests build the netlists, run pytest, run the whole sign-off and print the o
 Other targets: `make mc SEEDS=20` (untrimmed spread at codes 7 and 0, with vbg and the held-phase
 split of each seed), `make psrr CODE=7` (10 Hz to 10 MHz, both held phases, with a plot in
 doc/plots), `make ripple SEEDS=20` (ripple and held-phase split of each seed), `make layout drc
-lvs pex` (the drawn core, see above), `make crossings` (see Crossings) and `make model
+lvs pex` (the drawn core, see above), `make schematic-plots` (see Schematics), `make crossings` (see Crossings) and `make model
 CORNER=tt` (see Model). `make datasheet` stops with 'not built yet'.
 
 ## How the benches hold the circuit

@@ -277,3 +277,20 @@ The low-pass is what makes PSRR at 1 MHz, so a 2 us step needs a pole near 500 k
 longer rejects 1 MHz. The stretch needs a code-change mode that shorts RF2 and drives CF2 from a
 low impedance for one clock period after a code change, which is beyond this specification. The
 design keeps 200 kohm and 16 pF, and the row stays listed as missed with 23.8 us.
+
+## Redrawing the leaf schematics
+
+Each redrawn leaf was netlisted and compared with the netlist of the old, typed-out schematic,
+device by device, before netgen was run on it (run `netgen-ed753e6`).
+
+- The core's gate line ga ended exactly on the source wire of M21, one of the PMOS devices that
+  hang from it. xschem joins a wire whose end lies on another wire, so ga was shorted to vdd in
+  the netlist while the sheet looked right. The line now ends at the last gate drop, and the
+  comparison came out equal.
+- A net label placed beside the ladder's common line instead of on it left the net unnamed, and
+  xschem exited with status 10, which stops `make netlists`. The label was moved onto the wire.
+- ImageMagick's own SVG renderer stopped on xschem's SVG output ("vector graphics nested too
+  deeply"). The pictures are taken from xschem's PNG output under a virtual display instead.
+- netgen's sky130 setup matches W and L within 1 %, so a change below 1 % would pass it (W of 120
+  against 121 did, in a trial copy). The line-by-line comparison of names, parameters and
+  order covers that for this change.
