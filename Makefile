@@ -34,7 +34,7 @@ build/xschem/%.spice: xschem/%.sch
 # pictures of the leaf schematics for the documents, committed
 SCHEMATIC_PLOTS := $(LEAVES:%=doc/plots/schematics/%.png)
 PLOT_SIZE := 1800 1000
-doc/plots/schematics/oshtap_bgr.png: PLOT_SIZE := 3000 1600
+doc/plots/schematics/oshtap_bgr.png: PLOT_SIZE := 3200 1600
 doc/plots/schematics/oshtap_clamp.png: PLOT_SIZE := 2200 1500
 doc/plots/schematics/oshtap_ladder.png: PLOT_SIZE := 1200 1800
 

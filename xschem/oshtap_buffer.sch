@@ -7,7 +7,7 @@ E {}
 T {oshtap_buffer: VREF output buffer, two-stage Miller amplifier with a pfet_01v8_lvt input pair} -200 -440 0 0 0.4 0.4 {}
 T {sinks ib, 2.5 uA} 0 200 0 0 0.2 0.2 {}
 T {1:1 copy into
-the PMOS diode} 270 190 0 0 0.2 0.2 {}
+the PMOS diode} 270 215 0 0 0.2 0.2 {}
 T {PMOS unit, 2.5 uA} 100 -130 0 0 0.2 0.2 {}
 T {holds vbp to vdd above
 100 kHz for PSRR} -20 -280 0 0 0.2 0.2 {}
@@ -16,8 +16,8 @@ T {800 um2 for offset, weak inversion
 keeps the tail saturated at 0.75 V cold} 330 -60 0 0 0.2 0.2 {}
 T {matches XM1} 420 40 0 0 0.2 0.2 {}
 T {lvt and wide so d1 stays low
-enough for the pair at 0.40 V hot} 670 120 0 0 0.2 0.2 {}
-T {matches XM3} 340 190 0 0 0.2 0.2 {}
+enough for the pair at 0.40 V hot} 760 125 0 0 0.2 0.2 {}
+T {matches XM3} 505 185 0 0 0.2 0.2 {}
 T {short for a small gate at d1, width sets
 its gate voltage equal to d2 at 15 uA} 1060 190 0 0 0.2 0.2 {}
 T {PMOS units, 15 uA load} 1040 -275 0 0 0.2 0.2 {}
