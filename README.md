@@ -115,10 +115,10 @@ Other runs named in this project's documents:
 | `modcheck-d41231c` | every MOS instance of the six leaves in a scratch deck with the kit's model check on, at tt, ss and ff and -40, 27 and 125 C, and the tb deck at ss run by ngspice without signoff's model-check bypass, on the circuit of commit d41231c |
 | `model-tt-5a76940` | `make model` on commit 5a76940: `signoff sim signoff/oshtap.toml model --corner tt`, core extracted, and the plot; 59 s of wall time on one core, 58.6 s of CPU |
 | `fault-model-5a76940` | the model's planted fault applied to a copy of commit 5a76940, `make netlists`, then the model bench at tt |
-| `netgen-ed753e6` | each leaf netlist that xschem writes from the redrawn schematics of commit ed753e6 against the one written on commit b4c365f from the schematics typed out of the old device lists, with `netgen -batch lvs "old.spice NAME" "new.spice NAME" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl` (netlists wrapped in .subckt): oshtap_bgr, oshtap_clamp, oshtap_filter, oshtap_gain, oshtap_ladder and oshtap_buffer each "Circuits match uniquely" with no property error; the instance names, parameters, port order and device order are also identical line by line |
-| `core-lvs-ed753e6` | `make layout netlists`, `signoff extract signoff/oshtap_core.toml oshtap_bgr oshtap_clamp` and `signoff run signoff/oshtap_core.toml --only lvs` on commit ed753e6: the drawn core matches the new netlists |
-| `schcheck-ed753e6` | `signoff sim signoff/oshtap.toml taps --corner tt` and `signoff sim signoff/oshtap.toml headroom --corner tt --at code=7 --at vdd=1.62 --at temp=-40` on commit ed753e6 and on commit c216cf2 (the old schematics): identical figures, tap error at most 0.18246 % (code 0) and headroom at least 245.93 mV (buffer XM5a) |
-| `fault-taps-ed753e6` | the tap-switch fault applied to a copy of commit ed753e6, `make netlists layout`, then `signoff sim signoff/oshtap.toml taps --corner tt`: code 3 gives 0.60097 V, the VREF of code 4, and taps_typical is missed at 9.27 % |
+| `netgen-e7c26d8` | each leaf netlist that xschem writes from the redrawn schematics of commit e7c26d8 against the one written on commit b4c365f from the schematics typed out of the old device lists, with `netgen -batch lvs "old.spice NAME" "new.spice NAME" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl` (netlists wrapped in .subckt): oshtap_bgr, oshtap_clamp, oshtap_filter, oshtap_gain, oshtap_ladder and oshtap_buffer each "Circuits match uniquely" with no property error; the instance names, parameters, port order and device order are also identical line by line |
+| `core-lvs-e7c26d8` | `make layout netlists`, `signoff extract signoff/oshtap_core.toml oshtap_bgr oshtap_clamp` and `signoff run signoff/oshtap_core.toml --only lvs` on commit e7c26d8: lvs passed for both cells |
+| `schcheck-e7c26d8` | `signoff sim signoff/oshtap.toml taps --corner tt` and `signoff sim signoff/oshtap.toml headroom --corner tt --at code=7 --at vdd=1.62 --at temp=-40` on commit e7c26d8 (and ed753e6) and on commit c216cf2 (the old schematics): identical figures, tap error at most 0.18246 % (code 0) and headroom at least 245.93 mV (buffer XM5a) |
+| `fault-taps-e7c26d8` | the tap-switch fault applied to a copy of commit e7c26d8, `make netlists layout`, then `signoff sim signoff/oshtap.toml taps --corner tt`: code 3 gives 0.60097 V, the VREF of code 4, and taps_typical is missed at 9.27 % |
 | `ci-5afc72f` | `bash .ci/run`, commit 5afc72f; its mc rows are also called `mc-tt-20` |
 | `duty-tt-16` | `signoff sim signoff/oshtap.toml duty --corner tt --samples 16 --schematic`, commit 5afc72f: at most 0.709 mV (seed 16, 49 %) |
 | `review-5afc72f` | `scripts/review_runs.sh` (as committed next) on the circuit of commit 5afc72f: the design review's findings 3, 5, 6 and 7 on test copies |

@@ -281,7 +281,7 @@ design keeps 200 kohm and 16 pF, and the row stays listed as missed with 23.8 us
 ## Redrawing the leaf schematics
 
 Each redrawn leaf was netlisted and compared with the netlist of the old, typed-out schematic,
-device by device, before netgen was run on it (run `netgen-ed753e6`).
+device by device, before netgen was run on it (run `netgen-e7c26d8`).
 
 - The core's gate line ga ended exactly on the source wire of M21, one of the PMOS devices that
   hang from it. xschem joins a wire whose end lies on another wire, so ga was shorted to vdd in
