@@ -287,3 +287,19 @@ counter needed 1 ns more than its own hold time, and the flow put 30 delay cells
 one edge with itself, so the uncertainty now applies to setup alone. One delay cell is left,
 between the synchroniser's two flip-flops, for the hold margin of 0.2 ns at the fast corner.
 
+## Redrawing the leaf schematics
+
+Each redrawn leaf was netlisted and compared with the netlist of the old, typed-out schematic,
+device by device, before netgen was run on it (run `netgen-e7c26d8`).
+
+- The core's gate line ga ended exactly on the source wire of M21, one of the PMOS devices that
+  hang from it. xschem joins a wire whose end lies on another wire, so ga was shorted to vdd in
+  the netlist while the sheet looked right. The line now ends at the last gate drop, and the
+  comparison came out equal.
+- A net label placed beside the ladder's common line instead of on it left the net unnamed, and
+  xschem exited with status 10, which stops `make netlists`. The label was moved onto the wire.
+- ImageMagick's own SVG renderer stopped on xschem's SVG output ("vector graphics nested too
+  deeply"). The pictures are taken from xschem's PNG output under a virtual display instead.
+- netgen's sky130 setup matches W and L within 1 %, so a change below 1 % would pass it (W of 120
+  against 121 did, in a trial copy). The line-by-line comparison of names, parameters and
+  order covers that for this change.
