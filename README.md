@@ -189,6 +189,11 @@ and a mismatch seed draws in that order, so moving an instance within the file c
 later device draws and the recorded mismatch figures no longer apply. Instance names must stay as
 they are too, because benches probe devices by name.
 
+The sheets of oshtap_gain, oshtap_buffer, oshtap_filter and oshtap_ladder were written as xschem
+text. Those of oshtap_clamp and oshtap_bgr were first placed by a one-off script, with the
+coordinates of each group chosen for the sheet, and that script is not kept: the sheets are the
+source and are edited as such.
+
 Two habits of xschem matter when a sheet is edited. A wire connects where one of its ends, or a
 pin, lies on another wire, so a wire that ends on a rail or on a device's source line shorts to
 it, while two wires that only cross stay apart. A label or wire that touches nothing, or two
