@@ -43,6 +43,17 @@ module tb_oshtap_ctrl;
     for (int k = 0; k < 8; k++) if ($isunknown(sel[k])) unknown_outputs++;
   endtask
 
+  // a short rst_n pulse, then PERIODS clk periods into the quick start that follows
+  task automatic enter_quick_start(input int periods);
+    @(negedge clk);
+    rst_n = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (periods + 2) @(posedge clk);
+    #(PERIOD / 4);
+    if (fast !== 1'b1) fail($sformatf("fast not high %0d periods into a quick start", periods));
+  endtask
+
   // Counts clk periods with fast high, sampling a quarter period after each rising edge
   // so that a gate-level netlist with cell delays passes the same checks.
   task automatic measure_quick_start(output int high_periods, output int edges_to_rise);
@@ -114,13 +125,7 @@ module tb_oshtap_ctrl;
     check_quick_start("core_ok returned while running", edges_to_rise, high_periods);
 
     // core_ok drops in the middle of a quick start: reset at once, then a whole quick start again
-    @(negedge clk);
-    rst_n = 1'b0;
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (12) @(posedge clk);
-    #(PERIOD / 4);
-    if (fast !== 1'b1) fail("fast not high 10 periods into a quick start");
+    enter_quick_start(10);
     core_ok = 1'b0;
     #20;
     if (fast !== 1'b0) fail("fast did not fall at once with core_ok low");
@@ -134,13 +139,7 @@ module tb_oshtap_ctrl;
     check_quick_start("core_ok returned in a quick start", edges_to_rise, high_periods);
 
     // rst_n low in the middle of a quick start clears fast at once
-    @(negedge clk);
-    rst_n = 1'b0;
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (8) @(posedge clk);
-    #(PERIOD / 4);
-    if (fast !== 1'b1) fail("fast not high 6 periods into a quick start");
+    enter_quick_start(6);
     rst_n = 1'b0;
     #20;
     if (fast !== 1'b0) fail("fast did not fall at once with rst_n low");

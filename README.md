@@ -23,6 +23,9 @@ pick taps 8 to 15. A unity-gain buffer with a pfet_01v8_lvt pair drives the pin.
 logic closes a 200 kohm path across the filter resistor for 32 clock periods, so the filter
 charges in microseconds rather than in 5 time constants of 80 us.
 
+The datasheet, doc/datasheet.md, gathers every figure of the last sign-off with its run, the
+model, the output noise and the recorded long sweeps. This page explains the design and its checks.
+
 The core's output device M4 has only vdd - vbg across it, about 0.62 V at 1.62 V. Its mirror
 partners M2 and M3 therefore drain through 6.25 units of R each before they reach the emitter
 nodes a and b. The drop is 6.25 VT ln 8, which does not depend on the resistor corner and puts
@@ -387,11 +390,21 @@ The tests build the netlists, run pytest, run the whole sign-off and print the o
 
     make test
 
-Other targets: `make mc SEEDS=20` (untrimmed spread at codes 7 and 0, with vbg and the held-phase
-split of each seed), `make psrr CODE=7` (10 Hz to 10 MHz, both held phases, with a plot in
-doc/plots), `make ripple SEEDS=20` (ripple and held-phase split of each seed), `make layout drc
-lvs pex` (the drawn core, see above), `make schematic-plots` (see Schematics), `make crossings` (see Crossings) and `make model
-CORNER=tt` (see Model). `make datasheet` stops with 'not built yet'.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make mc SEEDS=20` | untrimmed spread at codes 7 and 0, with vbg and the held-phase split of each seed |
+| `make psrr CODE=7` | PSRR from 10 Hz to 10 MHz in both held phases, with a plot in doc/plots |
+| `make ripple SEEDS=20` | ripple and held-phase split of each seed |
+| `make noise` | output noise in both held phases, an estimate (see the datasheet) |
+| `make layout drc lvs pex` | the drawn core (see Layout of the core) |
+| `make model CORNER=tt` | the model's fit and its comparison with the transistors (see Model) |
+| `make sweep` | every code over temperature and supply through the model of `make model`, recorded in doc/records |
+| `make record-mc SEEDS=100` | a mismatch run too long for CI, recorded in doc/records |
+| `make datasheet RUN=NAME` | doc/datasheet.md from the last sign-off in build/signoff (running it first where there is none), the noise run and the records |
+| `make schematic-plots` | the pictures of the leaf schematics (see Schematics) |
+| `make crossings` | the crossing runs (see Crossings) |
 
 ## How the benches hold the circuit
 
