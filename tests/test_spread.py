@@ -50,13 +50,20 @@ def test_record_writes_the_spread_of_each_figure(tmp_path):
     runs.mkdir()
     sample(runs, 1, vref_code7=0.74, vref_code0=0.40)
     sample(runs, 2, vref_code7=0.76, vref_code0=0.40)
+    (runs / "tt_sample_1" / "cells.spice").write_text("* oshtap_bgr, extracted by Magic\n* oshtap_clamp, extracted by Magic\n")
     record = tmp_path / "record.md"
     assert spread.main(["spread", str(runs), "vref_code7", "vref_code0", "--record", str(record), "mc-test"]) == 0
     text = record.read_text()
-    assert "Run `mc-test`" in text
+    assert "Run `mc-test`: the mc bench at tt, extracted core" in text
     assert "| vref_code7 | 0.75 | 0.01414 | 5.657 | 0.74 | 0.76 |" in text
     assert "| vref_code0 | 0.4 | 0 | 0.000 | 0.4 | 0.4 |" in text
 
 
 def test_record_without_a_run_name_fails(tmp_path):
     assert spread.main(["spread", str(tmp_path), "vref_code7", "--record", "x.md"]) == 2
+
+
+def test_record_without_the_cells_of_its_runs_fails(tmp_path):
+    sample(tmp_path, 1, vref_code7=0.74)
+    sample(tmp_path, 2, vref_code7=0.76)
+    assert spread.main(["spread", str(tmp_path), "vref_code7", "--record", str(tmp_path / "r.md"), "mc-test"]) == 1
