@@ -126,6 +126,10 @@ Other runs named in this project's documents:
 | `core-lvs-e7c26d8` | `make layout netlists`, `signoff extract signoff/oshtap_core.toml oshtap_bgr oshtap_clamp` and `signoff run signoff/oshtap_core.toml --only lvs` on commit e7c26d8: lvs passed for both cells |
 | `schcheck-e7c26d8` | `signoff sim signoff/oshtap.toml taps --corner tt` and `signoff sim signoff/oshtap.toml headroom --corner tt --at code=7 --at vdd=1.62 --at temp=-40` on commit e7c26d8 (and ed753e6) and on commit c216cf2 (the old schematics): identical figures, tap error at most 0.18246 % (code 0) and headroom at least 245.93 mV (buffer XM5a) |
 | `fault-taps-e7c26d8` | the tap-switch fault applied to a copy of commit e7c26d8, `make netlists layout`, then `signoff sim signoff/oshtap.toml taps --corner tt`: code 3 gives 0.60097 V, the VREF of code 4, and taps_typical is missed at 9.27 % |
+| `flowbench-a2c2f52` | `signoff sim signoff/oshtap.toml flow --corner tt --out build/flowbench` on commit a2c2f52: the stock OpenROAD flow, its slack at both corners and the comparison of its routed netlist with the one the analog benches simulate |
+| `codestep-1a625f0` | three changes of RF2 and CF2 on copies of the ladder's netlist of commit 1a625f0, each with the codestep bench at tt and psrr at tt, ss and ff with both supply and temperature ends, core extracted (design failures, section Code-step settling) |
+| `mc100-87fc11b` | `make record-mc SEEDS=100 JOBS=5` on commit 87fc11b: the mc bench at tt with seeds 1 to 100, core extracted (doc/records/mismatch.md) |
+| `model-tt-87fc11b` | `make sweep` on commit 87fc11b: `make model` at tt (vref_error_mv 0.123 mV), then every code over temperature and supply through the fitted model (doc/records/model_sweep.md) |
 | `ci-5afc72f` | `bash .ci/run`, commit 5afc72f; its mc rows are also called `mc-tt-20` |
 | `duty-tt-16` | `signoff sim signoff/oshtap.toml duty --corner tt --samples 16 --schematic`, commit 5afc72f: at most 0.709 mV (seed 16, 49 %) |
 | `review-5afc72f` | `scripts/review_runs.sh` (as committed next) on the circuit of commit 5afc72f: the design review's findings 3, 5, 6 and 7 on test copies |
