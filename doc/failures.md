@@ -287,6 +287,20 @@ counter needed 1 ns more than its own hold time, and the flow put 30 delay cells
 one edge with itself, so the uncertainty now applies to setup alone. One delay cell is left,
 between the synchroniser's two flip-flops, for the hold margin of 0.2 ns at the fast corner.
 
+**The routed logic made the sign-off 36 minutes long (run `ci-86a9439`).** Once the analog benches
+simulated the routed netlist, every clocked transient of the whole chip took about 1.7 times as
+long as with the synthesised one (ripple 88 against 53 CPU-minutes), and CI took 2189 s against
+the 30 minutes it may take. The flow had buffered every port with clkdlybuf4s15_1 and built its
+clock tree of three clkbuf_8. Two ripple samples took 94 s, 82 s without the port buffers, and
+48 s with a clock tree of clkbuf_2 as well, as fast as with the synthesised netlist. The ports
+meet the analog blocks beside the logic, so they stay unbuffered, and clkbuf_2 is ample for
+eight flip-flops at 500 kHz.
+
+**One operating point of the routed logic overflowed (run `ci-86a9439`, headroom at ff, -40 C,
+1.98 V, code 0).** Dynamic gmin stepping ran the filter's resistor to 5e228 V, and ngspice logged
+an error that voids the run, although true gmin stepping then converged. Node sets on fast and
+the eight tap selects, from the code pins, take that point straight to its solution.
+
 ## Redrawing the leaf schematics
 
 Each redrawn leaf was netlisted and compared with the netlist of the old, typed-out schematic,
