@@ -24,10 +24,12 @@ export CORE_AREA = 5.52 5.44 54.28 54.4
 
 export OR_SEED = 1
 
-# The ports meet the analog blocks beside the logic, not pads, so they are not buffered. The clock
-# tree is built of clkbuf_2, which is ample for eight flip-flops at 500 kHz and draws smaller
-# current spikes from the supply that the reference shares. With the flow's own port buffers and
-# clkbuf_8, two ripple samples of the whole chip took 94 s, against 48 s now.
+# Every transistor of the logic is simulated in each clocked transient of the whole chip, beside an
+# analog part of fewer devices, so the logic is kept small. Its ports meet the analog blocks beside
+# it, not pads, and are not buffered; ABC maps for area; the clock tree is built of clkbuf_2,
+# which is ample for eight flip-flops at 500 kHz. Eight ripple samples run side by side took 89 s
+# with the flow's speed mapping and 73 s with area mapping.
 export DONT_BUFFER_PORTS = 1
+export ABC_AREA = 1
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export CTS_CLUSTER_SIZE = 10

@@ -288,13 +288,17 @@ one edge with itself, so the uncertainty now applies to setup alone. One delay c
 between the synchroniser's two flip-flops, for the hold margin of 0.2 ns at the fast corner.
 
 **The routed logic made the sign-off 36 minutes long (run `ci-86a9439`).** Once the analog benches
-simulated the routed netlist, every clocked transient of the whole chip took about 1.7 times as
+simulated the routed netlist, every clocked transient of the whole chip took about 1.6 times as
 long as with the synthesised one (ripple 88 against 53 CPU-minutes), and CI took 2189 s against
-the 30 minutes it may take. The flow had buffered every port with clkdlybuf4s15_1 and built its
-clock tree of three clkbuf_8. Two ripple samples took 94 s, 82 s without the port buffers, and
-48 s with a clock tree of clkbuf_2 as well, as fast as with the synthesised netlist. The ports
-meet the analog blocks beside the logic, so they stay unbuffered, and clkbuf_2 is ample for
-eight flip-flops at 500 kHz.
+the 30 minutes it may take. The flow had buffered every port with clkdlybuf4s15_1, built its
+clock tree of three clkbuf_8, and sized the counter's multiplexers to mux2_4, which made 504
+transistors against 396, more than the analog part has. Timed side by side (run
+`logiccost-835bebf`), two ripple samples took 94 s with the port buffers and 82 s without them,
+and eight samples run together took 89 s with the ports unbuffered and clkbuf_2 in the tree (run
+`ci-835bebf` still took 1983 s with these), 79 s with that tree taken out of a test copy, 73 s
+with the flow's ABC mapping for area (446 transistors), and 63 s with the synthesised netlist.
+The ports meet the analog blocks beside the logic and stay unbuffered, the clock tree is of
+clkbuf_2, and ABC maps for area.
 
 **One operating point of the routed logic overflowed (run `ci-86a9439`, headroom at ff, -40 C,
 1.98 V, code 0).** Dynamic gmin stepping ran the filter's resistor to 5e228 V, and ngspice logged
