@@ -127,7 +127,8 @@ Other runs named in this project's documents:
 | `schcheck-e7c26d8` | `signoff sim signoff/oshtap.toml taps --corner tt` and `signoff sim signoff/oshtap.toml headroom --corner tt --at code=7 --at vdd=1.62 --at temp=-40` on commit e7c26d8 (and ed753e6) and on commit c216cf2 (the old schematics): identical figures, tap error at most 0.18246 % (code 0) and headroom at least 245.93 mV (buffer XM5a) |
 | `fault-taps-e7c26d8` | the tap-switch fault applied to a copy of commit e7c26d8, `make netlists layout`, then `signoff sim signoff/oshtap.toml taps --corner tt`: code 3 gives 0.60097 V, the VREF of code 4, and taps_typical is missed at 9.27 % |
 | `flowbench-a2c2f52` | `signoff sim signoff/oshtap.toml flow --corner tt --out build/flowbench` on commit a2c2f52: the stock OpenROAD flow, its slack at both corners and the comparison of its routed netlist with the one the analog benches simulate, with the flow's own port buffers and clkbuf_8 clock tree |
-| `flowcheck-d7a65a3` | the same on commit d7a65a3, with the ports unbuffered and a clock tree of clkbuf_2 |
+| `flowcheck-129ca09` | the same on commit 129ca09, with the ports unbuffered, a clock tree of clkbuf_2 and ABC's mapping for area |
+| `logiccost-835bebf` | ripple samples at tt timed side by side on copies of commit 835bebf with the routed netlists of the flow's variants and with the synthesised netlist (design failures, section Logic flow) |
 | `codestep-1a625f0` | three changes of RF2 and CF2 on copies of the ladder's netlist of commit 1a625f0, each with the codestep bench at tt and psrr at tt, ss and ff with both supply and temperature ends, core extracted (design failures, section Code-step settling) |
 | `mc100-87fc11b` | `make record-mc SEEDS=100 JOBS=5` on commit 87fc11b: the mc bench at tt with seeds 1 to 100, core extracted (doc/records/mismatch.md) |
 | `model-tt-87fc11b` | `make sweep` on commit 87fc11b: `make model` at tt (vref_error_mv 0.123 mV), then every code over temperature and supply through the fitted model (doc/records/model_sweep.md) |
@@ -315,8 +316,9 @@ and keeps every result in the folder it is given, starting afresh each time. The
 reads the SystemVerilog with the slang frontend that this Yosys has built in (the flow's variable
 SYNTH_HDL_FRONTEND = slang). Placement, the clock tree and the router run on two threads with a
 fixed router seed, and two runs gave the same routed netlist. The block is 60 x 60 um. Its ports
-meet the analog blocks beside it rather than pads, so the flow leaves them unbuffered, and its
-clock tree is built of clkbuf_2 (see the design failures, section Logic flow).
+meet the analog blocks beside it rather than pads, so the flow leaves them unbuffered, its
+clock tree is built of clkbuf_2, and ABC maps it for area, because every transistor of the logic
+is simulated in the whole chip's clocked transients (see the design failures, section Logic flow).
 
 The flow repairs and times two corners of the kit's Liberty: slow (ss, -40 C, 1.60 V, the
 project's ss corner) and fast (ff, -40 C, 1.95 V, the fastest library the kit has), with a hold
@@ -328,14 +330,14 @@ an unparsed line stops the script with an error.
 
 | Figure | Result | Where |
 |---|---|---|
-| setup slack | 996.55 ns | count[5] to the output fast, whose output delay is half the period, at the slow corner |
-| hold slack | 0.215 ns | sync[0] to sync[1], at the fast corner |
+| setup slack | 996.67 ns | count[5] to the output fast, whose output delay is half the period, at the slow corner |
+| hold slack | 0.209 ns | sync[0] to sync[1], at the fast corner |
 | violations left by the router | 0 | |
-| cells | 33 | 8 flip-flops, 20 gates (4 of them half adders), 3 clock buffers, 1 hold buffer, 1 tie cell |
-| time | 48 s | the flow on 2 threads |
+| cells | 54 | 8 flip-flops, 41 gates (4 of them half adders), 3 clock buffers, 1 hold buffer, 1 tie cell; 446 transistors |
+| time | 47 s | the flow on 2 threads |
 
-These figures come from run `flowcheck-d7a65a3`, `signoff sim signoff/oshtap.toml flow --corner tt
---out build/flowcheck` on commit d7a65a3.
+These figures come from run `flowcheck-129ca09`, `signoff sim signoff/oshtap.toml flow --corner tt
+--out build/flowcheck` on commit 129ca09.
 
 The constraints follow the port table:
 
