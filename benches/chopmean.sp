@@ -8,9 +8,11 @@
 * of this deck read half the figure of the extracted core (Design failures, the extracted core
 * in the whole circuit).
 .option reltol=1e-4
-.param code=7 phase=0 clocked=0 filter_start=1.0
+.param code=7 phase=0 clocked=0 filter_start=1.0 core_start=1.0
 .include nodesets.sp
-.ic v(xchip.xcore.vbgf)={filter_start}
+* vbg is set too: with vbgf alone held, the transient operating point once put vbg on the
+* filter resistor's false state near -412 V (ss, seed 13)
+.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -28,16 +30,19 @@ set filetype=ascii
 write op_a.raw
 let filter_a = v(xchip.xcore.vbgf)
 set filter_a_value = "$&filter_a"
+let core_a = v(xchip.xcore.vbg)
+set core_a_value = "$&core_a"
 alterparam phase=1
 reset
 .include op_checked.inc
 write op_b.raw
 let filter_mean = ($filter_a_value + v(xchip.xcore.vbgf)) / 2
 alterparam filter_start = $&filter_mean
+alterparam core_start = $core_a_value
 alterparam phase=0
 alterparam clocked=1
 reset
-save v(vref) v(xchip.xcore.vbgf)
+save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf)
 tran 10n 400u 0 50n
 write chopmean.raw
 .endc

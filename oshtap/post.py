@@ -180,21 +180,27 @@ def transient(run, name, vector="v(vref)"):
     return plot["time"], plot[vector], plot
 
 
-def check_filter_start(plot, phase_a, phase_b, tolerance=1e-3):
-    """A chopped transient starts vbgf at the held-phase mean by an initial condition, which
-    ngspice's transient operating point can leave without an error."""
-    vbgf = f"v({CHIP}vbgf)"
+def check_filter_start(plot, phase_a, phase_b, vdd, tolerance=1e-3):
+    """A chopped transient starts vbgf at the held-phase mean and vbg at phase A's point by initial
+    conditions, which ngspice's transient operating point can leave without an error; vbg must
+    then stay within the rails, off the filter resistor's false states."""
+    vbgf, vbg = f"v({CHIP}vbgf)", f"v({CHIP}vbg)"
     held = (scalar(phase_a, vbgf) + scalar(phase_b, vbgf)) / 2
     start = float(plot[vbgf][0])
     if abs(start - held) > tolerance:
         raise BenchError(f"vbgf starts at {start:.5f} V, {abs(start - held) * 1e3:.2f} mV from the held-phase mean "
                          f"{held:.5f} V that its initial condition sets")
+    core = np.real(np.asarray(plot[vbg]))
+    if abs(core[0] - scalar(phase_a, vbg)) > tolerance:
+        raise BenchError(f"vbg starts at {core[0]:.5f} V, not at phase A's {scalar(phase_a, vbg):.5f} V")
+    if core.min() < -0.3 or core.max() > vdd + 0.3:
+        raise BenchError(f"vbg leaves the rails in the transient ({core.min():.3g} to {core.max():.3g} V)")
 
 
 def ripple(run):
     phase_a, phase_b = held_phases(run, "op_")
     time, vref, plot = transient(run, "ripple.raw")
-    check_filter_start(plot, phase_a, phase_b)
+    check_filter_start(plot, phase_a, phase_b, run.vdd)
     run.figure("ripple_pp_mv", measure.ripple_pp(time, vref, CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
     run.figure("vbg_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbg)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
     run.figure("vbgf_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbgf)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
@@ -206,7 +212,7 @@ def chopmean(run):
     phase_a, phase_b = held_phases(run, "op_")
     held = (scalar(phase_a, "v(vref)") + scalar(phase_b, "v(vref)")) / 2
     time, vref, plot = transient(run, "chopmean.raw")
-    check_filter_start(plot, phase_a, phase_b)
+    check_filter_start(plot, phase_a, phase_b, run.vdd)
     running = measure.period_mean(time, vref, CLOCK_PERIOD, periods=50, earliest=300e-6)
     run.figure("held_mean", held)
     run.figure("running_mean", running)
@@ -220,7 +226,7 @@ def duty(run):
     vbg = f"v({CHIP}vbg)"
     held = (scalar(phase_a, vbg) + scalar(phase_b, vbg)) / 2
     time, running, plot = transient(run, "duty.raw", vbg)
-    check_filter_start(plot, phase_a, phase_b)
+    check_filter_start(plot, phase_a, phase_b, run.vdd)
     mean = measure.period_mean(time, running, CLOCK_PERIOD, periods=10, earliest=50e-6)
     vref_per_vbg = measure.ideal_tap(run.code_value()) / NOMINAL_VBG
     run.figure("mean_error_mv", abs(mean - held) * vref_per_vbg * 1e3)

@@ -142,15 +142,17 @@ def test_headroom_with_one_phase_fails(tmp_path, capsys):
     assert run("headroom", tmp_path) == 1
 
 
-def ripple_files(folder, filter_start):
-    """Held phases with vbgf at 0.99 and 1.01 V, and a 60 us run whose vbgf starts at filter_start."""
+def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0):
+    """Held phases with vbgf at 0.99 and 1.01 V, and a 60 us run whose vbgf starts at filter_start
+    and whose vbg starts at phase A's point, shifted by core_shift, and jumps by core_jump at 30 us."""
     op(folder, "op_a.raw", **{"v(vref)": 0.74, f"v({TOP}vbg)": 0.99, f"v({TOP}vbgf)": 0.99})
     op(folder, "op_b.raw", **{"v(vref)": 0.76, f"v({TOP}vbg)": 1.01, f"v({TOP}vbgf)": 1.01})
     time = np.linspace(0, 60e-6, 6001)
     triangle = np.abs((time / 2e-6) % 1 - 0.5) - 0.25
     vbgf = 1.0 + (filter_start - 1.0) * np.exp(-time / 80e-6) + 20e-6 * triangle
+    vbg = 0.99 + core_shift + 4e-3 * (triangle - 0.25) + core_jump * (time > 30e-6)
     write(folder / "ripple.raw", [("Transient Analysis", {"time": time, "v(vref)": 0.75 * vbgf,
-                                                           f"v({TOP}vbg)": 1.0 + 4e-3 * triangle, f"v({TOP}vbgf)": vbgf})])
+                                                           f"v({TOP}vbg)": vbg, f"v({TOP}vbgf)": vbgf})])
 
 
 def test_ripple_started_at_the_held_mean_is_measured(tmp_path, capsys):
@@ -163,6 +165,18 @@ def test_ripple_whose_filter_left_its_initial_condition_fails(tmp_path, capsys):
     ripple_files(tmp_path, 0.95)
     assert run("ripple", tmp_path) == 1
     assert "initial condition" in capsys.readouterr().err
+
+
+def test_ripple_whose_core_starts_off_phase_a_fails(tmp_path, capsys):
+    ripple_files(tmp_path, 1.0, core_shift=2e-3)
+    assert run("ripple", tmp_path) == 1
+    assert "phase A" in capsys.readouterr().err
+
+
+def test_ripple_whose_core_leaves_the_rails_fails(tmp_path, capsys):
+    ripple_files(tmp_path, 1.0, core_jump=-413.0)
+    assert run("ripple", tmp_path) == 1
+    assert "rails" in capsys.readouterr().err
 
 
 def noise_spectrum(folder, phase, white, clamp_flicker_at_1hz):
