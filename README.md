@@ -110,6 +110,10 @@ Other runs named in this project's documents:
 
 | Run | What was run |
 |---|---|
+| `ci-86a9439` | `bash .ci/run` in a fresh clone of commit 86a9439 beside a copy of the shared folder, with an empty HOME: rc 1 in 2189 s; one headroom point overflowed and the routed logic made the run too long (design failures, section Logic flow) |
+| `ci-835bebf` | the same on commit 835bebf: rc 0 in 1983 s, both configurations SIGNOFF PASS, but over the 30 minutes that CI may take |
+| `ci-0abeb84` | the same on commit 0abeb84: rc 1 in 1521 s; one ripple sample started from a false transient operating point (design failures, section The extracted core in the whole circuit) |
+| `ripfix-ed652cd` | `signoff sim signoff/oshtap.toml ripple --corner ss --samples 13`, duty at tt, 49 %, seeds 1 and 2, and chopmean at tt (0.555 mV), on commit ed652cd |
 | `ci-da21e70` | `bash .ci/run` in a fresh clone of commit da21e70 beside a copy of the shared folder, with an empty HOME: rc 0 in 22 minutes on 8 cores, the core's configuration SIGNOFF PASS, the whole circuit SIGNOFF OPEN with only the model's and the flow's rows open |
 | `ci-3234365` | the same on commit 3234365, which adds this table and comments: rc 0 in 22 minutes, with the same sign-off table as `ci-da21e70` |
 | `ci-10bc710`, `ci-1cd87ec`, `ci-c1e24e0` | the same on commits 10bc710, 1cd87ec and c1e24e0; each failed on one false operating point of the extracted core (see the design failures), and 1cd87ec, on ngspice's own solver, took 31 minutes |

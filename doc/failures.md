@@ -255,6 +255,14 @@ analysis that follows keeps the same option, so that its own operating point is 
 taps case then gives its true VREF. KLU stays, since it took a third less time than ngspice's
 own solver over the whole sign-off (131 against 195 CPU-minutes in the first two runs).
 
+**A ripple of 2.79 mV from a false transient operating point (run `ci-0abeb84`, ss, seed 13).**
+The chopped transients set vbgf by an initial condition at the held-phase mean. With the routed
+logic mapped for area, the transient's own operating point of this sample put vbg on the filter
+resistor's false state near -412 V while vbgf kept its initial condition, so the start check
+passed and the post measured a VREF that was still settling. The ripple, duty and chopmean decks
+now set vbg at phase A's operating point too, and their posts stop a run whose vbg does not start
+there or leaves the rails. The same sample then gives 0.031 mV (run `ripfix-ed652cd`).
+
 ## Code-step settling
 
 **A code step settles in 23.8 us against the stretch of 2 us (run `ci-da21e70`).** A step from
