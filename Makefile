@@ -101,9 +101,14 @@ test: netlists pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The whole circuit's longest transients (start-up, the slow ramp, the running chopper) come after
+# the 60 ripple runs in the rows' order. Two jobs more than cores start them as the ripple runs end,
+# instead of one by one as the start-up runs free their cores.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
+
 signoff: netlists layout
 	signoff run $(CORE)
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 pending:
 	@echo "Open items (signoff/pending):"
