@@ -62,8 +62,7 @@ stock OpenROAD flow routed (see The logic's flow). The sign-off's
 table calls these figures "met on the schematic", since five cells run from their netlists; its
 note names those five. Figures at all three corners are the worst of tt, ss (1.62 V, -40 C, res
 and cap high) and ff (1.98 V, 125 C, res and cap low). All figures below come from run
-`ci-da21e70`, except the flow's three rows, which come from run `flowbench-a2c2f52` (see The
-logic's flow), and the last column, which gives the worst figure of the crossing run
+`ci-ea177f4`, except the last column, which gives the worst figure of the crossing run
 `crossings-d41231c` (schematic, core included) where that run has the row.
 
 | Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
@@ -78,7 +77,7 @@ logic's flow), and the last column, which gives the worst figure of the crossing
 | startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 72.0 us | ss, 125 C | 53.5 us (mixed corners) |
 | startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 19.8 us | ss | |
 | chop_mean | running mean against held-phase mean | at most 1 mV | 0.555 mV | tt | |
-| supply_current | supply current, chopper running | at most 120 uA | 82.1 uA | tt | |
+| supply_current | supply current, chopper running | at most 120 uA | 82.2 uA | tt | |
 | taps_typical | tap error, every code | at most 1 % | 0.182 % | tt, code 0 | 0.229 % |
 | taps_corners | tap error, every code | at most 2 % | 0.182 % | tt, code 0 | 0.284 % (ff, 1.62 V, -40 C) |
 | pm_clamp | phase margin, core loop | at least 45 deg | 93.1 deg | ff | 92.8 deg (ff, res and cap high) |
@@ -87,20 +86,20 @@ logic's flow), and the last column, which gives the worst figure of the crossing
 | code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 23.8 us, missed | tt | |
 | logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | |
 | logic_reset | outputs unknown after reset | 0 | 0 | Icarus | |
-| duty_mean | running against held mean at 49 and 51 % duty (project row) | at most 1 mV | 0.702 mV | tt, 49 %, seed 3 | |
+| duty_mean | running against held mean at 49 and 51 % duty (project row) | at most 1 mV | 0.678 mV | tt, 49 %, seed 3 | |
 | duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 24.1 mV | tt, seeds 1 to 3 | |
 | headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 160.3 mV | ff, code 0, 125 C, 1.98 V | 104.2 mV over every block (tb) |
 | psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 62.4 dB | ss, 125 C | 61.1 dB (ss, -40 C, 1.98 V: the crossing run swept both supplies) |
-| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.123 mV (run `model-tt-5a76940`) | tt | |
-| flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.12 ns | count[5] to fast, slow corner | |
-| flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.205 ns | sync[0] to sync[1], fast corner | |
+| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.123 mV | tt | |
+| flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.67 ns | slow corner | |
+| flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.209 ns | fast corner | |
 | flow_route | violations left by the detailed router | 0 | 0 | | |
 
 The spread is drawn on the extracted core, whose devices draw their own mismatch, so its seeds
 are not the schematic's: the duty runs of seeds 1 to 3, for one, carry a held-phase split of
 24.1 mV (sigma) here against 15.5 mV on the schematic (runs `cut-1bf97b6`).
 
-The drawn core's own configuration (run `ci-da21e70`, `signoff run signoff/oshtap_core.toml`):
+The drawn core's own configuration (run `ci-ea177f4`, `signoff run signoff/oshtap_core.toml`):
 DRC clean in the kit's KLayout deck and in Magic's full rules for both cells, LVS matched, vbg at
 the core's balance point and the clamp's DC gain (at least 70 dB in each held phase) met at tt,
 ss and ff on the extracted cells, and the layout fault caught by LVS (SIGNOFF PASS). The core is
@@ -114,6 +113,8 @@ Other runs named in this project's documents:
 | `ci-835bebf` | the same on commit 835bebf: rc 0 in 1983 s, both configurations SIGNOFF PASS, but over the 30 minutes that CI may take |
 | `ci-0abeb84` | the same on commit 0abeb84: rc 1 in 1521 s; one ripple sample started from a false transient operating point (design failures, section The extracted core in the whole circuit) |
 | `ripfix-ed652cd` | `signoff sim signoff/oshtap.toml ripple --corner ss --samples 13`, duty at tt, 49 %, seeds 1 and 2, and chopmean at tt (0.555 mV), on commit ed652cd |
+| `ci-9e76105` | the same on commit 9e76105: rc 0 in 1904 s, both configurations SIGNOFF PASS |
+| `ci-ea177f4` | the same on commit ea177f4, with ten sign-off jobs on the eight cores: rc 0 in 1938 s, both configurations SIGNOFF PASS; the figures of this page and of the datasheet |
 | `ci-da21e70` | `bash .ci/run` in a fresh clone of commit da21e70 beside a copy of the shared folder, with an empty HOME: rc 0 in 22 minutes on 8 cores, the core's configuration SIGNOFF PASS, the whole circuit SIGNOFF OPEN with only the model's and the flow's rows open |
 | `ci-3234365` | the same on commit 3234365, which adds this table and comments: rc 0 in 22 minutes, with the same sign-off table as `ci-da21e70` |
 | `ci-10bc710`, `ci-1cd87ec`, `ci-c1e24e0` | the same on commits 10bc710, 1cd87ec and c1e24e0; each failed on one false operating point of the extracted core (see the design failures), and 1cd87ec, on ngspice's own solver, took 31 minutes |
@@ -144,22 +145,25 @@ Other runs named in this project's documents:
 
 ## What the sign-off costs
 
-Run `ci-da21e70` took 22 minutes from clone to verdict on 8 cores (AMD EPYC, 8 MB L3). Of these
-the whole circuit took 21 minutes of wall time for 136 CPU-minutes of ngspice, each run on one
-thread, and the core's configuration under a minute. The long runs, with the drawn
-core extracted, while eight shared the machine:
+Run `ci-ea177f4` took 32.3 minutes (1938 s) from clone to verdict on 8 cores, over the 30 minutes
+that CI may take, which stays an open item. The build with the logic's flow took about a minute,
+the core's configuration another, the whole circuit 29.6 minutes with ten jobs on the eight
+cores, and its planted faults 77 s. The long runs, each on one thread, with the drawn core
+extracted and the routed logic, while ten shared the machine:
 
 | Bench | Runs | Simulated time | Longest run | All runs |
 |---|---|---|---|---|
-| ripple | 60 (20 seeds at each corner) | 60 us | 1.0 min | 53 min |
-| startup | 6 (both temperature ends at each corner) | 160 us, reltol 1e-4 | 6.9 min | 33 min |
-| startslow | 3 | 1.16 ms, reltol 1e-4 | 6.8 min | 19 min |
-| duty | 6 (seeds 1 to 3 at 49 and 51 %) | 100 us | 1.8 min | 10 min |
-| chopmean | 1 | 400 us, reltol 1e-4 | 8.9 min | 9 min |
-| the other eight benches | 85 | operating points, AC, DC sweeps, short transients | 1.5 min | 12 min |
+| ripple | 60 (20 seeds at each corner) | 60 us | 2.2 min | 105 min |
+| startup | 6 (both temperature ends at each corner) | 160 us, reltol 1e-4 | 11.6 min | 53 min |
+| startslow | 3 | 1.16 ms, reltol 1e-4 | 11.2 min | 31 min |
+| duty | 6 (seeds 1 to 3 at 49 and 51 %) | 100 us | 2.9 min | 16 min |
+| chopmean | 1 | 400 us, reltol 1e-4 | 16.6 min | 17 min |
+| the other benches | 90, the model and the flow among them | operating points, AC, DC sweeps, short transients | 2.4 min | 22 min |
 
-The planted faults rerun the taps row at every corner, 18 s in all. On 2 cores the 136
-CPU-minutes would take about 70 minutes.
+Before the analog benches took the routed logic (run `ci-da21e70`), the same runs took 136
+minutes in all and CI 22 minutes. The routed logic has more transistors than the analog part, and
+every clocked transient simulates all of them. The design failures (section Logic flow) give
+what was tried. On 2 cores the sign-off would take about 100 minutes.
 
 ## Crossings
 

@@ -308,6 +308,14 @@ with the flow's ABC mapping for area (446 transistors), and 63 s with the synthe
 The ports meet the analog blocks beside the logic and stay unbuffered, the clock tree is of
 clkbuf_2, and ABC maps for area.
 
+**CI still takes 32 minutes (runs `ci-9e76105` and `ci-ea177f4`).** With area mapping CI took
+1904 s, and with ten sign-off jobs on the eight cores, which start the running-chopper transient
+about 4 minutes sooner but slow every run, 1938 s. The whole circuit's longest runs come after
+the 60 ripple runs in the rows' order, and the running-chopper transient (about 12 minutes alone)
+ends the sign-off. Not yet tried: the core's configuration and the build's flow, xschem and Magic
+steps run side by side, and a shorter running-chopper transient with its figure compared against
+this one.
+
 **One operating point of the routed logic overflowed (run `ci-86a9439`, headroom at ff, -40 C,
 1.98 V, code 0).** Dynamic gmin stepping ran the filter's resistor to 5e228 V, and ngspice logged
 an error that voids the run, although true gmin stepping then converged. Node sets on fast and
