@@ -1,6 +1,7 @@
 """Plots of the Oshtap datasheet, from the raw files that a bench run left."""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -128,7 +129,12 @@ def psrr(folder, output):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    run = _run_folder(folder)
+    # the bench's own point; its low-supply rows add runs at both temperature ends beside it
+    runs = [path for path in Path(folder).iterdir() if path.is_dir() and re.fullmatch(r"[a-z_]+_code_[0-9.]+", path.name)]
+    if len(runs) != 1:
+        raise spiceraw.RawError(f"{folder} should hold one run at the corner's own supply and temperature, "
+                                f"and holds {len(runs)}")
+    run = runs[0]
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     for phase, style in (("a", "-"), ("b", "--")):
         sweep, = spiceraw.read(run / f"ac_{phase}.raw")
