@@ -102,8 +102,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The whole circuit's longest transients (start-up, the slow ramp, the running chopper) come after
-# the 60 ripple runs in the rows' order. Two jobs more than cores start them as the ripple runs end,
-# instead of one by one as the start-up runs free their cores.
+# the 60 ripple runs in the rows' order. Two jobs more than cores start the running chopper about
+# 4 minutes sooner, but slow every run, so CI did not get steadily shorter (runs ci-9e76105 with 8
+# jobs, ci-ea177f4 and ci-9a21fe0 with 10: 1904, 1938 and 1517 s).
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
 signoff: netlists layout

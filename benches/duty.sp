@@ -4,7 +4,7 @@
 .param code=7 phase=0 clocked=0 duty=0.5 filter_start=1.0 core_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the
-* filter resistor's false state near -412 V (ss, seed 13)
+* filter resistor's false state near -412 V (ripple, ss, seed 13)
 .ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start}
 
 vsupply supply 0 {vdd}
@@ -19,22 +19,7 @@ cload vref 0 2p
 
 .control
 set filetype=ascii
-.include op_checked.inc
-write op_a.raw
-let filter_a = v(xchip.xcore.vbgf)
-set filter_a_value = "$&filter_a"
-let core_a = v(xchip.xcore.vbg)
-set core_a_value = "$&core_a"
-alterparam phase=1
-reset
-.include op_checked.inc
-write op_b.raw
-let filter_mean = ($filter_a_value + v(xchip.xcore.vbgf)) / 2
-alterparam filter_start = $&filter_mean
-alterparam core_start = $core_a_value
-alterparam phase=0
-alterparam clocked=1
-reset
+.include chopped_start.inc
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf)
 tran 10n 100u 0 20n
 write duty.raw
