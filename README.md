@@ -113,6 +113,7 @@ Other runs named in this project's documents:
 | `ci-835bebf` | the same on commit 835bebf: rc 0 in 1983 s, both configurations SIGNOFF PASS, but over the 30 minutes that CI may take |
 | `ci-0abeb84` | the same on commit 0abeb84: rc 1 in 1521 s; one ripple sample started from a false transient operating point (design failures, section The extracted core in the whole circuit) |
 | `ripfix-ed652cd` | `signoff sim signoff/oshtap.toml ripple --corner ss --samples 13`, duty at tt, 49 %, seeds 1 and 2, and chopmean at tt (0.555 mV), on commit ed652cd |
+| `ci-84a9f7a` | the same on commit 84a9f7a, after the review mends: rc 0 in 1424 s, both configurations SIGNOFF PASS, sign-off table as in `ci-ea177f4` but for the run times |
 | `ci-9a21fe0` | the same on commit 9a21fe0, which mends the plot of `make psrr`: rc 0 in 1517 s, both configurations SIGNOFF PASS, sign-off table as in `ci-ea177f4` but for the run times |
 | `ci-9e76105` | the same on commit 9e76105: rc 0 in 1904 s, both configurations SIGNOFF PASS |
 | `ci-ea177f4` | the same on commit ea177f4, with ten sign-off jobs on the eight cores: rc 0 in 1938 s, both configurations SIGNOFF PASS; the figures of this page and of the datasheet |
@@ -149,8 +150,8 @@ Other runs named in this project's documents:
 ## What the sign-off costs
 
 Run `ci-ea177f4` took 32.3 minutes (1938 s) from clone to verdict on 8 cores, over the 30 minutes
-that CI may take, and run `ci-9a21fe0` on the same work 25.3 minutes (1517 s), so the time stays an
-open item. The build with the logic's flow took about a minute,
+that CI may take, while runs `ci-9a21fe0` and `ci-84a9f7a` on nearly the same work took 25.3 and
+23.7 minutes (1517 and 1424 s), so CI has little margin (design failures, section Logic flow). The build with the logic's flow took about a minute,
 the core's configuration another, the whole circuit 29.6 minutes with ten jobs on the eight
 cores, and its planted faults 77 s. The long runs, each on one thread, with the drawn core
 extracted and the routed logic, while ten shared the machine:

@@ -308,13 +308,15 @@ with the flow's ABC mapping for area (446 transistors), and 63 s with the synthe
 The ports meet the analog blocks beside the logic and stay unbuffered, the clock tree is of
 clkbuf_2, and ABC maps for area.
 
-**CI still takes 32 minutes (runs `ci-9e76105` and `ci-ea177f4`).** With area mapping CI took
-1904 s, and with ten sign-off jobs on the eight cores, which start the running-chopper transient
-about 4 minutes sooner but slow every run, 1938 s. The whole circuit's longest runs come after
+**CI took 32 minutes on two runs (runs `ci-9e76105` and `ci-ea177f4`).** With area mapping CI
+took 1904 s, and with ten sign-off jobs on the eight cores, which start the running-chopper
+transient about 4 minutes sooner but slow every run, 1938 s. The next two runs of nearly the same
+work took 1517 s (`ci-9a21fe0`) and 1424 s (`ci-84a9f7a`), within the 30 minutes, with identical
+sign-off tables; the cause of the spread is not found. The whole circuit's longest runs come after
 the 60 ripple runs in the rows' order, and the running-chopper transient (about 12 minutes alone)
-ends the sign-off. Not yet tried: the core's configuration and the build's flow, xschem and Magic
-steps run side by side, and a shorter running-chopper transient with its figure compared against
-this one.
+ends the sign-off, so CI has little margin. Not yet tried: the core's configuration and the
+build's flow, xschem and Magic steps run side by side, and a shorter running-chopper transient
+with its figure compared against this one.
 
 **One operating point of the routed logic overflowed (run `ci-86a9439`, headroom at ff, -40 C,
 1.98 V, code 0).** Dynamic gmin stepping ran the filter's resistor to 5e228 V, and ngspice logged
