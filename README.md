@@ -113,10 +113,11 @@ Other runs named in this project's documents:
 | `ci-835bebf` | the same on commit 835bebf: rc 0 in 1983 s, both configurations SIGNOFF PASS, but over the 30 minutes that CI may take |
 | `ci-0abeb84` | the same on commit 0abeb84: rc 1 in 1521 s; one ripple sample started from a false transient operating point (design failures, section The extracted core in the whole circuit) |
 | `ripfix-ed652cd` | `signoff sim signoff/oshtap.toml ripple --corner ss --samples 13`, duty at tt, 49 %, seeds 1 and 2, and chopmean at tt (0.555 mV), on commit ed652cd |
-| `ci-84a9f7a` | the same on commit 84a9f7a, after the review mends: rc 0 in 1424 s, both configurations SIGNOFF PASS, sign-off table as in `ci-ea177f4` but for the run times |
+| `ci-84a9f7a` | the same on commit 84a9f7a, after the review mends: rc 0 in 1424 s, both configurations SIGNOFF PASS, sign-off table as in `ci-ea177f4` but for the run times; the datasheet's figures, written by `make datasheet RUN=ci-84a9f7a` in its clone |
+| `noise-84a9f7a` | `make noise` at tt, code 7, in that clone, for the datasheet |
 | `ci-9a21fe0` | the same on commit 9a21fe0, which mends the plot of `make psrr`: rc 0 in 1517 s, both configurations SIGNOFF PASS, sign-off table as in `ci-ea177f4` but for the run times |
 | `ci-9e76105` | the same on commit 9e76105: rc 0 in 1904 s, both configurations SIGNOFF PASS |
-| `ci-ea177f4` | the same on commit ea177f4, with ten sign-off jobs on the eight cores: rc 0 in 1938 s, both configurations SIGNOFF PASS; the figures of this page and of the datasheet |
+| `ci-ea177f4` | the same on commit ea177f4, with ten sign-off jobs on the eight cores: rc 0 in 1938 s, both configurations SIGNOFF PASS; the figures of this page |
 | `make-ea177f4` | in the clone of run `ci-ea177f4`, after its CI: `make datasheet RUN=ci-ea177f4` (21 s), `make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7` (6 s), `make mc SEEDS=20` (34 s), `make psrr CODE=7` (its plot failed on the folder's three runs; mended in commit 9a21fe0 and run again, rc 0), `make ripple` (211 s), `make layout drc lvs pex` (22 s, the layout already built) and `make model` (74 s), each rc 0 but the first psrr |
 | `noise-ea177f4` | `make noise` at tt, code 7, run by `make datasheet` in that clone |
 | `ci-da21e70` | `bash .ci/run` in a fresh clone of commit da21e70 beside a copy of the shared folder, with an empty HOME: rc 0 in 22 minutes on 8 cores, the core's configuration SIGNOFF PASS, the whole circuit SIGNOFF OPEN with only the model's and the flow's rows open |

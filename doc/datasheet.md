@@ -42,7 +42,7 @@ tens of millivolts, so the clock should come from a toggle flip-flop.
 
 ## Electrical characteristics
 
-Every row below is one row of the sign-off, run `ci-ea177f4`. Min and Max are the least and greatest
+Every row below is one row of the sign-off, run `ci-84a9f7a`. Min and Max are the least and greatest
 figure over the corners and conditions of the row, and Typ is the worst figure at tt. The corners
 are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C,
 resistors and capacitors low). Source tells what was simulated:
@@ -55,40 +55,40 @@ resistors and capacitors low). Source tells what was simulated:
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.192 | 0.192 | 0.192 | % (sigma/mean) | at most 0.5 | met | extracted, ci-ea177f4 |
-| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.233 | 0.233 | 0.233 | % (sigma/mean) | at most 0.5 | met | extracted, ci-ea177f4 |
-| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 23.1 | 23.1 | 24.6 | ppm/C | at most 80 | met | extracted, ci-ea177f4 |
-| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.5 | 64.9 | 68.4 | dB | at least 45 | met | extracted, ci-ea177f4 |
-| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.1 | 36.1 | 42.1 | dB | at least 20 | met | extracted, ci-ea177f4 |
-| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00635 | 0.0509 | 0.0715 | mV | at most 1 | met | extracted, ci-ea177f4 |
-| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 54.1 | 63.5 | 72 | us | at most 600 | met | extracted, ci-ea177f4 |
-| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 19.8 | us | at most 600 | met | extracted, ci-ea177f4 |
-| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.555 | 0.555 | 0.555 | mV | at most 1 | met | extracted, ci-ea177f4 |
-| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82.2 | 82.2 | 82.2 | uA | at most 120 | met | extracted, ci-ea177f4 |
-| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.154 | 0.182 | 0.182 | % | at most 1 | met | extracted, ci-ea177f4 |
-| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.115 | 0.182 | 0.182 | % | at most 2 | met | extracted, ci-ea177f4 |
-| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-ea177f4 |
-| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 73.3 | 85.2 | 97 | deg | at least 45 | met | extracted, ci-ea177f4 |
-| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 69.2 | 76.6 | 80 | deg | at least 45 | met | extracted, ci-ea177f4 |
-| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.123 | 0.123 | 0.123 | mV | at most 3 | met | model, ci-ea177f4 |
-| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-ea177f4 |
-| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-ea177f4 |
-| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.7 | 996.7 | 996.7 | ns | at least 0 | met | routed, ci-ea177f4 |
-| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.209 | 0.209 | 0.209 | ns | at least 0 | met | routed, ci-ea177f4 |
-| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-ea177f4 |
-| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.192 | 0.192 | 0.192 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-ea177f4 |
-| code_step | settling of a code step to 0.1% | 23.8 | 23.8 | 23.8 | us | at most 2 | missed (stretch) | extracted, ci-ea177f4 |
-| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (49 and 51 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.0189 | 0.678 | 0.678 | mV | at most 1 | met | extracted, ci-ea177f4 |
-| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 24.1 | 24.1 | 24.1 | mV | at least 5 | met | extracted, ci-ea177f4 |
-| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 160.3 | 222.5 | 280.9 | mV | at least 100 | met | extracted, ci-ea177f4 |
-| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 62.4 | 63.5 | 71 | dB | at least 45 | met | extracted, ci-ea177f4 |
+| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.192 | 0.192 | 0.192 | % (sigma/mean) | at most 0.5 | met | extracted, ci-84a9f7a |
+| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.233 | 0.233 | 0.233 | % (sigma/mean) | at most 0.5 | met | extracted, ci-84a9f7a |
+| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 23.1 | 23.1 | 24.6 | ppm/C | at most 80 | met | extracted, ci-84a9f7a |
+| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.5 | 64.9 | 68.4 | dB | at least 45 | met | extracted, ci-84a9f7a |
+| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.1 | 36.1 | 42.1 | dB | at least 20 | met | extracted, ci-84a9f7a |
+| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00635 | 0.0509 | 0.0715 | mV | at most 1 | met | extracted, ci-84a9f7a |
+| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 54.1 | 63.5 | 72 | us | at most 600 | met | extracted, ci-84a9f7a |
+| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 19.8 | us | at most 600 | met | extracted, ci-84a9f7a |
+| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.555 | 0.555 | 0.555 | mV | at most 1 | met | extracted, ci-84a9f7a |
+| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82.2 | 82.2 | 82.2 | uA | at most 120 | met | extracted, ci-84a9f7a |
+| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.154 | 0.182 | 0.182 | % | at most 1 | met | extracted, ci-84a9f7a |
+| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.115 | 0.182 | 0.182 | % | at most 2 | met | extracted, ci-84a9f7a |
+| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-84a9f7a |
+| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 73.3 | 85.2 | 97 | deg | at least 45 | met | extracted, ci-84a9f7a |
+| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 69.2 | 76.6 | 80 | deg | at least 45 | met | extracted, ci-84a9f7a |
+| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.123 | 0.123 | 0.123 | mV | at most 3 | met | model, ci-84a9f7a |
+| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-84a9f7a |
+| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-84a9f7a |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.7 | 996.7 | 996.7 | ns | at least 0 | met | routed, ci-84a9f7a |
+| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.209 | 0.209 | 0.209 | ns | at least 0 | met | routed, ci-84a9f7a |
+| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-84a9f7a |
+| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.192 | 0.192 | 0.192 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-84a9f7a |
+| code_step | settling of a code step to 0.1% | 23.8 | 23.8 | 23.8 | us | at most 2 | missed (stretch) | extracted, ci-84a9f7a |
+| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (49 and 51 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.0189 | 0.678 | 0.678 | mV | at most 1 | met | extracted, ci-84a9f7a |
+| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 24.1 | 24.1 | 24.1 | mV | at least 5 | met | extracted, ci-84a9f7a |
+| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 160.3 | 222.5 | 280.9 | mV | at least 100 | met | extracted, ci-84a9f7a |
+| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 62.4 | 63.5 | 71 | dB | at least 45 | met | extracted, ci-84a9f7a |
 
 Statistical rows (spread) give sigma/mean over 20 mismatch seeds at tt; the 3-sigma spread is
 three times that figure.
 
 ## Model
 
-The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-ea177f4` the two differ by at most 0.123 mV (limit 3 mV), and the fit of vbg leaves 0.165 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
+The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-84a9f7a` the two differ by at most 0.123 mV (limit 3 mV), and the fit of vbg leaves 0.165 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
 
 | Parameter | Meaning | Value | Unit |
 |---|---|---|---|
@@ -114,7 +114,7 @@ The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less 
 
 ![VREF against temperature for every code, model](plots/datasheet_vref_temperature.png)
 
-VREF against temperature at every code, from the model fitted at tt (run `ci-ea177f4`, chopper running, the band spans 1.62 to 1.98 V).
+VREF against temperature at every code, from the model fitted at tt (run `ci-84a9f7a`, chopper running, the band spans 1.62 to 1.98 V).
 
 ## Typical curves
 
@@ -151,7 +151,7 @@ flicker noise and keeps the rest, their thermal noise included.
 | 10 Hz to 100 kHz, rms | 101.0 | 64.7 | uV |
 | density at 1 kHz | 1420.1 | 974.8 | nV/rtHz |
 
-Run `noise-ea177f4`: tt, code 7, extracted core.
+Run `noise-84a9f7a`: tt, code 7, extracted core.
 
 ## Long sweeps
 
@@ -209,4 +209,3 @@ The leaves' schematics, as xschem draws them.
 | Item | Why it is open |
 |---|---|
 | code_step_stretch | missed: a code step settles to 0.1 % in 23.8 us at tt with the core extracted (run ci-da21e70) against the stretch of 2 us; three attempts (run codestep-1a625f0) reached 2.07 us only with PSRR at 1 MHz at 12.0 dB, under its limit of 20 dB, so the fixed RF2/CF2 low-pass cannot meet both (design failures, section Code-step settling) |
-| ci_time | missed: CI takes 1938 s (run ci-ea177f4) against the 30 minutes it may take; three attempts on the routed logic's simulation cost and the job count brought it from 2189 s (run ci-86a9439) to 1904 s at best (run ci-9e76105) (design failures, section Logic flow) |
