@@ -1,14 +1,17 @@
-// Tap decoder, reset synchroniser and quick-start timer of the reference.
-// The decoder turns code into a one-hot tap select and ignores reset, so DC benches
-// that hold rst_n low still see the chosen tap. The reset is asserted at once by
-// rst_n or core_ok low and released two clk edges later. After release fast stays
-// high for 32 clk periods while the counter runs to 32, then stays low until the next reset.
+// Control logic of the reference: tap decoder, chopper clock, reset synchroniser, quick-start
+// timer and code-step window. The decoder ignores reset, so DC benches that hold rst_n low still
+// see the chosen tap, and chop passes clk itself while hold is high. After the synchronised reset
+// releases, fast is high for 32 clk periods, and step is high from any change of code until the
+// second clk edge after it.
 module oshtap_ctrl (
     input  logic       clk,
+    input  logic       hold,
     input  logic       rst_n,
     input  logic       core_ok,
     input  logic [2:0] code,
+    output logic       chop,
     output logic       fast,
+    output logic       step,
     output logic [7:0] sel
 );
 
@@ -17,6 +20,20 @@ module oshtap_ctrl (
     sel = '0;
     sel[code] = 1'b1;
   end
+
+  // chopper divider
+  // Only hold resets the divider, so the clamp keeps chopping through a logic reset.
+  logic divider_reset;
+  logic phase;
+
+  assign divider_reset = hold;
+
+  always_ff @(posedge clk or posedge divider_reset) begin
+    if (divider_reset) phase <= 1'b0;
+    else phase <= ~phase;
+  end
+
+  assign chop = hold ? clk : phase;
 
   // reset synchroniser
   logic reset_n_async;
@@ -44,5 +61,26 @@ module oshtap_ctrl (
   end
 
   assign fast = reset_n & ~done;
+
+  // code-step window
+  // The copy of code is cleared by the raw reset, so it has loaded code on the edges before the
+  // synchronised release, and a release with an unchanged code makes no step.
+  logic [2:0] code_seen;
+  logic changed;
+  logic stretch;
+
+  always_ff @(posedge clk or negedge reset_n_async) begin
+    if (!reset_n_async) code_seen <= '0;
+    else code_seen <= code;
+  end
+
+  assign changed = reset_n & (code != code_seen);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) stretch <= 1'b0;
+    else stretch <= changed;
+  end
+
+  assign step = changed | stretch;
 
 endmodule

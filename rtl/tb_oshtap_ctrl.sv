@@ -5,10 +5,13 @@ module tb_oshtap_ctrl;
   localparam real PERIOD = 2000.0;
 
   logic clk = 1'b0;
+  logic hold = 1'b0;
   logic rst_n = 1'b0;
   logic core_ok = 1'b0;
   logic [2:0] code = 3'd0;
+  logic chop;
   logic fast;
+  logic step;
   logic [7:0] sel;
 
   int failures = 0;
@@ -16,10 +19,13 @@ module tb_oshtap_ctrl;
 
   oshtap_ctrl dut (
       .clk(clk),
+      .hold(hold),
       .rst_n(rst_n),
       .core_ok(core_ok),
       .code(code),
+      .chop(chop),
       .fast(fast),
+      .step(step),
       .sel(sel)
   );
 

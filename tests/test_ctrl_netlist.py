@@ -23,12 +23,13 @@ def port(direction, *bits):
 
 def design():
     """oshtap_ctrl reduced to one inverter per output and a tap cell, in Yosys's JSON form."""
-    ports = {"clk": port("input", 2), "rst_n": port("input", 3), "core_ok": port("input", 4),
-             "code": port("input", 5, 6, 7), "fast": port("output", 8), "sel": port("output", *range(9, 17))}
+    ports = {"clk": port("input", 2), "hold": port("input", 3), "rst_n": port("input", 4),
+             "core_ok": port("input", 5), "code": port("input", 6, 7, 8), "fast": port("output", 9),
+             "chop": port("output", 10), "step": port("output", 11), "sel": port("output", *range(12, 20))}
     cells = {"tap_1": {"type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}}}
-    for index, bit in enumerate(range(8, 17)):
+    for index, bit in enumerate(range(9, 20)):
         cells[f"out[{index}]$inv"] = {"type": "sky130_fd_sc_hd__inv_1", "port_directions": {"A": "input", "Y": "output"},
-                                      "connections": {"A": [2 + index % 6], "Y": [bit]}}
+                                      "connections": {"A": [2 + index % 7], "Y": [bit]}}
     return {"modules": {"oshtap_ctrl": {"ports": ports, "cells": cells, "netnames": {}}}}
 
 
@@ -48,7 +49,7 @@ def written(tmp_path, monkeypatch):
 def test_cells_connect_by_pin_name_and_the_tap_is_dropped(written):
     ports, cells = ctrl_netlist.read_subcircuit(written)
     assert ports == ctrl_netlist.TOP_PORTS
-    assert len(cells) == 9
+    assert len(cells) == 11
     assert cells["Xout0_inv"] == ("sky130_fd_sc_hd__inv_1", ("clk", "vss", "vss", "vdd", "vdd", "fast"))
     assert "tapvpwrvgnd" not in written.read_text()
 
