@@ -21,13 +21,17 @@ vrun clock_run 0 pulse(0 {clocked*vdd} 1u 2n 2n 998n 2u)
 rclock clock_drive clk 50
 vreset reset_drive 0 0
 rreset reset_drive rst_n 1k
-xchip vdd 0 code0 code1 code2 clk rst_n vref oshtap
+* hold keeps the chopper in the clock's phase for the operating points and lets the divider
+* run from phase A before the first clock edge
+vhold hold_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.52u 0)
+rhold hold_drive hold 1k
+xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
 cload vref 0 2p
 
 .control
 set filetype=ascii
 .include chopped_start.inc
-save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf)
+save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
 tran 10n 400u 0 50n
 write chopmean.raw
 .endc

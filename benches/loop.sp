@@ -11,7 +11,9 @@ vclock clock_drive 0 {phase*vdd}
 rclock clock_drive clk 50
 vreset reset_drive 0 0
 rreset reset_drive rst_n 1k
-xopen vdd 0 code0 code1 code2 clk rst_n vref ga_drive ga_gate fb_tap fb_input vref_sense oshtap_open
+vhold hold_drive 0 {vdd}
+rhold hold_drive hold 1k
+xopen vdd 0 code0 code1 code2 clk hold rst_n vref ga_drive ga_gate fb_tap fb_input vref_sense oshtap_open
 cload vref 0 2p
 
 * probes: series source from driver to load, shunt current into the driver side

@@ -7,4 +7,6 @@ vclock clock_drive 0 {phase*vdd}
 rclock clock_drive clk 50
 vreset reset_drive 0 0
 rreset reset_drive rst_n 1k
+vhold hold_drive 0 {vdd}
+rhold hold_drive hold 1k
 cload vref 0 2p

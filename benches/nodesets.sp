@@ -8,6 +8,6 @@
 * routed logic, then with port buffers, overflowed in the filter's resistor during gmin stepping
 * (ff, -40 C, 1.98 V, code 0).
 * codestep starts at code 0, where these guesses are wrong, and the decoder's drive settles them.
-.nodeset v(xchip.xcore.fast)=0 v(xchip.xcore.sel0)={code==0 ? vdd : 0} v(xchip.xcore.sel1)={code==1 ? vdd : 0}
+.nodeset v(xchip.xcore.fast)=0 v(xchip.xcore.step)=0 v(xchip.xcore.sel0)={code==0 ? vdd : 0} v(xchip.xcore.sel1)={code==1 ? vdd : 0}
 .nodeset v(xchip.xcore.sel2)={code==2 ? vdd : 0} v(xchip.xcore.sel3)={code==3 ? vdd : 0} v(xchip.xcore.sel4)={code==4 ? vdd : 0}
 .nodeset v(xchip.xcore.sel5)={code==5 ? vdd : 0} v(xchip.xcore.sel6)={code==6 ? vdd : 0} v(xchip.xcore.sel7)={code==7 ? vdd : 0}

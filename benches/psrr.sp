@@ -10,7 +10,9 @@ vclock clock_drive 0 {phase*vdd}
 rclock clock_drive clk 50
 vreset reset_drive 0 0
 rreset reset_drive rst_n 1k
-xchip vdd 0 code0 code1 code2 clk rst_n vref oshtap
+vhold hold_drive 0 {vdd}
+rhold hold_drive hold 1k
+xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
 cload vref 0 2p
 
 .control

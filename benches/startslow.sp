@@ -9,13 +9,14 @@ rsupply supply vdd 1
 vclock clock_drive 0 pulse(0 {vdd} 1m 2n 2n 998n 2u)
 rclock clock_drive clk 50
 rreset vdd rst_n 1k
-xchip vdd 0 code0 code1 code2 clk rst_n vref oshtap
+rhold hold 0 1k
+xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
 cload vref 0 2p
 
 * the 1 ms ramp and 160 us after it
 .control
 set filetype=ascii
-save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast)
+save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast) v(xchip.xcore.chop)
 tran 20n 1.16m 0 100n uic
 write startslow.raw
 .endc

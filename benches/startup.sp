@@ -9,13 +9,14 @@ rsupply supply vdd 1
 vclock clock_drive 0 pulse(0 {vdd} 10u 2n 2n 998n 2u)
 rclock clock_drive clk 50
 rreset vdd rst_n 1k
-xchip vdd 0 code0 code1 code2 clk rst_n vref oshtap
+rhold hold 0 1k
+xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
 cload vref 0 2p
 
 * VREF settles within 72 us at the slowest corner; its final value is the mean of 140 to 160 us.
 .control
 set filetype=ascii
-save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast)
+save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast) v(xchip.xcore.chop)
 tran 20n 160u 0 100n uic
 write startup.raw
 .endc

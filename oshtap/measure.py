@@ -128,6 +128,38 @@ def ripple_pp(times, values, period, periods=10, earliest=0.0, samples_per_perio
     return float(residue.max() - residue.min())
 
 
+def ripple_pp_settling(times, values, period, periods=10, earliest=0.0, samples_per_period=400,
+                       time_constants=np.geomspace(3e-6, 300e-6, 41)):
+    """Peak-to-peak of the last whole periods after a quadratic and one settling exponential are
+    taken off. The exponential's time constant is the one of least residue on the grid given."""
+    times, values = _arrays(times, values)
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("time must not fall")
+    start, stop = _whole_periods(times, period, periods, earliest)
+    grid, window = _uniform(times, values, start, stop, periods * samples_per_period + 1)
+    scaled = (grid - start) / (stop - start)
+    best = None
+    for time_constant in time_constants:
+        basis = np.column_stack([np.ones_like(grid), scaled, scaled ** 2, np.exp(-(grid - start) / time_constant)])
+        fit, *_ = np.linalg.lstsq(basis, window, rcond=None)
+        residue = window - basis @ fit
+        if best is None or residue @ residue < best @ best:
+            best = residue
+    return float(best.max() - best.min())
+
+
+def transitions(times, values, threshold, start, stop):
+    """How often the values cross the threshold between start and stop."""
+    times, values = _arrays(times, values)
+    if stop <= start:
+        raise MeasureError("the window is empty")
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is outside the run")
+    inside = (times >= start) & (times <= stop)
+    above = values[inside] > threshold
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
 def period_mean(times, values, period, periods=10, earliest=0.0):
     """Mean over the last whole periods, by the trapezoid rule on the simulator's own points."""
     times, values = _arrays(times, values)

@@ -15,6 +15,9 @@ from . import guard, measure, spiceraw
 
 CHIP = "xchip.xcore."
 CLOCK_PERIOD = 2e-6
+# the logic divides clk by two, so a chopper period is two clock periods
+CHOP_PERIOD = 2 * CLOCK_PERIOD
+CHOP = f"v({CHIP}chop)"
 NOMINAL_VBG = 1.0
 
 
@@ -197,13 +200,27 @@ def check_filter_start(plot, phase_a, phase_b, vdd, tolerance=1e-3):
         raise BenchError(f"vbg leaves the rails in the transient ({core.min():.3g} to {core.max():.3g} V)")
 
 
+def check_chopping(run, plot, start, stop):
+    """A divided clock changes the chopper's phase once every clock period; a run that held it, or
+    whose divider missed an edge, is not a chopped run."""
+    time = np.real(np.asarray(plot["time"]))
+    if CHOP not in plot.data:
+        raise BenchError(f"the run saved no {CHOP}")
+    changes = measure.transitions(time, np.real(np.asarray(plot[CHOP])), run.vdd / 2, start, stop)
+    expected = (stop - start) / CLOCK_PERIOD
+    if abs(changes - expected) > 1:
+        raise BenchError(f"the chopper changed phase {changes} times from {start * 1e6:g} to {stop * 1e6:g} us, "
+                         f"not {expected:.0f}: the run did not chop")
+    run.figure("chop_changes", changes)
+
+
 def ripple(run):
     phase_a, phase_b = held_phases(run, "op_")
     time, vref, plot = transient(run, "ripple.raw")
     check_filter_start(plot, phase_a, phase_b, run.vdd)
-    run.figure("ripple_pp_mv", measure.ripple_pp(time, vref, CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
-    run.figure("vbg_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbg)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
-    run.figure("vbgf_pp_mv", measure.ripple_pp(time, plot[f"v({CHIP}vbgf)"], CLOCK_PERIOD, periods=10, earliest=40e-6) * 1e3)
+    check_chopping(run, plot, 0.0, float(np.real(time[-1])))
+    for name, vector in (("ripple_pp_mv", "v(vref)"), ("vbg_pp_mv", f"v({CHIP}vbg)"), ("vbgf_pp_mv", f"v({CHIP}vbgf)")):
+        run.figure(name, measure.ripple_pp_settling(time, plot[vector], CHOP_PERIOD, periods=10, earliest=20e-6) * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
     run.figure("vbg_split_mv", (scalar(phase_a, f"v({CHIP}vbg)") - scalar(phase_b, f"v({CHIP}vbg)")) * 1e3)
 
@@ -213,7 +230,8 @@ def chopmean(run):
     held = (scalar(phase_a, "v(vref)") + scalar(phase_b, "v(vref)")) / 2
     time, vref, plot = transient(run, "chopmean.raw")
     check_filter_start(plot, phase_a, phase_b, run.vdd)
-    running = measure.period_mean(time, vref, CLOCK_PERIOD, periods=50, earliest=300e-6)
+    check_chopping(run, plot, 300e-6, 400e-6)
+    running = measure.period_mean(time, vref, CHOP_PERIOD, periods=25, earliest=300e-6)
     run.figure("held_mean", held)
     run.figure("running_mean", running)
     run.figure("mean_error_mv", abs(running - held) * 1e3)
@@ -227,20 +245,24 @@ def duty(run):
     held = (scalar(phase_a, vbg) + scalar(phase_b, vbg)) / 2
     time, running, plot = transient(run, "duty.raw", vbg)
     check_filter_start(plot, phase_a, phase_b, run.vdd)
-    mean = measure.period_mean(time, running, CLOCK_PERIOD, periods=10, earliest=50e-6)
+    check_chopping(run, plot, 60e-6, 80e-6)
+    mean = measure.period_mean(time, running, CHOP_PERIOD, periods=5, earliest=60e-6)
     vref_per_vbg = measure.ideal_tap(run.code_value()) / NOMINAL_VBG
     run.figure("mean_error_mv", abs(mean - held) * vref_per_vbg * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
 
 
 def supply(run):
-    time, current, _ = transient(run, "supply.raw", "i(vsupply)")
-    run.figure("idd_ua", -measure.period_mean(time, current, CLOCK_PERIOD, periods=10, earliest=15e-6) * 1e6)
+    time, current, plot = transient(run, "supply.raw", "i(vsupply)")
+    check_chopping(run, plot, 20e-6, 40e-6)
+    run.figure("idd_ua", -measure.period_mean(time, current, CHOP_PERIOD, periods=5, earliest=20e-6) * 1e6)
 
 
 def settle(run, name, ramp_end):
-    time, vref, _ = transient(run, name)
-    final = measure.period_mean(time, vref, CLOCK_PERIOD, periods=10, earliest=ramp_end)
+    time, vref, plot = transient(run, name)
+    stop = float(np.real(time[-1]))
+    check_chopping(run, plot, stop - 5 * CHOP_PERIOD, stop)
+    final = measure.period_mean(time, vref, CHOP_PERIOD, periods=5, earliest=ramp_end)
     run.figure("vref_final", final)
     run.figure("t_settle_us", measure.settling_time(time, vref, final, 0.005, start=0.0 if ramp_end < 100e-6 else ramp_end) * 1e6)
 

@@ -35,6 +35,56 @@ def test_ripple_window_before_the_earliest_time_fails():
         measure.ripple_pp(times, triangle(times, 1e-3), PERIOD, periods=10, earliest=50e-6)
 
 
+CHOP = 4e-6
+
+
+def core_settling(times):
+    """The core's settling from phase A (9 us) seen through the 80 us filter, and the filter's own drift."""
+    return 3e-3 * np.exp(-times / 9e-6) + 4e-3 * (np.exp(-times / 80e-6) - np.exp(-times / 9e-6)) + 1e-3 * np.exp(-times / 80e-6)
+
+
+def test_settled_ripple_of_a_triangle_on_the_core_settling():
+    times = np.linspace(0, 60e-6, 30001)
+    values = 0.75 + core_settling(times) + triangle(times, 0.3e-3, CHOP)
+    assert measure.ripple_pp_settling(times, values, CHOP, periods=10, earliest=20e-6) == pytest.approx(0.3e-3, rel=0.05)
+
+
+def test_settled_ripple_scales_with_the_triangle():
+    times = np.linspace(0, 60e-6, 30001)
+    values = 0.75 + core_settling(times) + triangle(times, 0.6e-3, CHOP)
+    assert measure.ripple_pp_settling(times, values, CHOP, periods=10, earliest=20e-6) == pytest.approx(0.6e-3, rel=0.05)
+
+
+def test_a_straight_line_alone_leaves_the_settling_in():
+    times = np.linspace(0, 60e-6, 30001)
+    values = 0.75 + core_settling(times) + triangle(times, 0.3e-3, CHOP)
+    assert measure.ripple_pp(times, values, CHOP, periods=10, earliest=20e-6) > 1.1 * 0.3e-3
+
+
+def test_settled_ripple_before_the_earliest_time_fails():
+    times = np.linspace(0, 60e-6, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_pp_settling(times, triangle(times, 1e-3, CHOP), CHOP, periods=10, earliest=30e-6)
+
+
+def test_transitions_of_a_divided_clock():
+    times = np.linspace(0, 20e-6, 20001)
+    chop = np.where(((times - 1e-6) // 2e-6) % 2 == 0, 1.8, 0.0) * (times >= 1e-6)
+    assert measure.transitions(times, chop, 0.9, 0.0, 20e-6) == 10
+    assert measure.transitions(times, chop, 0.9, 4e-6, 8e-6) == 2
+
+
+def test_transitions_of_a_held_level_are_none():
+    times = np.linspace(0, 20e-6, 2001)
+    assert measure.transitions(times, np.zeros_like(times), 0.9, 0.0, 20e-6) == 0
+
+
+def test_transitions_outside_the_run_fail():
+    times = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.transitions(times, np.zeros_like(times), 0.9, 10e-6, 30e-6)
+
+
 def test_period_mean_of_a_triangle_is_its_centre():
     times = np.linspace(0, 40e-6, 4001)
     assert measure.period_mean(times, 0.6 + triangle(times, 1e-3), PERIOD, periods=10) == pytest.approx(0.6, abs=1e-7)

@@ -142,23 +142,34 @@ def test_headroom_with_one_phase_fails(tmp_path, capsys):
     assert run("headroom", tmp_path) == 1
 
 
-def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0):
+def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):
     """Held phases with vbgf at 0.99 and 1.01 V, and a 60 us run whose vbgf starts at filter_start
-    and whose vbg starts at phase A's point, shifted by core_shift, and jumps by core_jump at 30 us."""
+    and whose vbg starts at phase A's point, shifted by core_shift, and jumps by core_jump at 30 us.
+    The chopper changes phase on every clock edge from 1 us, or not at all."""
     op(folder, "op_a.raw", **{"v(vref)": 0.74, f"v({TOP}vbg)": 0.99, f"v({TOP}vbgf)": 0.99})
     op(folder, "op_b.raw", **{"v(vref)": 0.76, f"v({TOP}vbg)": 1.01, f"v({TOP}vbgf)": 1.01})
     time = np.linspace(0, 60e-6, 6001)
-    triangle = np.abs((time / 2e-6) % 1 - 0.5) - 0.25
+    triangle = np.abs((time / 4e-6) % 1 - 0.5) - 0.25
     vbgf = 1.0 + (filter_start - 1.0) * np.exp(-time / 80e-6) + 20e-6 * triangle
     vbg = 0.99 + core_shift + 4e-3 * (triangle - 0.25) + core_jump * (time > 30e-6)
+    chop = np.where(((time - 1e-6) // 2e-6) % 2 == 0, 1.8, 0.0) * (time >= 1e-6) if chopping else np.zeros_like(time)
     write(folder / "ripple.raw", [("Transient Analysis", {"time": time, "v(vref)": 0.75 * vbgf,
-                                                           f"v({TOP}vbg)": vbg, f"v({TOP}vbgf)": vbgf})])
+                                                           f"v({TOP}vbg)": vbg, f"v({TOP}vbgf)": vbgf,
+                                                           f"v({TOP}chop)": chop})])
 
 
 def test_ripple_started_at_the_held_mean_is_measured(tmp_path, capsys):
     ripple_files(tmp_path, 1.0)
     assert run("ripple", tmp_path) == 0
-    assert figures(capsys)["ripple_pp_mv"] == pytest.approx(0.75 * 20e-3 * 0.5, rel=0.05)
+    found = figures(capsys)
+    assert found["ripple_pp_mv"] == pytest.approx(0.75 * 20e-3 * 0.5, rel=0.05)
+    assert found["chop_changes"] == 30
+
+
+def test_ripple_that_did_not_chop_fails(tmp_path, capsys):
+    ripple_files(tmp_path, 1.0, chopping=False)
+    assert run("ripple", tmp_path) == 1
+    assert "did not chop" in capsys.readouterr().err
 
 
 def test_ripple_whose_filter_left_its_initial_condition_fails(tmp_path, capsys):
@@ -177,6 +188,28 @@ def test_ripple_whose_core_leaves_the_rails_fails(tmp_path, capsys):
     ripple_files(tmp_path, 1.0, core_jump=-413.0)
     assert run("ripple", tmp_path) == 1
     assert "rails" in capsys.readouterr().err
+
+
+def supply_file(folder, chop_edges):
+    """A 40 us run drawing 80 uA, with 20 uA more in phase B, whose chopper changes phase at the clock edges given."""
+    time = np.sort(np.concatenate([np.linspace(0, 40e-6, 4001), np.asarray(chop_edges) + 1e-12]))
+    count = np.searchsorted(np.asarray(chop_edges), time, side="left")
+    phase_b = (count % 2).astype(float)
+    write(folder / "supply.raw", [("Transient Analysis", {"time": time, "i(vsupply)": -(80e-6 + 20e-6 * phase_b),
+                                                           "v(vref)": np.full_like(time, 0.75),
+                                                           f"v({TOP}chop)": 1.8 * phase_b})])
+
+
+def test_supply_averages_whole_chopper_periods(tmp_path, capsys):
+    supply_file(tmp_path, np.arange(1e-6, 40e-6, 2e-6))
+    assert run("supply", tmp_path) == 0
+    assert figures(capsys)["idd_ua"] == pytest.approx(90.0, rel=2e-3)
+
+
+def test_supply_whose_divider_missed_edges_fails(tmp_path, capsys):
+    supply_file(tmp_path, np.arange(1e-6, 40e-6, 4e-6))
+    assert run("supply", tmp_path) == 1
+    assert "did not chop" in capsys.readouterr().err
 
 
 def noise_spectrum(folder, phase, white, clamp_flicker_at_1hz):
