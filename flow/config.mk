@@ -27,9 +27,14 @@ export OR_SEED = 1
 # Every transistor of the logic is simulated in each clocked transient of the whole chip, beside an
 # analog part of fewer devices, so the logic is kept small. Its ports meet the analog blocks beside
 # it, not pads, and are not buffered; ABC maps for area; the clock tree is built of clkbuf_2,
-# which is ample for eight flip-flops at 500 kHz. Eight ripple samples run side by side took 89 s
+# which is ample for thirteen flip-flops at 500 kHz. Eight ripple samples run side by side took 89 s
 # with the flow's speed mapping and 73 s with area mapping.
 export DONT_BUFFER_PORTS = 1
 export ABC_AREA = 1
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export CTS_CLUSTER_SIZE = 10
+
+# ABC sizes for 5 fF and picks nor3_1 for the tap decoder, whose three series p-devices miss the
+# slew limit into a port's 20 fF at the slow corner, and the resizer then doubles each to nor3_2.
+# Kept out, the decoder is built of nor2_1.
+export DONT_USE_CELLS += sky130_fd_sc_hd__nor3_1

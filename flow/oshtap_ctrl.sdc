@@ -12,14 +12,24 @@ set_clock_uncertainty -setup 1.0 [get_clocks clk]
 # two flip-flops retime the release, so no path from them is timed.
 set_false_path -from [get_ports {rst_n core_ok}]
 
-# code is set before the reference is used and then held, and its path to sel is combinational
-# only, so it is not timed either.
+# hold is a static test input, tied low in use. It clears the divider at once and only steers
+# chop, so no path from it is timed.
+set_false_path -from [get_ports hold]
+
+# code is asynchronous to clk and changes seldom. Its paths to sel and step are combinational,
+# and the flip-flops that take it (the copy and the stretch of the step window) see it at any
+# point of the period, so none of its paths is timed.
 set_false_path -from [get_ports {code[*]}]
 
-# fast and sel drive transmission gates in the filter and the ladder, which sample nothing. We
-# still give fast half a period from its clk edge, so that each edge of the quick start stays
-# tied to the edge that made it. sel follows code alone and has no timed path.
-set_output_delay [expr {0.5 * $period}] -clock clk [get_ports fast]
+# chop, fast, step and sel drive transmission gates in the clamp, the filter and the ladder,
+# which sample nothing. We still give chop, fast and step half a period from their clk edge, so
+# that each of their edges stays tied to the edge that made it. For chop this is what keeps
+# every chopper phase one clk period long. sel follows code alone and has no timed path.
+set_output_delay [expr {0.5 * $period}] -clock clk [get_ports {chop fast step}]
+
+# While hold is high chop is clk itself, for the benches that hold clk static, and clk's falling
+# edge then passes to chop. Nothing launches on that edge in use, so its path is not timed.
+set_false_path -fall_from [get_clocks clk] -to [get_ports chop]
 
 # switch gates, local inverters and their wires
 set_load 0.02 [all_outputs]

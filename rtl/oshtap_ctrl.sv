@@ -50,21 +50,31 @@ module oshtap_ctrl (
   assign reset_n = sync[1];
 
   // quick-start timer
+  // The count stops at 32 by its carry-in, which maps to fewer cells than an enable on every
+  // flip-flop.
   logic [5:0] count;
+  logic [5:0] carry;
   logic done;
 
   assign done = count[5];
 
+  always_comb begin
+    carry[0] = ~done;
+    for (int k = 0; k < 5; k++) carry[k+1] = count[k] & carry[k];
+  end
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) count <= '0;
-    else if (!done) count <= count + 6'd1;
+    else count <= count ^ carry;
   end
 
   assign fast = reset_n & ~done;
 
   // code-step window
   // The copy of code is cleared by the raw reset, so it has loaded code on the edges before the
-  // synchronised release, and a release with an unchanged code makes no step.
+  // synchronised release, and a release with an unchanged code makes no step. The compare is
+  // gated by the raw reset as well, which reaches it ahead of the copy's clear, to keep step from
+  // glitching when reset is asserted.
   logic [2:0] code_seen;
   logic changed;
   logic stretch;
@@ -74,7 +84,7 @@ module oshtap_ctrl (
     else code_seen <= code;
   end
 
-  assign changed = reset_n & (code != code_seen);
+  assign changed = reset_n_async & reset_n & (code != code_seen);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) stretch <= 1'b0;
