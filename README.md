@@ -138,6 +138,7 @@ Other runs named in this project's documents:
 | `fault-taps-e7c26d8` | the tap-switch fault applied to a copy of commit e7c26d8, `make netlists layout`, then `signoff sim signoff/oshtap.toml taps --corner tt`: code 3 gives 0.60097 V, the VREF of code 4, and taps_typical is missed at 9.27 % |
 | `flowbench-a2c2f52` | `signoff sim signoff/oshtap.toml flow --corner tt --out build/flowbench` on commit a2c2f52: the stock OpenROAD flow, its slack at both corners and the comparison of its routed netlist with the one the analog benches simulate, with the flow's own port buffers and clkbuf_8 clock tree |
 | `flowcheck-129ca09` | the same on commit 129ca09, with the ports unbuffered, a clock tree of clkbuf_2 and ABC's mapping for area |
+| `flowbench-6c169ea` | the same on commit 6c169ea, the logic with the chopper divider and the step window (see The logic's flow) |
 | `logiccost-835bebf` | ripple samples at tt timed side by side on copies of commit 835bebf with the routed netlists of the flow's variants and with the synthesised netlist (design failures, section Logic flow) |
 | `codestep-1a625f0` | three changes of RF2 and CF2 on copies of the ladder's netlist of commit 1a625f0, each with the codestep bench at tt and psrr at tt, ss and ff with both supply and temperature ends, core extracted (design failures, section Code-step settling) |
 | `mc100-87fc11b` | `make record-mc SEEDS=100 JOBS=5` on commit 87fc11b: the mc bench at tt with seeds 1 to 100, core extracted (doc/records/mismatch.md) |
@@ -333,6 +334,12 @@ fixed router seed, and two runs gave the same routed netlist. The block is 60 x 
 meet the analog blocks beside it rather than pads, so the flow leaves them unbuffered, its
 clock tree is built of clkbuf_2, and ABC maps it for area, because every transistor of the logic
 is simulated in the whole chip's clocked transients (see the design failures, section Logic flow).
+ABC sizes its gates for 5 fF, and it chose nor3_1 for the tap decoder, whose three series
+p-devices miss the slew limit into the 20 fF of a port at the slow corner, so the resizer doubled
+each of them. nor3_1 is therefore kept out of the flow, and the decoder is built of nor2_1. The
+quick-start counter stops through its carry-in rather than through an enable on each flip-flop,
+which would add a multiplexer to every bit. clk drives the gate that makes chop as well as the
+flip-flops, and the clock tree gives that gate a branch of its own.
 
 The flow repairs and times two corners of the kit's Liberty: slow (ss, -40 C, 1.60 V, the
 project's ss corner) and fast (ff, -40 C, 1.95 V, the fastest library the kit has), with a hold
@@ -344,23 +351,25 @@ an unparsed line stops the script with an error.
 
 | Figure | Result | Where |
 |---|---|---|
-| setup slack | 996.67 ns | count[5] to the output fast, whose output delay is half the period, at the slow corner |
-| hold slack | 0.209 ns | sync[0] to sync[1], at the fast corner |
+| setup slack | 996.38 ns | code_seen[1] to the output step, whose output delay is half the period, at the slow corner |
+| hold slack | 0.216 ns | sync[0] to sync[1], at the fast corner |
 | violations left by the router | 0 | |
-| cells | 54 | 8 flip-flops, 41 gates (4 of them half adders), 3 clock buffers, 1 hold buffer, 1 tie cell; 446 transistors |
-| time | 47 s | the flow on 2 threads |
+| cells | 70 | 13 flip-flops, 48 gates (5 of them half adders), 7 clock buffers, 1 hold buffer and 1 tie cell, with 660 transistors |
+| time | 67 s | the flow on 2 threads |
 
-These figures come from run `flowcheck-129ca09`, `signoff sim signoff/oshtap.toml flow --corner tt
---out build/flowcheck` on commit 129ca09.
+These figures come from run `flowbench-6c169ea`, `signoff sim signoff/oshtap.toml flow --corner tt
+--out build/flowbench` on commit 6c169ea.
 
 The constraints follow the port table:
 
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | 2000 ns period, 1 ns of setup uncertainty | 500 kHz. Jitter does not move a hold check, which compares one edge with itself. |
+| hold | false path | A static test input, tied low in use. It clears the divider at once and only steers chop. |
 | rst_n, core_ok | false path | Both are asynchronous. They clear the synchroniser at once, and its two flip-flops retime the release. |
-| code[2:0] | false path | Static, and its only path is the decoder to sel. |
-| fast | output delay of half a period | It drives a switch, not a flip-flop, but stays tied to the clk edge that made it. |
+| code[2:0] | false path | Asynchronous to clk and seldom changed. Its paths to sel and step are combinational, and the step window's flip-flops take it at any point of the period. |
+| chop, fast, step | output delay of half a period | Each drives a switch, not a flip-flop, but stays tied to the clk edge that made it. For chop this keeps every chopper phase one clk period long. |
+| chop, from the falling edge of clk | false path | With hold high chop is clk itself, for the benches that hold clk static. Nothing launches on that edge in use. |
 | sel[7:0] | none | It follows code alone. |
 | every output | 20 fF load | Switch gates, local inverters and their wires. |
 | every input | driven by an inv_2 | |
