@@ -23,8 +23,8 @@ set_false_path -from [get_ports {code[*]}]
 
 # chop, fast, step and sel drive transmission gates in the clamp, the filter and the ladder,
 # which sample nothing. We still give chop, fast and step half a period from their clk edge, so
-# that each of their edges stays tied to the edge that made it. For chop this is what keeps
-# every chopper phase one clk period long. sel follows code alone and has no timed path.
+# that each of their edges stays tied to the edge that made it. For chop this bounds how far
+# each chopper phase lags its clk edge. sel follows code alone and has no timed path.
 set_output_delay [expr {0.5 * $period}] -clock clk [get_ports {chop fast step}]
 
 # While hold is high chop is clk itself, for the benches that hold clk static, and clk's falling

@@ -74,7 +74,9 @@ module oshtap_ctrl (
   // The copy of code is cleared by the raw reset, so it has loaded code on the edges before the
   // synchronised release, and a release with an unchanged code makes no step. The compare is
   // gated by the raw reset as well, which reaches it ahead of the copy's clear, to keep step from
-  // glitching when reset is asserted.
+  // glitching when reset is asserted. A change of code that arrives a few tenths of a nanosecond
+  // before a clk edge can be taken by the copy and missed by the stretch, and step then ends at
+  // that edge.
   logic [2:0] code_seen;
   logic changed;
   logic stretch;

@@ -368,7 +368,7 @@ The constraints follow the port table:
 | hold | false path | A static test input, tied low in use. It clears the divider at once and only steers chop. |
 | rst_n, core_ok | false path | Both are asynchronous. They clear the synchroniser at once, and its two flip-flops retime the release. |
 | code[2:0] | false path | Asynchronous to clk and seldom changed. Its paths to sel and step are combinational, and the step window's flip-flops take it at any point of the period. |
-| chop, fast, step | output delay of half a period | Each drives a switch, not a flip-flop, but stays tied to the clk edge that made it. For chop this keeps every chopper phase one clk period long. |
+| chop, fast, step | output delay of half a period | Each drives a switch, not a flip-flop, but stays tied to the clk edge that made it. For chop it bounds how far each chopper phase lags its clk edge. |
 | chop, from the falling edge of clk | false path | With hold high chop is clk itself, for the benches that hold clk static. Nothing launches on that edge in use. |
 | sel[7:0] | none | It follows code alone. |
 | every output | 20 fF load | Switch gates, local inverters and their wires. |
