@@ -1,18 +1,18 @@
 * Oshtap VREF with the chopper running against the mean of the two held phases, started at that mean
 .include ../spice/oshtap.spice
 .include pins.sp
-* rst_n is held low, so the quick start stays off and the logic does not count. The filter
+* rst_n is held low, so the quick start stays off and only the chopper's divider counts. The filter
 * starts at the mean of the held phases, and a difference between the running and the held mean
 * reaches VREF with the filter's time constant of 80 us: the mean over 300 to 400 us reads about
 * 1.3 % short of it. The tight tolerance stays although nothing counts: at the default, a variant
 * of this deck read half the figure of the extracted core (Design failures, the extracted core
 * in the whole circuit).
 .option reltol=1e-4
-.param code=7 phase=0 clocked=0 filter_start=1.0 core_start=1.0
+.param code=7 phase=0 clocked=0 filter_start=1.0 core_start=1.0 gate_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the
 * filter resistor's false state near -412 V (ripple, ss, seed 13)
-.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start}
+.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start} v(xchip.ga)={gate_start}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -31,7 +31,7 @@ cload vref 0 2p
 .control
 set filetype=ascii
 .include chopped_start.inc
-save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
+save v(xchip.ga) v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
 tran 10n 400u 0 50n
 write chopmean.raw
 .endc

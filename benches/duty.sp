@@ -1,11 +1,13 @@
 * Oshtap running mean of vbg at a clock duty cycle away from 50 %, for one mismatch sample
 .include ../spice/oshtap.spice
 .include pins.sp
-.param code=7 phase=0 clocked=0 duty=0.5 filter_start=1.0 core_start=1.0
+* The divider's flip-flop toggled twice on some clock edges at the default tolerance.
+.option reltol=1e-4
+.param code=7 phase=0 clocked=0 duty=0.5 filter_start=1.0 core_start=1.0 gate_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the
 * filter resistor's false state near -412 V (ripple, ss, seed 13)
-.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start}
+.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start} v(xchip.ga)={gate_start}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -24,7 +26,7 @@ cload vref 0 2p
 .control
 set filetype=ascii
 .include chopped_start.inc
-save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
-tran 10n 80u 0 20n
+save v(xchip.ga) v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
+tran 10n 56u 0 100n
 write duty.raw
 .endc

@@ -17,6 +17,6 @@ cload vref 0 2p
 .control
 set filetype=ascii
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast) v(xchip.xcore.chop)
-tran 20n 160u 0 100n uic
+tran 20n 160u 0 500n uic
 write startup.raw
 .endc

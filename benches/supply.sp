@@ -21,6 +21,6 @@ cload vref 0 2p
 .control
 set filetype=ascii
 save i(vsupply) v(vref) v(xchip.xcore.chop)
-tran 10n 40u 0 20n
+tran 10n 40u 0 100n
 write supply.raw
 .endc

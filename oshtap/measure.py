@@ -128,10 +128,10 @@ def ripple_pp(times, values, period, periods=10, earliest=0.0, samples_per_perio
     return float(residue.max() - residue.min())
 
 
-def ripple_pp_settling(times, values, period, periods=10, earliest=0.0, samples_per_period=400,
-                       time_constants=np.geomspace(3e-6, 300e-6, 41)):
-    """Peak-to-peak of the last whole periods after a quadratic and one settling exponential are
-    taken off. The exponential's time constant is the one of least residue on the grid given."""
+def settled_residue(times, values, period, periods=10, earliest=0.0, samples_per_period=400):
+    """(time, residue) over the last whole periods after a quadratic and one settling exponential
+    are taken off. The exponential's time constant is the one of least residue from two periods
+    up, so that it cannot follow the ripple itself."""
     times, values = _arrays(times, values)
     if np.any(np.diff(times) < 0):
         raise MeasureError("time must not fall")
@@ -139,13 +139,19 @@ def ripple_pp_settling(times, values, period, periods=10, earliest=0.0, samples_
     grid, window = _uniform(times, values, start, stop, periods * samples_per_period + 1)
     scaled = (grid - start) / (stop - start)
     best = None
-    for time_constant in time_constants:
+    for time_constant in np.geomspace(2 * period, 300e-6, 41):
         basis = np.column_stack([np.ones_like(grid), scaled, scaled ** 2, np.exp(-(grid - start) / time_constant)])
         fit, *_ = np.linalg.lstsq(basis, window, rcond=None)
         residue = window - basis @ fit
         if best is None or residue @ residue < best @ best:
             best = residue
-    return float(best.max() - best.min())
+    return grid, best
+
+
+def ripple_pp_settling(times, values, period, periods=10, earliest=0.0):
+    """Peak-to-peak of the last whole periods less the core's settling (see settled_residue)."""
+    _, residue = settled_residue(times, values, period, periods, earliest)
+    return float(residue.max() - residue.min())
 
 
 def transitions(times, values, threshold, start, stop):
@@ -153,7 +159,8 @@ def transitions(times, values, threshold, start, stop):
     times, values = _arrays(times, values)
     if stop <= start:
         raise MeasureError("the window is empty")
-    if start < times[0] or stop > times[-1]:
+    slack = 1e-9 * (times[-1] - times[0])
+    if start < times[0] - slack or stop > times[-1] + slack:
         raise MeasureError(f"the window {start:g} to {stop:g} s is outside the run")
     inside = (times >= start) & (times <= stop)
     above = values[inside] > threshold

@@ -9,7 +9,8 @@ import numpy as np
 
 from . import measure, spiceraw, spread
 
-CLOCK_PERIOD = 2e-6
+# the chopper's period, two periods of the 500 kHz clock
+CHOP_PERIOD = 4e-6
 
 
 class PlotError(Exception):
@@ -104,15 +105,13 @@ def ripple(folder, values_path, output):
     corner, code, _, seed = worst[0].split()
     run = Path(folder) / f"{corner}_code_{code.split('=')[1]}_sample_{seed}"
     wave, = spiceraw.read(run / "ripple.raw")
-    time = np.real(wave["time"])
-    window = time >= time[-1] - 10 * CLOCK_PERIOD
-    vref = np.asarray(wave["v(vref)"])[window]
-    fit = np.polyval(np.polyfit(time[window], vref, 1), time[window])
+    time, residue = measure.settled_residue(np.real(wave["time"]), np.real(wave["v(vref)"]), CHOP_PERIOD,
+                                            periods=10, earliest=9e-6)
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 3.0), dpi=100)
-    axes.plot(time[window] * 1e6, (vref - fit) * 1e3)
+    axes.plot(time * 1e6, residue * 1e3)
     axes.set_xlabel("time (us)")
-    axes.set_ylabel("VREF less its trend (mV)")
+    axes.set_ylabel("VREF less its settling (mV)")
     axes.grid(True, linewidth=0.3)
     return _save(figure, output), f"{corner}, code 7, seed {seed}, {worst[1]:.3g} mV peak to peak"
 

@@ -4,16 +4,19 @@ Oshtap is a 3-bit programmable voltage reference on SKY130 (sky130A) for the cor
 regulators of a processor's power-management block. It gives VREF = 0.40 V + 50 mV x code into
 2 pF from a 1.62 to 1.98 V supply over -40 to 125 C, and it is used untrimmed. The offset of the
 bandgap core's clamp amplifier, which a reference of this kind would otherwise trim, is removed by
-chopping the clamp at 500 kHz, so every tap is inside its spread budget straight from the fab.
+chopping the clamp, so every tap is inside its spread budget straight from the fab. The chopper
+runs at half the 500 kHz clock, from a divider in the logic, so its two phases are equal
+whatever the clock's duty cycle.
 
 ```
- clk ──> oshtap_clamp ──ga──> oshtap_bgr ──vbg 1.000 V──> oshtap_filter ──vbgf──> oshtap_gain ──vr12 1.200 V──┐
-         chopped folded       PNP 1 + 8,                4 Mohm xhigh_po,         two-stage Miller,             │
-         cascode OTA   <─a,b─ divided output,           20 pF MIM,               gain 24/20                    │
-                              start-up, PTAT bias       quick start                  ^ fb (tap 20 of 24)        │
-                                   │ core_ok                  ^ fast                 │                          v
- rst_n, code[2:0] ──> oshtap_ctrl ─┴──────────────────────────┘          oshtap_ladder: 24 units, taps 8 to 15,
-                      decoder, reset sync, quick-start timer ──sel[7:0]──> TG mux, RF2/CF2 ──vtapf──> oshtap_buffer ──> vref
+ clk ──> oshtap_ctrl ──chop 250 kHz──> oshtap_clamp ──ga──> oshtap_bgr ──vbg 1.000 V──> oshtap_filter ──vbgf──┐
+ hold    divider, decoder,              chopped folded      PNP 1 + 8,                4 Mohm xhigh_po,         │
+ rst_n   reset sync, quick-start        cascode OTA  <─a,b─ divided output,           20 pF MIM,               │
+ code    timer, step window                                 start-up, PTAT bias       quick start (fast)       │
+           │ sel[7:0], step, fast                                │ core_ok                                      v
+           └──────────────> oshtap_ladder: 24 units, taps 8 to 15,   <──vr12 1.200 V── oshtap_gain: two-stage Miller,
+                            break-before-make TG mux, RF2/CF2 with       fb (tap 20 of 24) ─> gain 24/20
+                            a step gate ──vtapf──> oshtap_buffer ──> vref
 ```
 
 The core makes a scaled bandgap voltage of 1.000 V at vbg. A 4 Mohm, 20 pF filter takes off the
@@ -39,19 +42,43 @@ step moves their currents alike. Without these strings PSRR at 100 Hz was 40.4 d
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| code[2:0] | input | tap select, static |
-| clk | input | chopper clock, 500 kHz, rail to rail, duty cycle 49 to 51 %; held low is phase A, held high is phase B |
+| code[2:0] | input | tap select, static; a change starts a fast step |
+| clk | input | 500 kHz, rail to rail, duty cycle 30 to 70 % |
+| hold | input | test input, tie low; high holds the chopper in the phase that the level of clk selects (low A, high B) |
 | rst_n | input | logic reset, active low; tie to vdd for the automatic quick start |
 | vref | output | 0.40 + 0.05 x code V into up to 2 pF |
 
-The clamp's offset cancels in the mean of the two chopper phases only at a duty cycle of 50 %.
-The held phases of a mismatch sample differ by up to 47.3 mV at VREF (code 7, seed 16, the worst
-of 20 seeds in run `mc-tt-20`), so each percent of duty error moves that sample by about 0.47 mV.
-At 45 % its VREF would be about 2.4 mV off, more than the 1 mV that the specification allows
-between the running and the held mean, so the duty cycle must stay within 49 to 51 %. At those
-two ends the running mean of seeds 1 to 16 stays within 0.71 mV of the held-phase mean (run
-`duty-tt-16`). A clock taken from a toggle flip-flop meets this; a clock divided by three does
-not.
+## Modes
+
+**Chopping.** The clamp's offset cancels in the mean of the two chopper phases only when both
+phases last equally long. The held phases of a mismatch sample differ by up to 49 mV at VREF, so
+a clock of 45 % duty driving the chopper directly would move such a part by about 2.5 mV, against
+the 1 mV that the specification allows between the running and the held mean. The logic therefore
+divides clk by two with a flip-flop that toggles on every rising edge, and each chopper phase lasts
+exactly one clock period whatever the duty cycle. The clamp is chopped at 250 kHz, so the core's
+chopping triangle at vbg roughly doubles (a few mV peak to peak for the worst sample), which the
+filter still takes out.
+
+The divider has no reset from rst_n or core_ok, so the chopper keeps running through a logic
+reset. hold is its only reset. With hold high the divider rests in phase A and chop follows the
+level of clk, which is how every DC and AC bench holds a phase: clk low is phase A, clk high is
+phase B. The chopped benches solve their operating points with hold high and release it before
+the first clock edge, so the divider starts in phase A. Their measurements count the chopper's
+phase changes and stop a run that did not chop once every clock period.
+
+**Fast code step.** A code step of 0 to 7 moves VREF by 350 mV, and the RF2/CF2 low-pass before the
+buffer (about 1 Mohm and 3.2 pF, pole near 50 kHz) would need about 20 us to settle to 0.1 %. The
+logic compares code with a registered copy and raises step at once on any change. step stays
+high until the second rising clock edge after the change, so for one to two clock periods, and a
+transmission gate shorts RF2 meanwhile. The selected tap then charges CF2 through its own source
+resistance of about 56 kohm, and VREF settles in a microsecond or two. step is held low while the
+logic is in reset, so the DC and AC benches see the normal low-pass. The tap multiplexer is
+break-before-make, so two taps never short through the ladder when sel changes.
+
+A change of code a few tenths of a nanosecond before a rising clock edge can be taken by the
+registered copy and missed by the flip-flop that stretches step, so step ends at that edge and the
+code settles through RF2 as it did before (about 20 us). The logic's bench estimates this at about
+2 in 10,000 asynchronous changes.
 
 ## Results
 

@@ -5,15 +5,17 @@
 Oshtap is a 3-bit programmable voltage reference for the core-voltage regulators of a processor's
 power-management block, on SKY130 (sky130A). It gives VREF = 0.40 V + 50 mV x code into up to 2 pF
 from a 1.62 to 1.98 V supply over -40 to 125 C. It is used untrimmed. The clamp amplifier of its
-bandgap core is chopped at 500 kHz, so the amplifier's offset, which a reference of this kind would
-otherwise trim, leaves the output as a triangle at the clock frequency that an on-chip filter
-removes. The untrimmed 3-sigma spread of VREF stays under 1.5 % at every tap.
+bandgap core is chopped at 250 kHz, half the clock, so the amplifier's offset, which a reference of
+this kind would otherwise trim, leaves the output as a triangle that an on-chip filter removes.
+The chopper's phases come from a divider and stay equal at any clock duty cycle from 30 to 70 %. The untrimmed 3-sigma spread of VREF stays under 1.5 % at every tap.
 
 A scaled bandgap core makes 1.000 V, a 4 Mohm, 20 pF filter takes off the chopping triangle, and a
 two-stage amplifier makes 1.200 V across a ladder of 24 equal resistor units. Tap 20 closes the
 amplifier's loop, so tap k gives 1.000 V x k/20 by unit ratio. The code selects taps 8 to 15, and a
 unity-gain buffer drives the pin. After reset the logic shorts the filter resistor through 200 kohm
-for 32 clock periods, so VREF settles in tens of microseconds after power-up.
+for 32 clock periods, so VREF settles in tens of microseconds after power-up, and on a change of
+code the logic shorts the buffer's input filter for one to two clock periods, so a new code settles
+within microseconds (row code_step).
 
 ## Pins
 
@@ -21,8 +23,9 @@ for 32 clock periods, so VREF settles in tens of microseconds after power-up.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| code[2:0] | input | tap select, static, rail to rail |
-| clk | input | chopper clock, 500 kHz, rail to rail, duty cycle 49 to 51 % |
+| code[2:0] | input | tap select, rail to rail; a change starts a fast step |
+| clk | input | 500 kHz, rail to rail, duty cycle 30 to 70 % |
+| hold | input | test input, tie low; high holds the chopper in the phase that the level of clk selects |
 | rst_n | input | reset of the logic, active low; tie to vdd for the automatic quick start |
 | vref | output | 0.40 + 0.05 x code V |
 
@@ -34,11 +37,11 @@ for 32 clock periods, so VREF settles in tens of microseconds after power-up.
 | Temperature | -40 | 27 | 125 | C |
 | Load capacitance at vref | | | 2 | pF |
 | Clock frequency | | 500 | | kHz |
-| Clock duty cycle | 49 | 50 | 51 | % |
+| Clock duty cycle | 30 | 50 | 70 | % |
 
-The clamp's offset cancels in the mean of the two chopper phases only at a 50 % duty cycle. Each
-percent of duty error moves VREF by about 1 % of the held-phase split of a part, which reaches
-tens of millivolts, so the clock should come from a toggle flip-flop.
+The clamp's offset cancels in the mean of the two chopper phases only when both phases last
+equally long. The logic divides the clock by two, so each phase lasts exactly one clock period and
+the duty cycle of clk does not matter within this range.
 
 ## Electrical characteristics
 
@@ -84,14 +87,20 @@ Error of VREF against its ideal tap at codes 0 and 7 over the sign-off's mismatc
 
 ![Chopping ripple]({ripple_plot})
 
-The chopping ripple at VREF over the last ten clock periods of the sign-off's ripple run with the
-largest figure ({ripple_where}), less a straight-line trend, extracted core.
+The chopping ripple at VREF over the last ten chopper periods of the sign-off's ripple run with
+the largest figure ({ripple_where}), less the core's settling and a quadratic trend, extracted
+core.
+
+![Code step]({codestep_plot})
+
+VREF after a step of code from 0 to 7 and from 7 to 0 at tt ({codestep_where}), from the
+sign-off's code-step run, extracted core.
 
 ## Output noise
 
 ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the
 chopper held in each phase. A held phase leaves the clamp's own flicker noise unchopped, and it
-then makes most of the low-frequency noise. The running chopper moves that share to 500 kHz and
+then makes most of the low-frequency noise. The running chopper moves that share to 250 kHz and
 its odd harmonics, where the filter removes it, so the second column takes out the clamp devices'
 flicker noise and keeps the rest, their thermal noise included.
 

@@ -339,3 +339,53 @@ device by device, before netgen was run on it (run `netgen-e7c26d8`).
 - netgen's sky130 setup matches W and L within 1 %, so a change below 1 % would pass it (W of 120
   against 121 did, in a trial copy). The line-by-line comparison of names, parameters and
   order covers that for this change.
+
+## Duty-free chopping and the fast code step
+
+**The extracted core's running mean lay 0.3 mV further from the held-phase mean than the
+schematic's (runs `residue-611c984`).** At 500 kHz chop_mean read 0.555 mV on the extracted core
+against 0.255 mV on the schematic, with no mismatch, so the residue was not a duty effect (the
+modes' review, finding M2). The duty bench at 50 % (tt, no mismatch, 100 us), which reads the
+running mean at vbg, gave 0.523 mV with the extracted clamp and 0.247 mV with the clamp's
+schematic, and the same runs on copies of the extracted clamp's netlist split it further:
+
+| Extracted clamp, 500 kHz | Running against held mean |
+|---|---|
+| as extracted | 0.523 mV |
+| without the 53 coupling capacitors between the clock lines and the signal nets | 0.422 mV |
+| without every coupling capacitor between two nets (the capacitance to vdd and vss kept) | 0.268 mV |
+| without the capacitance to vdd and vss (the couplings kept) | 0.489 mV |
+| the schematic | 0.247 mV |
+
+chopmean on the circuit as it stood, with the clock at 250 kHz and 50 % duty, read 0.269 mV. The
+residue is charge moved at each change of phase: it halves with the chopping frequency, and
+almost all that extraction adds comes from coupling between the clamp's own nets, about a third
+from the phase lines into a, b and the input pair and two thirds between the signal nets inside
+the chopped path. The divider chops at 250 kHz, which halves it.
+
+**The logic grew from 54 to 70 cells.** The first cut of the divider and the step window mapped to
+68 cells and 746 transistors. The counter's enable had become four mux2_2, and ABC chose nor3_1
+for the decoder, which missed the slew limit into the 20 fF of a port at the slow corner, so the
+resizer doubled all eight to nor3_2. The counter now stops through its carry-in, and nor3_1 is a
+cell the flow may not use, which gave 660 transistors. The clock tree grew from three to seven
+clkbuf_2, because clk also drives the gate that makes chop and the tree builder gives that gate a
+branch of its own.
+
+**step pulsed for a few picoseconds when reset was asserted.** The registered copy of code and the
+synchroniser's last flip-flop were cleared by the same edge and raced. The compare is now gated by
+the raw asynchronous reset as well, which reaches the gate first.
+
+**Setup slack was -1.59 ns.** With hold high, chop is clk itself, so the falling edge of clk
+reached the output, which had half a period of output delay. A false path from the falling edge
+of clk to chop removes the check, since in that mode chop is a level for the held benches, not a
+timed output.
+
+**The divider toggled twice on some clock edges (runs `cost-2bc69c0`).** The chopped decks that
+ran at ngspice's default tolerance with the trapezoidal rule (ripple and duty) saw the chopper
+change phase 39 times in 60 us instead of 30 (ripple, ss, seed 1) and 12 to 13 times in 20 us
+instead of 10 (duty at 30 %). The post's count of phase changes stopped those runs. The kit's
+flip-flops had miscounted at the default tolerance before, which is why the decks whose logic
+counts run at reltol 1e-4. That cures it here as well, but doubled the ripple runs (363 against
+163 CPU-seconds for two samples). Gear integration at the default tolerance counted right in
+both samples at 199 CPU-seconds, and its ripple figures lie within 3 % of those at reltol 1e-4,
+so the ripple and duty decks use it.
