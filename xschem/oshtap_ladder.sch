@@ -4,25 +4,37 @@ K {}
 V {}
 S {}
 E {}
-T {oshtap_ladder: feedback ladder of the gain stage with the tap selector and the RF2/CF2 low-pass to the buffer} -300 -360 0 0 0.4 0.4 {}
+T {oshtap_ladder: feedback ladder of the gain stage with the tap selector and the RF2/CF2 low-pass to the buffer, RF2 shorted while step is high} -300 -360 0 0 0.4 0.4 {}
 T {RU1 to RU24: equal units of
 about 10 kohm, 245 um2 keeps
 one unit at 0.14 % sigma} -160 1200 0 0 0.25 0.25 {}
 T {end dummy, both ends at top} -160 -40 0 0 0.2 0.2 {}
 T {end dummy, both ends at vss} -160 3000 0 0 0.2 0.2 {}
 T {fb closes the gain stage: tap 20 of 24} 400 200 0 0 0.2 0.2 {}
-T {XMSn: carries no DC current,
-so small and low in leakage
+T {XMSn: carries no DC current. lvt at 2 um
+charges CF2 through a few kohm while
+step is high, where a standard 1 um
+device reads 30 kohm at ss, -40 C, tap 15
 XMSp: helps the NMOS at the upper taps} 380 2720 0 0 0.25 0.25 {}
-T {XMIn, XMIp: minimum inverter, PMOS twice
-the NMOS for a centred threshold} 980 2720 0 0 0.25 0.25 {}
-T {RF1 to RF4: four units of 50 kohm make RF2 near
-200 kohm, at a width the layout generator draws} 720 200 0 0 0.2 0.2 {}
-T {CF1 to CF10: ten plates of 1.6 pF make CF2 16 pF,
-pole near 47 kHz with the buffer gate} 1400 200 0 0 0.2 0.2 {}
+T {XMIn, XMDp: 4 um long, so a switch turns on
+1.4 to 5 ns after the old one is off (break
+before make), and short sel glitches die
+XMIp, XMDn: short for a fast turn-off} 980 2720 0 0 0.25 0.25 {}
+T {RF1 to RF4: four units of 425 kohm at 0.35 um, the generator's narrowest,
+make RF2 1.7 Mohm. With the tap's 56 kohm and CF2 the time constant is
+4.2 us, as 256 kohm and 16 pF were, which holds PSRR at 1 MHz near 32 dB} 720 170 0 0 0.2 0.2 {}
+T {CF1, CF2: two plates of 1.2 pF make CF2 2.4 pF, which the tap
+charges within a step window. At 3.2 pF the gain stage's
+overshoot outlasted a 2 us window at ss} 1240 200 0 0 0.2 0.2 {}
 T {wire load estimate} 340 -90 0 0 0.2 0.2 {}
 T {wire load estimate} 360 300 0 0 0.2 0.2 {}
 T {wire load estimate} 720 2640 0 0 0.2 0.2 {}
+T {XMBn, XMBp: short RF2 while step is high.
+XMBn is lvt, narrow for little charge.
+XMBp barely conducts at 0.4 to 0.75 V, but
+its overlap cancels XMBn's injection when
+step falls: under 0.1 mV at VREF} 1500 2920 0 0 0.25 0.25 {}
+T {wire load estimate} 1150 2960 0 0 0.2 0.2 {}
 N 0 -200 2000 -200 {}
 N 0 3100 2000 3100 {}
 N 200 2500 640 2500 {}
@@ -56,7 +68,7 @@ N 700 300 700 2600 {}
 N 700 300 730 300 {}
 N 760 280 940 280 {}
 N 970 300 2000 300 {}
-N 1000 420 1810 420 {}
+N 1000 420 1090 420 {}
 N 200 600 200 820 {}
 N 200 880 200 1100 {}
 N 200 1160 200 1380 {}
@@ -116,22 +128,62 @@ N 1000 300 1000 330 {}
 N 1000 390 1000 420 {}
 N 1090 300 1090 330 {}
 N 1090 390 1090 420 {}
-N 1180 300 1180 330 {}
-N 1180 390 1180 420 {}
-N 1270 300 1270 330 {}
-N 1270 390 1270 420 {}
-N 1360 300 1360 330 {}
-N 1360 390 1360 420 {}
-N 1450 300 1450 330 {}
-N 1450 390 1450 420 {}
-N 1540 300 1540 330 {}
-N 1540 390 1540 420 {}
-N 1630 300 1630 330 {}
-N 1630 390 1630 420 {}
-N 1720 300 1720 330 {}
-N 1720 390 1720 420 {}
-N 1810 300 1810 330 {}
-N 1810 390 1810 420 {}
+N 1400 2420 1400 2450 {}
+N 1400 2480 1400 2520 {}
+N 1400 2550 1400 2580 {}
+N 1360 2450 1360 2550 {}
+N 1320 2500 1360 2500 {}
+N 1400 2500 1440 2500 {}
+N 1400 2140 1400 2170 {}
+N 1400 2200 1400 2240 {}
+N 1400 2270 1400 2300 {}
+N 1360 2170 1360 2270 {}
+N 1320 2220 1360 2220 {}
+N 1400 2220 1440 2220 {}
+N 1400 1860 1400 1890 {}
+N 1400 1920 1400 1960 {}
+N 1400 1990 1400 2020 {}
+N 1360 1890 1360 1990 {}
+N 1320 1940 1360 1940 {}
+N 1400 1940 1440 1940 {}
+N 1400 1580 1400 1610 {}
+N 1400 1640 1400 1680 {}
+N 1400 1710 1400 1740 {}
+N 1360 1610 1360 1710 {}
+N 1320 1660 1360 1660 {}
+N 1400 1660 1440 1660 {}
+N 1400 1300 1400 1330 {}
+N 1400 1360 1400 1400 {}
+N 1400 1430 1400 1460 {}
+N 1360 1330 1360 1430 {}
+N 1320 1380 1360 1380 {}
+N 1400 1380 1440 1380 {}
+N 1400 1020 1400 1050 {}
+N 1400 1080 1400 1120 {}
+N 1400 1150 1400 1180 {}
+N 1360 1050 1360 1150 {}
+N 1320 1100 1360 1100 {}
+N 1400 1100 1440 1100 {}
+N 1400 740 1400 770 {}
+N 1400 800 1400 840 {}
+N 1400 870 1400 900 {}
+N 1360 770 1360 870 {}
+N 1320 820 1360 820 {}
+N 1400 820 1440 820 {}
+N 1400 460 1400 490 {}
+N 1400 520 1400 560 {}
+N 1400 590 1400 620 {}
+N 1360 490 1360 590 {}
+N 1320 540 1360 540 {}
+N 1400 540 1440 540 {}
+N 1360 2750 1360 2780 {}
+N 1360 2810 1360 2850 {}
+N 1360 2880 1360 2910 {}
+N 1320 2780 1320 2880 {}
+N 1280 2830 1320 2830 {}
+N 1360 2830 1400 2830 {}
+N 1500 2800 1760 2800 {}
+N 1580 2860 1820 2860 {}
 C {iopin.sym} -280 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -280 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -280 -240 0 0 {name=p3 lab=top}
@@ -144,7 +196,8 @@ C {iopin.sym} -280 -60 0 0 {name=p9 lab=sel4}
 C {iopin.sym} -280 -30 0 0 {name=p10 lab=sel5}
 C {iopin.sym} -280 0 0 0 {name=p11 lab=sel6}
 C {iopin.sym} -280 30 0 0 {name=p12 lab=sel7}
-C {iopin.sym} -280 60 0 0 {name=p13 lab=vtapf}
+C {iopin.sym} -280 60 0 0 {name=p13 lab=step}
+C {iopin.sym} -280 90 0 0 {name=p14 lab=vtapf}
 C {lab_pin.sym} 0 -200 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 3100 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 120 -90 0 0 {name=l3 lab=top}
@@ -154,10 +207,10 @@ C {lab_pin.sym} 340 300 0 0 {name=l6 lab=vss}
 C {lab_wire.sym} 700 1000 1 0 {name=l7 lab=common}
 C {lab_pin.sym} 940 280 2 0 {name=l8 lab=vss}
 C {lab_pin.sym} 2000 300 2 0 {name=l9 lab=vtapf}
-C {lab_pin.sym} 1810 420 2 0 {name=l10 lab=vss}
+C {lab_pin.sym} 1090 420 2 0 {name=l10 lab=vss}
 C {lab_pin.sym} 700 2660 0 0 {name=l11 lab=vss}
 C {lab_wire.sym} 300 2500 0 0 {name=l12 lab=tap8}
-C {lab_pin.sym} 420 2530 0 0 {name=l13 lab=sel0}
+C {lab_pin.sym} 420 2530 0 0 {name=l13 lab=seld0}
 C {lab_pin.sym} 600 2530 0 0 {name=l14 lab=selb0}
 C {lab_pin.sym} 460 2530 2 0 {name=l15 lab=vss}
 C {lab_pin.sym} 640 2530 2 0 {name=l16 lab=vdd}
@@ -166,7 +219,7 @@ C {lab_pin.sym} 1100 2580 1 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1020 2500 0 0 {name=l19 lab=sel0}
 C {lab_pin.sym} 1140 2500 2 0 {name=l20 lab=selb0}
 C {lab_wire.sym} 300 2220 0 0 {name=l21 lab=tap9}
-C {lab_pin.sym} 420 2250 0 0 {name=l22 lab=sel1}
+C {lab_pin.sym} 420 2250 0 0 {name=l22 lab=seld1}
 C {lab_pin.sym} 600 2250 0 0 {name=l23 lab=selb1}
 C {lab_pin.sym} 460 2250 2 0 {name=l24 lab=vss}
 C {lab_pin.sym} 640 2250 2 0 {name=l25 lab=vdd}
@@ -175,7 +228,7 @@ C {lab_pin.sym} 1100 2300 1 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 2220 0 0 {name=l28 lab=sel1}
 C {lab_pin.sym} 1140 2220 2 0 {name=l29 lab=selb1}
 C {lab_wire.sym} 300 1940 0 0 {name=l30 lab=tap10}
-C {lab_pin.sym} 420 1970 0 0 {name=l31 lab=sel2}
+C {lab_pin.sym} 420 1970 0 0 {name=l31 lab=seld2}
 C {lab_pin.sym} 600 1970 0 0 {name=l32 lab=selb2}
 C {lab_pin.sym} 460 1970 2 0 {name=l33 lab=vss}
 C {lab_pin.sym} 640 1970 2 0 {name=l34 lab=vdd}
@@ -184,7 +237,7 @@ C {lab_pin.sym} 1100 2020 1 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1020 1940 0 0 {name=l37 lab=sel2}
 C {lab_pin.sym} 1140 1940 2 0 {name=l38 lab=selb2}
 C {lab_wire.sym} 300 1660 0 0 {name=l39 lab=tap11}
-C {lab_pin.sym} 420 1690 0 0 {name=l40 lab=sel3}
+C {lab_pin.sym} 420 1690 0 0 {name=l40 lab=seld3}
 C {lab_pin.sym} 600 1690 0 0 {name=l41 lab=selb3}
 C {lab_pin.sym} 460 1690 2 0 {name=l42 lab=vss}
 C {lab_pin.sym} 640 1690 2 0 {name=l43 lab=vdd}
@@ -193,7 +246,7 @@ C {lab_pin.sym} 1100 1740 1 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1020 1660 0 0 {name=l46 lab=sel3}
 C {lab_pin.sym} 1140 1660 2 0 {name=l47 lab=selb3}
 C {lab_wire.sym} 300 1380 0 0 {name=l48 lab=tap12}
-C {lab_pin.sym} 420 1410 0 0 {name=l49 lab=sel4}
+C {lab_pin.sym} 420 1410 0 0 {name=l49 lab=seld4}
 C {lab_pin.sym} 600 1410 0 0 {name=l50 lab=selb4}
 C {lab_pin.sym} 460 1410 2 0 {name=l51 lab=vss}
 C {lab_pin.sym} 640 1410 2 0 {name=l52 lab=vdd}
@@ -202,7 +255,7 @@ C {lab_pin.sym} 1100 1460 1 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1020 1380 0 0 {name=l55 lab=sel4}
 C {lab_pin.sym} 1140 1380 2 0 {name=l56 lab=selb4}
 C {lab_wire.sym} 300 1100 0 0 {name=l57 lab=tap13}
-C {lab_pin.sym} 420 1130 0 0 {name=l58 lab=sel5}
+C {lab_pin.sym} 420 1130 0 0 {name=l58 lab=seld5}
 C {lab_pin.sym} 600 1130 0 0 {name=l59 lab=selb5}
 C {lab_pin.sym} 460 1130 2 0 {name=l60 lab=vss}
 C {lab_pin.sym} 640 1130 2 0 {name=l61 lab=vdd}
@@ -211,7 +264,7 @@ C {lab_pin.sym} 1100 1180 1 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1020 1100 0 0 {name=l64 lab=sel5}
 C {lab_pin.sym} 1140 1100 2 0 {name=l65 lab=selb5}
 C {lab_wire.sym} 300 820 0 0 {name=l66 lab=tap14}
-C {lab_pin.sym} 420 850 0 0 {name=l67 lab=sel6}
+C {lab_pin.sym} 420 850 0 0 {name=l67 lab=seld6}
 C {lab_pin.sym} 600 850 0 0 {name=l68 lab=selb6}
 C {lab_pin.sym} 460 850 2 0 {name=l69 lab=vss}
 C {lab_pin.sym} 640 850 2 0 {name=l70 lab=vdd}
@@ -220,7 +273,7 @@ C {lab_pin.sym} 1100 900 1 0 {name=l72 lab=vss}
 C {lab_pin.sym} 1020 820 0 0 {name=l73 lab=sel6}
 C {lab_pin.sym} 1140 820 2 0 {name=l74 lab=selb6}
 C {lab_wire.sym} 300 540 0 0 {name=l75 lab=tap15}
-C {lab_pin.sym} 420 570 0 0 {name=l76 lab=sel7}
+C {lab_pin.sym} 420 570 0 0 {name=l76 lab=seld7}
 C {lab_pin.sym} 600 570 0 0 {name=l77 lab=selb7}
 C {lab_pin.sym} 460 570 2 0 {name=l78 lab=vss}
 C {lab_pin.sym} 640 570 2 0 {name=l79 lab=vdd}
@@ -228,6 +281,50 @@ C {lab_pin.sym} 1100 460 3 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 1100 620 1 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1020 540 0 0 {name=l82 lab=sel7}
 C {lab_pin.sym} 1140 540 2 0 {name=l83 lab=selb7}
+C {lab_pin.sym} 1400 2420 3 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 1400 2580 1 0 {name=l85 lab=vss}
+C {lab_pin.sym} 1320 2500 0 0 {name=l86 lab=selb0}
+C {lab_pin.sym} 1440 2500 2 0 {name=l87 lab=seld0}
+C {lab_pin.sym} 1400 2140 3 0 {name=l88 lab=vdd}
+C {lab_pin.sym} 1400 2300 1 0 {name=l89 lab=vss}
+C {lab_pin.sym} 1320 2220 0 0 {name=l90 lab=selb1}
+C {lab_pin.sym} 1440 2220 2 0 {name=l91 lab=seld1}
+C {lab_pin.sym} 1400 1860 3 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 1400 2020 1 0 {name=l93 lab=vss}
+C {lab_pin.sym} 1320 1940 0 0 {name=l94 lab=selb2}
+C {lab_pin.sym} 1440 1940 2 0 {name=l95 lab=seld2}
+C {lab_pin.sym} 1400 1580 3 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 1400 1740 1 0 {name=l97 lab=vss}
+C {lab_pin.sym} 1320 1660 0 0 {name=l98 lab=selb3}
+C {lab_pin.sym} 1440 1660 2 0 {name=l99 lab=seld3}
+C {lab_pin.sym} 1400 1300 3 0 {name=l100 lab=vdd}
+C {lab_pin.sym} 1400 1460 1 0 {name=l101 lab=vss}
+C {lab_pin.sym} 1320 1380 0 0 {name=l102 lab=selb4}
+C {lab_pin.sym} 1440 1380 2 0 {name=l103 lab=seld4}
+C {lab_pin.sym} 1400 1020 3 0 {name=l104 lab=vdd}
+C {lab_pin.sym} 1400 1180 1 0 {name=l105 lab=vss}
+C {lab_pin.sym} 1320 1100 0 0 {name=l106 lab=selb5}
+C {lab_pin.sym} 1440 1100 2 0 {name=l107 lab=seld5}
+C {lab_pin.sym} 1400 740 3 0 {name=l108 lab=vdd}
+C {lab_pin.sym} 1400 900 1 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1320 820 0 0 {name=l110 lab=selb6}
+C {lab_pin.sym} 1440 820 2 0 {name=l111 lab=seld6}
+C {lab_pin.sym} 1400 460 3 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 1400 620 1 0 {name=l113 lab=vss}
+C {lab_pin.sym} 1320 540 0 0 {name=l114 lab=selb7}
+C {lab_pin.sym} 1440 540 2 0 {name=l115 lab=seld7}
+C {lab_pin.sym} 1360 2750 3 0 {name=l116 lab=vdd}
+C {lab_pin.sym} 1360 2910 1 0 {name=l117 lab=vss}
+C {lab_pin.sym} 1280 2830 0 0 {name=l118 lab=step}
+C {lab_pin.sym} 1400 2830 2 0 {name=l119 lab=stepb}
+C {lab_pin.sym} 1500 2800 0 0 {name=l120 lab=common}
+C {lab_pin.sym} 1820 2860 2 0 {name=l121 lab=vtapf}
+C {lab_pin.sym} 1540 2830 0 0 {name=l122 lab=step}
+C {lab_pin.sym} 1580 2830 2 0 {name=l123 lab=vss}
+C {lab_pin.sym} 1720 2830 0 0 {name=l124 lab=stepb}
+C {lab_pin.sym} 1760 2830 2 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 1240 2940 0 0 {name=l126 lab=step}
+C {lab_pin.sym} 1240 3000 0 0 {name=l127 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 3010 2 1 {name=RD0 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 2950 2 1 {name=RU1 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 2890 2 1 {name=RU2 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
@@ -254,52 +351,65 @@ C {sky130_fd_pr/res_high_po.sym} 200 150 2 1 {name=RU22 W=2.85 L=86 model=res_hi
 C {sky130_fd_pr/res_high_po.sym} 200 90 2 1 {name=RU23 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 30 2 1 {name=RU24 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 -30 2 1 {name=RD25 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2550 0 0 {name=MI0n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2550 0 0 {name=MI0n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 2450 0 0 {name=MI0p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 2530 0 0 {name=MS0n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 2530 0 0 {name=MS0n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2530 2 1 {name=MS0p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2270 0 0 {name=MI1n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2270 0 0 {name=MI1n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 2170 0 0 {name=MI1p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 2250 0 0 {name=MS1n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 2250 0 0 {name=MS1n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2250 2 1 {name=MS1p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1990 0 0 {name=MI2n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1990 0 0 {name=MI2n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1890 0 0 {name=MI2p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 1970 0 0 {name=MS2n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1970 0 0 {name=MS2n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1970 2 1 {name=MS2p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1710 0 0 {name=MI3n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1710 0 0 {name=MI3n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1610 0 0 {name=MI3p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 1690 0 0 {name=MS3n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1690 0 0 {name=MS3n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1690 2 1 {name=MS3p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1430 0 0 {name=MI4n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1430 0 0 {name=MI4n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1330 0 0 {name=MI4p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 1410 0 0 {name=MS4n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1410 0 0 {name=MS4n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1410 2 1 {name=MS4p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1150 0 0 {name=MI5n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1150 0 0 {name=MI5n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1050 0 0 {name=MI5p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 1130 0 0 {name=MS5n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1130 0 0 {name=MS5n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1130 2 1 {name=MS5p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 870 0 0 {name=MI6n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 870 0 0 {name=MI6n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 770 0 0 {name=MI6p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 850 0 0 {name=MS6n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 850 0 0 {name=MS6n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 850 2 1 {name=MS6p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 590 0 0 {name=MI7n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 590 0 0 {name=MI7n L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 490 0 0 {name=MI7p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 570 0 0 {name=MS7n L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 570 0 0 {name=MS7n L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 620 570 2 1 {name=MS7p L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 760 300 1 0 {name=RF1 W=1.41 L=216 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 820 300 1 0 {name=RF2 W=1.41 L=216 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 880 300 1 0 {name=RF3 W=1.41 L=216 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 940 300 1 0 {name=RF4 W=1.41 L=216 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 360 0 0 {name=CF1 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 360 0 0 {name=CF2 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 360 0 0 {name=CF3 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1270 360 0 0 {name=CF4 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 360 0 0 {name=CF5 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 360 0 0 {name=CF6 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 360 0 0 {name=CF7 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1630 360 0 0 {name=CF8 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 360 0 0 {name=CF9 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1810 360 0 0 {name=CF10 model=cap_mim_m3_1 W=28.2 L=28.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 760 300 1 0 {name=RF1 W=0.35 L=426 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 300 1 0 {name=RF2 W=0.35 L=426 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 300 1 0 {name=RF3 W=0.35 L=426 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 940 300 1 0 {name=RF4 W=0.35 L=426 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 360 0 0 {name=CF1 model=cap_mim_m3_1 W=24.4 L=24.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 360 0 0 {name=CF2 model=cap_mim_m3_1 W=24.4 L=24.4 MF=1 spiceprefix=X}
 C {capa.sym} 320 -30 0 0 {name=C1 value=30f}
 C {capa.sym} 700 2630 0 0 {name=C2 value=20f}
 C {capa.sym} 340 270 0 0 {name=C3 value=10f}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2550 0 0 {name=MD0n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2450 0 0 {name=MD0p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2270 0 0 {name=MD1n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2170 0 0 {name=MD1p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1990 0 0 {name=MD2n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1890 0 0 {name=MD2p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1710 0 0 {name=MD3n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1610 0 0 {name=MD3p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1430 0 0 {name=MD4n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1330 0 0 {name=MD4p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1150 0 0 {name=MD5n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1050 0 0 {name=MD5p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 870 0 0 {name=MD6n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 770 0 0 {name=MD6p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 590 0 0 {name=MD7n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 490 0 0 {name=MD7p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 2880 0 0 {name=MBIn L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 2780 0 0 {name=MBIp L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2830 0 0 {name=MBn L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 2830 2 1 {name=MBp L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_01v8 spiceprefix=X}
+C {capa.sym} 1240 2970 0 0 {name=C4 value=10f}
