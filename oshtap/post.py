@@ -276,10 +276,49 @@ def startslow(run):
 
 
 def codestep(run):
-    time, vref, _ = transient(run, "codestep.raw")
-    final = measure.period_mean(time, vref, 10e-6, periods=1, earliest=20e-6)
-    run.figure("vref_final", final)
-    run.figure("t_settle_us", measure.settling_time(time, vref, final, 0.001, start=10e-6) * 1e6)
+    """Settling of VREF to 0.1 % after a step from code 0 to the run's code and after the step
+    back. The final value of each is the mean over the last chopper period before the next change
+    or the end of the run. The jump is the step of vtapf as the logic's step window closes, which
+    VREF follows through the buffer: straight lines through 100 ns of vtapf on either side of the
+    edge are carried to it, so that the ladder's own settling stays out of the figure."""
+    # the deck's code changes, each 0.2 us before a rising clk edge
+    changes = (80.8e-6, 98.8e-6)
+    time, vref, plot = transient(run, "codestep.raw")
+    time, vref = np.real(np.asarray(time)), np.real(np.asarray(vref))
+    window = np.real(np.asarray(plot[f"v({CHIP}step)"]))
+    vtapf = np.real(np.asarray(plot[f"v({CHIP}vtapf)"]))
+    if np.real(np.asarray(plot[f"v({CHIP}fast)"]))[time >= changes[0] - CLOCK_PERIOD].max() > run.vdd / 2:
+        raise BenchError("the quick start was still running at the first code change")
+    check_chopping(run, plot, changes[0], float(time[-1]))
+
+    # the row sets no code, and the deck's own is 7
+    code = run.code_value() if run.code else 7
+    settling, jumps = {}, {}
+    for name, start, stop, target in (("up", changes[0], changes[1], code), ("down", changes[1], float(time[-1]), 0)):
+        before = time <= stop
+        final = measure.period_mean(time[before], vref[before], CHOP_PERIOD, periods=1, earliest=start)
+        if measure.tap_error_pct(final, target) > 1.0:
+            raise BenchError(f"VREF settles at {final:.5f} V after the step {name}, not near code {target}")
+        settling[name] = measure.settling_time(time[before], vref[before], final, 0.001, start=start) * 1e6
+
+        inside = (time > start) & (time < stop)
+        falls = np.nonzero(inside[1:] & (window[:-1] > run.vdd / 2) & (window[1:] <= run.vdd / 2))[0]
+        if len(falls) != 1:
+            raise BenchError(f"the step window closed {len(falls)} times after the step {name}, not once")
+        closed = time[falls[0] + 1]
+        if np.any(window[(time > start + 20e-9) & (time < closed)] < run.vdd / 2):
+            raise BenchError(f"the step window did not open at the step {name}")
+        span, lead, lag = 100e-9, 10e-9, 30e-9
+        early, late = np.interp([closed - lead - span, closed - lead], time, vtapf)
+        first, last = np.interp([closed + lag, closed + lag + span], time, vtapf)
+        jumps[name] = ((first - (last - first) * lag / span) - (late + (late - early) * lead / span)) * 1e3
+
+        run.figure(f"vref_{name}", final)
+        run.figure(f"t_settle_{name}_us", settling[name])
+        run.figure(f"window_{name}_us", (closed - start) * 1e6)
+        run.figure(f"jump_{name}_mv", jumps[name])
+    run.figure("t_settle_us", max(settling.values()))
+    run.figure("jump_mv", max(abs(value) for value in jumps.values()))
 
 
 # bands of the output noise: the low-frequency band of a reference, and the regulator's band
