@@ -332,7 +332,7 @@ set end7 [row pfet_01v8 [expr {$end7 + 1.0}] $rail7 1 {{XM15 8 8 8}}]
 set end8 [row pfet_01v8_lvt 0.0 $rail8 -1 {{XM7_d1 12 3 1} {XM7_1 12 3 2} {XM8_1 12 3 2}
     {XM8_2 12 3 2} {XM7_2 12 3 2} {XM7_d2 12 3 1}}]
 set cascodes_end $end8
-set end8 [row pfet_01v8_lvt [expr {$end8 + 1.0}] $rail8 -1 {{XM17 10 20 1}}]
+set end8 [row pfet_01v8_lvt [expr {$end8 + 1.0}] $rail8 -1 {{XM17 12 20 1}}]
 set x [expr {$end8 + 2.49}]
 foreach name {XS9 XS11 XS12 XS10} {
     unit $name pfet_01v8_lvt $x [over_rail $rail8 -1 2 1] 2 0.35 1 -1

@@ -12,9 +12,11 @@ M15: replica of the folding sources
 M20: 1.25 uA, tail bias taken from the PMOS side
 M21: tail diode, same unit as the tails
 M16: 1.25 uA
-M17: one finger of the core mirror at 1.25 times its
-density, so casc_p follows ga and the cascodes
-keep 0.2 V over corners
+M17: one finger of the core mirror at 12 um, 1.04
+times its density, so casc_p sits near ga; at 1.25
+times it sat 74 mV under ga at fs, 125 C, where the
+fast lvt PMOS leaves M8 a vgs of 0.26 V and 80 mV
+over vdsat
 M18: 1.25 uA
 M19: narrow diode sets the NMOS cascode gate; at
 0.55 um the output cascode keeps 100 mV at ss, 125 C
@@ -323,7 +325,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M15 L=8 W=64 nf=8 model=pfet_0
 C {sky130_fd_pr/pfet_01v8.sym} 340 -400 0 0 {name=M20 L=8 W=32 nf=4 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 340 400 0 0 {name=M21 L=8 W=40 nf=4 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=M16 L=8 W=40 nf=4 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -400 0 0 {name=M17 L=20 W=10 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -400 0 0 {name=M17 L=20 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -400 0 0 {name=M18 L=8 W=32 nf=4 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 400 0 0 {name=M19 L=4.5 W=0.55 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 500 460 2 1 {name=R17 W=1.41 L=130 model=res_high_po spiceprefix=X mult=1}
