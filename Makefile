@@ -79,7 +79,7 @@ noise: netlists layout
 
 # every process corner and both passive corners at both ends of supply and temperature, once,
 # on the schematic, since tb probes devices by their schematic names
-CROSSING_CORNERS := tt,ss,ff,ss_passives_low,ff_passives_high
+CROSSING_CORNERS := tt,ss,ff,sf,fs,ss_passives_low,ff_passives_high
 CROSSING_JOBS ?= 6
 
 # A missed row still writes the table, which records misses too, and then fails the target.
