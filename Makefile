@@ -18,7 +18,7 @@ TEMP ?=
 AT := code=$(CODE)
 TB_AT := --at code=$(CODE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlists schematic-plots tb mc psrr ripple noise crossings test pytest signoff pending clean \
+.PHONY: all netlists schematic-plots tb mc psrr ripple noise crossings codestep-corners test pytest signoff pending clean \
 	layout drc lvs pex model sweep datasheet record-mc
 
 all: netlists
@@ -76,6 +76,16 @@ ripple: netlists layout
 # output noise in each held phase, an estimate from .noise (see the datasheet)
 noise: netlists layout
 	signoff sim $(CONFIG) noise --corner $(CORNER) --at code=$(CODE) --out build/noise
+
+# The modes' corner runs, too long for CI, which runs each mode at tt: the code step at ss and ff
+# (at most 5 us), recorded for the datasheet.
+codestep-corners: netlists layout
+	signoff sim $(CONFIG) codestep --corner ss,ff -j 2 --out build/codestep_corners
+	@mkdir -p doc/records
+	$(PYTHON) -m oshtap.record build/codestep_corners/spec/codestep doc/records/codestep_corners.md \
+		--title "Code step at ss and ff" \
+		"Run \`codestep-$(COMMIT)\`: the codestep bench at ss and ff, extracted core, code 0 to 7 and back (us, and mV for the jump as the step window closes)." \
+		t_settle_up_us t_settle_down_us t_settle_us jump_mv
 
 # every process corner and both passive corners at both ends of supply and temperature, once,
 # on the schematic, since tb probes devices by their schematic names

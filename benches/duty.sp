@@ -3,11 +3,11 @@
 .include pins.sp
 * The divider's flip-flop toggled twice on some clock edges at the default tolerance.
 .option reltol=1e-4
-.param code=7 phase=0 clocked=0 duty=0.5 filter_start=1.0 core_start=1.0 gate_start=1.0
+.param code=7 phase=0 clocked=0 duty=0.5 filter_start=1.0 core_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the
 * filter resistor's false state near -412 V (ripple, ss, seed 13)
-.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start} v(xchip.ga)={gate_start}
+.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -26,7 +26,7 @@ cload vref 0 2p
 .control
 set filetype=ascii
 .include chopped_start.inc
-save v(xchip.ga) v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
-tran 10n 56u 0 100n
+save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
+tran 10n 80u 0 100n
 write duty.raw
 .endc

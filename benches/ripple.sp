@@ -3,11 +3,11 @@
 .include pins.sp
 * The divider's flip-flop toggled twice on some clock edges at the default tolerance.
 .option reltol=1e-4
-.param code=7 phase=0 clocked=0 filter_start=1.0 core_start=1.0 gate_start=1.0
+.param code=7 phase=0 clocked=0 filter_start=1.0 core_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the
 * filter resistor's false state near -412 V (ripple, ss, seed 13)
-.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start} v(xchip.ga)={gate_start}
+.ic v(xchip.xcore.vbgf)={filter_start} v(xchip.xcore.vbg)={core_start}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -23,12 +23,13 @@ rhold hold_drive hold 1k
 xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
 cload vref 0 2p
 
-* The last ten chopper periods, 9 to 49 us, are measured less a quadratic and any settling left.
-* The window starts on a change of phase, where vbg's triangle turns.
+* The core starts from phase A and reaches its running mean with a time constant of about 9 us.
+* The last ten chopper periods, 21 to 61 us, are measured less that settling and a quadratic. The
+* window starts on a change of phase, where vbg's triangle turns.
 .control
 set filetype=ascii
 .include chopped_start.inc
-save v(xchip.ga) v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
-tran 10n 49u 0 100n
+save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
+tran 10n 61u 0 100n
 write ripple.raw
 .endc

@@ -184,17 +184,18 @@ def transient(run, name, vector="v(vref)"):
 
 
 def check_filter_start(plot, phase_a, phase_b, vdd, tolerance=1e-3):
-    """A chopped transient starts vbgf and vbg at their held-phase means by initial conditions,
-    which ngspice's transient operating point can leave without an error; vbg must then stay
-    within the rails, off the filter resistor's false states."""
+    """A chopped transient starts vbgf at the held-phase mean and vbg at phase A's point by initial
+    conditions, which ngspice's transient operating point can leave without an error; vbg must
+    then stay within the rails, off the filter resistor's false states."""
     vbgf, vbg = f"v({CHIP}vbgf)", f"v({CHIP}vbg)"
-    for name, vector in (("vbgf", vbgf), ("vbg", vbg)):
-        held = (scalar(phase_a, vector) + scalar(phase_b, vector)) / 2
-        start = float(np.real(plot[vector][0]))
-        if abs(start - held) > tolerance:
-            raise BenchError(f"{name} starts at {start:.5f} V, {abs(start - held) * 1e3:.2f} mV from the held-phase "
-                             f"mean {held:.5f} V that its initial condition sets")
+    held = (scalar(phase_a, vbgf) + scalar(phase_b, vbgf)) / 2
+    start = float(np.real(plot[vbgf][0]))
+    if abs(start - held) > tolerance:
+        raise BenchError(f"vbgf starts at {start:.5f} V, {abs(start - held) * 1e3:.2f} mV from the held-phase mean "
+                         f"{held:.5f} V that its initial condition sets")
     core = np.real(np.asarray(plot[vbg]))
+    if abs(core[0] - scalar(phase_a, vbg)) > tolerance:
+        raise BenchError(f"vbg starts at {core[0]:.5f} V, not at phase A's {scalar(phase_a, vbg):.5f} V")
     if core.min() < -0.3 or core.max() > vdd + 0.3:
         raise BenchError(f"vbg leaves the rails in the transient ({core.min():.3g} to {core.max():.3g} V)")
 
@@ -219,7 +220,7 @@ def ripple(run):
     check_filter_start(plot, phase_a, phase_b, run.vdd)
     check_chopping(run, plot, 0.0, float(np.real(time[-1])))
     for name, vector in (("ripple_pp_mv", "v(vref)"), ("vbg_pp_mv", f"v({CHIP}vbg)"), ("vbgf_pp_mv", f"v({CHIP}vbgf)")):
-        run.figure(name, measure.ripple_pp_settling(time, plot[vector], CHOP_PERIOD, periods=10, earliest=9e-6) * 1e3)
+        run.figure(name, measure.ripple_pp_settling(time, plot[vector], CHOP_PERIOD, periods=10, earliest=21e-6) * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
     run.figure("vbg_split_mv", (scalar(phase_a, f"v({CHIP}vbg)") - scalar(phase_b, f"v({CHIP}vbg)")) * 1e3)
 
@@ -244,8 +245,8 @@ def duty(run):
     held = (scalar(phase_a, vbg) + scalar(phase_b, vbg)) / 2
     time, running, plot = transient(run, "duty.raw", vbg)
     check_filter_start(plot, phase_a, phase_b, run.vdd)
-    check_chopping(run, plot, 36e-6, 56e-6)
-    mean = measure.period_mean(time, running, CHOP_PERIOD, periods=5, earliest=36e-6)
+    check_chopping(run, plot, 60e-6, 80e-6)
+    mean = measure.period_mean(time, running, CHOP_PERIOD, periods=5, earliest=60e-6)
     vref_per_vbg = measure.ideal_tap(run.code_value()) / NOMINAL_VBG
     run.figure("mean_error_mv", abs(mean - held) * vref_per_vbg * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)

@@ -143,16 +143,16 @@ def test_headroom_with_one_phase_fails(tmp_path, capsys):
 
 
 def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):
-    """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 49 us run whose vbgf starts at
-    filter_start and whose vbg starts at the held mean, shifted by core_shift, and jumps by core_jump
-    at 30 us.
+    """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 61 us run whose vbgf starts at
+    filter_start and whose vbg starts at phase A's point, shifted by core_shift, and jumps by
+    core_jump at 30 us.
     The chopper changes phase on every clock edge from 1 us, or not at all."""
     op(folder, "op_a.raw", **{"v(vref)": 0.74, f"v({TOP}vbg)": 0.99, f"v({TOP}vbgf)": 0.99})
     op(folder, "op_b.raw", **{"v(vref)": 0.76, f"v({TOP}vbg)": 1.01, f"v({TOP}vbgf)": 1.01})
-    time = np.linspace(0, 49e-6, 4901)
+    time = np.linspace(0, 61e-6, 6101)
     triangle = np.abs(((time - 1e-6) / 4e-6) % 1 - 0.5) - 0.25
     vbgf = 1.0 + (filter_start - 1.0) * np.exp(-time / 80e-6) + 20e-6 * triangle
-    vbg = 1.0 + core_shift + 4e-3 * triangle + core_jump * (time > 30e-6)
+    vbg = 0.99 + core_shift + 4e-3 * triangle + core_jump * (time > 30e-6)
     chop = np.where(((time - 1e-6) // 2e-6) % 2 == 0, 1.8, 0.0) * (time >= 1e-6) if chopping else np.zeros_like(time)
     write(folder / "ripple.raw", [("Transient Analysis", {"time": time, "v(vref)": 0.75 * vbgf,
                                                            f"v({TOP}vbg)": vbg, f"v({TOP}vbgf)": vbgf,
@@ -164,7 +164,7 @@ def test_ripple_started_at_the_held_mean_is_measured(tmp_path, capsys):
     assert run("ripple", tmp_path) == 0
     found = figures(capsys)
     assert found["ripple_pp_mv"] == pytest.approx(0.75 * 20e-3 * 0.5, rel=0.05)
-    assert abs(found["chop_changes"] - 24.5) <= 1
+    assert abs(found["chop_changes"] - 30.5) <= 1
 
 
 def test_ripple_that_did_not_chop_fails(tmp_path, capsys):
@@ -179,10 +179,10 @@ def test_ripple_whose_filter_left_its_initial_condition_fails(tmp_path, capsys):
     assert "initial condition" in capsys.readouterr().err
 
 
-def test_ripple_whose_core_starts_off_the_held_mean_fails(tmp_path, capsys):
+def test_ripple_whose_core_starts_off_phase_a_fails(tmp_path, capsys):
     ripple_files(tmp_path, 1.0, core_shift=2e-3)
     assert run("ripple", tmp_path) == 1
-    assert "vbg starts" in capsys.readouterr().err
+    assert "phase A" in capsys.readouterr().err
 
 
 def test_ripple_whose_core_leaves_the_rails_fails(tmp_path, capsys):
@@ -243,3 +243,52 @@ def test_noise_without_the_clamp_share_fails(tmp_path, capsys):
             "frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-7)})])
     assert run("noise", tmp_path) == 1
     assert "clamp" in capsys.readouterr().err
+
+
+def codestep_file(folder, up_tau=0.2e-6, down_tau=0.2e-6, window=True, jump=0.0):
+    """A 116.8 us run stepping from code 0 to 7 at 80.8 us and back at 98.8 us, settling with the
+    time constants given, the step window open for 2.2 us after each change, and vtapf jumping by
+    jump as each window closes."""
+    time = np.sort(np.concatenate([np.linspace(0, 116.8e-6, 116801), [80.8e-6 + 1e-12, 98.8e-6 + 1e-12]]))
+    vref = np.full_like(time, 0.4)
+    up = (time > 80.8e-6) & (time <= 98.8e-6)
+    down = time > 98.8e-6
+    vref[up] = 0.75 - 0.35 * np.exp(-(time[up] - 80.8e-6) / up_tau)
+    vref[down] = 0.4 + 0.35 * np.exp(-(time[down] - 98.8e-6) / down_tau)
+    step = np.zeros_like(time)
+    if window:
+        step[((time > 80.8e-6) & (time < 83.0e-6)) | ((time > 98.8e-6) & (time < 101.0e-6))] = 1.8
+    vtapf = vref + jump * (((time >= 83.0e-6) & (time <= 98.8e-6)) | (time >= 101.0e-6))
+    chop = np.where(((time - 1e-6) // 2e-6) % 2 == 0, 1.8, 0.0) * (time >= 1e-6)
+    fast = np.where((time > 5e-6) & (time < 69e-6), 1.8, 0.0)
+    write(folder / "codestep.raw", [("Transient Analysis", {
+        "time": time, "v(vref)": vref, f"v({TOP}step)": step, f"v({TOP}fast)": fast,
+        f"v({TOP}chop)": chop, f"v({TOP}vtapf)": vtapf})])
+
+
+def test_codestep_takes_the_slower_direction(tmp_path, capsys):
+    codestep_file(tmp_path, up_tau=0.3e-6, down_tau=0.2e-6)
+    assert run("codestep", tmp_path, code="") == 0
+    found = figures(capsys)
+    assert found["t_settle_up_us"] == pytest.approx(0.3 * np.log(0.35 / 0.00075), rel=0.01)
+    assert found["t_settle_down_us"] == pytest.approx(0.2 * np.log(0.35 / 0.0004), rel=0.01)
+    assert found["t_settle_us"] == pytest.approx(found["t_settle_up_us"])
+
+
+def test_codestep_takes_the_slower_direction_the_other_way(tmp_path, capsys):
+    codestep_file(tmp_path, up_tau=0.2e-6, down_tau=0.3e-6)
+    assert run("codestep", tmp_path, code="") == 0
+    found = figures(capsys)
+    assert found["t_settle_us"] == pytest.approx(0.3 * np.log(0.35 / 0.0004), rel=0.01)
+
+
+def test_codestep_measures_the_jump_as_the_window_closes(tmp_path, capsys):
+    codestep_file(tmp_path, jump=0.1e-3)
+    assert run("codestep", tmp_path, code="") == 0
+    assert figures(capsys)["jump_mv"] == pytest.approx(0.1, rel=0.05)
+
+
+def test_codestep_without_a_window_fails(tmp_path, capsys):
+    codestep_file(tmp_path, window=False)
+    assert run("codestep", tmp_path, code="") == 1
+    assert "window" in capsys.readouterr().err
