@@ -184,18 +184,17 @@ def transient(run, name, vector="v(vref)"):
 
 
 def check_filter_start(plot, phase_a, phase_b, vdd, tolerance=1e-3):
-    """A chopped transient starts vbgf at the held-phase mean and vbg at phase A's point by initial
-    conditions, which ngspice's transient operating point can leave without an error; vbg must
-    then stay within the rails, off the filter resistor's false states."""
+    """A chopped transient starts vbgf and vbg at their held-phase means by initial conditions,
+    which ngspice's transient operating point can leave without an error; vbg must then stay
+    within the rails, off the filter resistor's false states."""
     vbgf, vbg = f"v({CHIP}vbgf)", f"v({CHIP}vbg)"
-    held = (scalar(phase_a, vbgf) + scalar(phase_b, vbgf)) / 2
-    start = float(plot[vbgf][0])
-    if abs(start - held) > tolerance:
-        raise BenchError(f"vbgf starts at {start:.5f} V, {abs(start - held) * 1e3:.2f} mV from the held-phase mean "
-                         f"{held:.5f} V that its initial condition sets")
+    for name, vector in (("vbgf", vbgf), ("vbg", vbg)):
+        held = (scalar(phase_a, vector) + scalar(phase_b, vector)) / 2
+        start = float(np.real(plot[vector][0]))
+        if abs(start - held) > tolerance:
+            raise BenchError(f"{name} starts at {start:.5f} V, {abs(start - held) * 1e3:.2f} mV from the held-phase "
+                             f"mean {held:.5f} V that its initial condition sets")
     core = np.real(np.asarray(plot[vbg]))
-    if abs(core[0] - scalar(phase_a, vbg)) > tolerance:
-        raise BenchError(f"vbg starts at {core[0]:.5f} V, not at phase A's {scalar(phase_a, vbg):.5f} V")
     if core.min() < -0.3 or core.max() > vdd + 0.3:
         raise BenchError(f"vbg leaves the rails in the transient ({core.min():.3g} to {core.max():.3g} V)")
 
@@ -220,7 +219,7 @@ def ripple(run):
     check_filter_start(plot, phase_a, phase_b, run.vdd)
     check_chopping(run, plot, 0.0, float(np.real(time[-1])))
     for name, vector in (("ripple_pp_mv", "v(vref)"), ("vbg_pp_mv", f"v({CHIP}vbg)"), ("vbgf_pp_mv", f"v({CHIP}vbgf)")):
-        run.figure(name, measure.ripple_pp_settling(time, plot[vector], CHOP_PERIOD, periods=10, earliest=20e-6) * 1e3)
+        run.figure(name, measure.ripple_pp_settling(time, plot[vector], CHOP_PERIOD, periods=10, earliest=9e-6) * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
     run.figure("vbg_split_mv", (scalar(phase_a, f"v({CHIP}vbg)") - scalar(phase_b, f"v({CHIP}vbg)")) * 1e3)
 
@@ -245,8 +244,8 @@ def duty(run):
     held = (scalar(phase_a, vbg) + scalar(phase_b, vbg)) / 2
     time, running, plot = transient(run, "duty.raw", vbg)
     check_filter_start(plot, phase_a, phase_b, run.vdd)
-    check_chopping(run, plot, 60e-6, 80e-6)
-    mean = measure.period_mean(time, running, CHOP_PERIOD, periods=5, earliest=60e-6)
+    check_chopping(run, plot, 36e-6, 56e-6)
+    mean = measure.period_mean(time, running, CHOP_PERIOD, periods=5, earliest=36e-6)
     vref_per_vbg = measure.ideal_tap(run.code_value()) / NOMINAL_VBG
     run.figure("mean_error_mv", abs(mean - held) * vref_per_vbg * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
@@ -276,10 +275,49 @@ def startslow(run):
 
 
 def codestep(run):
-    time, vref, _ = transient(run, "codestep.raw")
-    final = measure.period_mean(time, vref, 10e-6, periods=1, earliest=20e-6)
-    run.figure("vref_final", final)
-    run.figure("t_settle_us", measure.settling_time(time, vref, final, 0.001, start=10e-6) * 1e6)
+    """Settling of VREF to 0.1 % after a step from code 0 to the run's code and after the step
+    back. The final value of each is the mean over the last chopper period before the next change
+    or the end of the run. The jump is the step of vtapf as the logic's step window closes, which
+    VREF follows through the buffer: straight lines through 100 ns of vtapf on either side of the
+    edge are carried to it, so that the ladder's own settling stays out of the figure."""
+    # the deck's code changes, each 0.2 us before a rising clk edge
+    changes = (80.8e-6, 98.8e-6)
+    time, vref, plot = transient(run, "codestep.raw")
+    time, vref = np.real(np.asarray(time)), np.real(np.asarray(vref))
+    window = np.real(np.asarray(plot[f"v({CHIP}step)"]))
+    vtapf = np.real(np.asarray(plot[f"v({CHIP}vtapf)"]))
+    if np.real(np.asarray(plot[f"v({CHIP}fast)"]))[time >= changes[0] - CLOCK_PERIOD].max() > run.vdd / 2:
+        raise BenchError("the quick start was still running at the first code change")
+    check_chopping(run, plot, changes[0], float(time[-1]))
+
+    # the row sets no code, and the deck's own is 7
+    code = run.code_value() if run.code else 7
+    settling, jumps = {}, {}
+    for name, start, stop, target in (("up", changes[0], changes[1], code), ("down", changes[1], float(time[-1]), 0)):
+        before = time <= stop
+        final = measure.period_mean(time[before], vref[before], CHOP_PERIOD, periods=1, earliest=start)
+        if measure.tap_error_pct(final, target) > 1.0:
+            raise BenchError(f"VREF settles at {final:.5f} V after the step {name}, not near code {target}")
+        settling[name] = measure.settling_time(time[before], vref[before], final, 0.001, start=start) * 1e6
+
+        inside = (time > start) & (time < stop)
+        falls = np.nonzero(inside[1:] & (window[:-1] > run.vdd / 2) & (window[1:] <= run.vdd / 2))[0]
+        if len(falls) != 1:
+            raise BenchError(f"the step window closed {len(falls)} times after the step {name}, not once")
+        closed = time[falls[0] + 1]
+        if np.any(window[(time > start + 20e-9) & (time < closed)] < run.vdd / 2):
+            raise BenchError(f"the step window did not open at the step {name}")
+        span, lead, lag = 100e-9, 10e-9, 30e-9
+        early, late = np.interp([closed - lead - span, closed - lead], time, vtapf)
+        first, last = np.interp([closed + lag, closed + lag + span], time, vtapf)
+        jumps[name] = ((first - (last - first) * lag / span) - (late + (late - early) * lead / span)) * 1e3
+
+        run.figure(f"vref_{name}", final)
+        run.figure(f"t_settle_{name}_us", settling[name])
+        run.figure(f"window_{name}_us", (closed - start) * 1e6)
+        run.figure(f"jump_{name}_mv", jumps[name])
+    run.figure("t_settle_us", max(settling.values()))
+    run.figure("jump_mv", max(abs(value) for value in jumps.values()))
 
 
 # bands of the output noise: the low-frequency band of a reference, and the regulator's band
