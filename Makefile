@@ -117,8 +117,11 @@ pytest:
 # jobs, ci-ea177f4 and ci-9a21fe0 with 10: 1904, 1938 and 1517 s).
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
+SKEW := signoff/oshtap_skew.toml
+
 signoff: netlists layout
 	signoff run $(CORE)
+	signoff run $(SKEW) -j $(SIGNOFF_JOBS)
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 pending:

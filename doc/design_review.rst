@@ -241,3 +241,57 @@ ideal clamp, and did not simulate the project's circuit.
      - low
      - None needed. The clamp loop crosses unity near 16 kHz.
      - Run ``crossings-d41231c``: pm_clamp 92.8 to 93.7 deg.
+
+Review of the modes
+-------------------
+
+After the specification was signed off, the plan for duty-free chopping, the fast code step and
+power-down was read by a reviewer who had no part in it, against the specification, the plan and
+the circuit as built. Findings M2 to M5 concern the first two modes and are closed here. Finding
+M1 concerns power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M2
+     - The extracted core's running mean lies 0.555 mV from its held-phase mean at 500 kHz and
+       50 % duty with no mismatch, against 0.255 mV on the schematic, so a divider alone would
+       leave about 0.5 mV at 30 and 70 % duty.
+     - medium
+     - The cause was found first: the residue is charge moved at each change of phase, and
+       halves with the chopping frequency. The clamp's coupling capacitors between its own nets
+       carry almost all that extraction adds. The divider chops at 250 kHz.
+     - Runs ``residue-611c984``: 0.269 mV at 250 kHz on the circuit as it stood, and the
+       net-class split in the design failures. Row chop_mean in run ``CIRUN``.
+   * - M3
+     - step stays high in every DC and AC bench if the registered copy of code keeps its reset
+       value, and PSRR at 1 MHz falls to about 8 dB.
+     - high
+     - step is gated by the synchronised reset and the copy is cleared by the raw one, so it has
+       loaded code before the release. The codestep bench releases rst_n and changes code after
+       the quick start.
+     - Rows psrr_1mhz at every corner and code_step at tt in run ``CIRUN``; the logic bench checks
+       that step stays low in reset and does not pulse at its release.
+   * - M4
+     - A divider reset by rst_n never chops in the benches that hold rst_n low, so ripple passes on
+       clock feedthrough alone and a 30 % duty run reads half the split.
+     - high
+     - The divider is reset by hold only. The chopped decks solve their operating points with hold
+       high and release it before the first clock edge.
+     - The posts of ripple, duty, chopmean, supply and both start-ups count the chopper's phase
+       changes and fail a run that did not chop (pytest cases of both kinds). Rows ripple,
+       duty_mean and chop_mean in run ``CIRUN``.
+   * - M5
+     - The new rows overrun CI.
+     - high
+     - Each new row was priced from one run first. One typical run of each mode stays in CI and
+       the code step's corner runs are a make target. Simulated time and the time step were cut
+       where a figure did not move.
+     - The README's table of run costs, priced side by side on one machine (runs
+       ``price-0f87978``), and the CI time of run ``CIRUN``.

@@ -249,6 +249,7 @@ def write(arguments):
         "mismatch": plots.mismatch(folder / "spec" / "mc", figures / "datasheet_mismatch.png"),
         "ripple": plots.ripple(folder / "spec" / "ripple", folder / "spec" / "values.csv",
                                figures / "datasheet_ripple.png"),
+        "codestep": plots.codestep(folder / "spec" / "codestep", figures / "datasheet_codestep.png"),
     }
     model_text, model_run = model_section(folder, run)
     sweeps = sweep.run(model_run, Path(arguments.work) / "sweep")

@@ -81,6 +81,24 @@ def startup(fast_folder, slow_folder, output):
     return _save(figure, output), "tt, code 7"
 
 
+def codestep(folder, output):
+    """VREF around the step from code 0 to 7 and the step back, at typical."""
+    run = _runs(folder, "tt")[0]
+    wave, = spiceraw.read(run / "codestep.raw")
+    time = np.real(wave["time"])
+    vref = np.real(wave["v(vref)"])
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
+    for side, start, title in ((axes[0], 80.8e-6, "code 0 to 7"), (axes[1], 98.8e-6, "code 7 to 0")):
+        window = (time >= start - 1e-6) & (time <= start + 6e-6)
+        side.plot((time[window] - start) * 1e6, vref[window])
+        side.set_title(title, fontsize=9)
+        side.set_xlabel("time from the change (us)")
+        side.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("VREF (V)")
+    return _save(figure, output), "tt"
+
+
 def mismatch(folder, output):
     """Histogram of VREF at codes 0 and 7 over the sign-off's mismatch samples."""
     runs = spread.samples(folder)

@@ -26,3 +26,18 @@ def test_psrr_plot_without_that_run_fails(tmp_path):
     ac_runs(tmp_path, ["tt_code_7.0_temp_-40.0_vdd_1.62"])
     with pytest.raises(spiceraw.RawError):
         plots.psrr(tmp_path, tmp_path / "psrr.png")
+
+
+def test_codestep_plot_of_both_directions(tmp_path):
+    (tmp_path / "tt").mkdir()
+    time = np.linspace(0, 116.8e-6, 11681)
+    vref = np.where((time > 80.8e-6) & (time <= 98.8e-6), 0.75, 0.4)
+    write(tmp_path / "tt" / "codestep.raw", [("Transient Analysis", {"time": time, "v(vref)": vref})])
+    plots.codestep(tmp_path, tmp_path / "codestep.png")
+    assert (tmp_path / "codestep.png").stat().st_size > 0
+
+
+def test_codestep_plot_without_the_typical_run_fails(tmp_path):
+    (tmp_path / "ss").mkdir()
+    with pytest.raises(plots.PlotError):
+        plots.codestep(tmp_path, tmp_path / "codestep.png")

@@ -67,13 +67,17 @@ the first clock edge, so the divider starts in phase A. Their measurements count
 phase changes and stop a run that did not chop once every clock period.
 
 **Fast code step.** A code step of 0 to 7 moves VREF by 350 mV, and the RF2/CF2 low-pass before the
-buffer (about 1 Mohm and 3.2 pF, pole near 50 kHz) would need about 20 us to settle to 0.1 %. The
+buffer (1.7 Mohm and 2.4 pF, pole near 40 kHz with the tap's own 56 kohm) would need about 25 us
+to settle to 0.1 %. The
 logic compares code with a registered copy and raises step at once on any change. step stays
 high until the second rising clock edge after the change, so for one to two clock periods, and a
 transmission gate shorts RF2 meanwhile. The selected tap then charges CF2 through its own source
 resistance of about 56 kohm, and VREF settles in a microsecond or two. step is held low while the
-logic is in reset, so the DC and AC benches see the normal low-pass. The tap multiplexer is
-break-before-make, so two taps never short through the ladder when sel changes.
+logic is in reset, so the DC and AC benches see the normal low-pass. When the window closes, the
+gate's PMOS, twice the NMOS's width, takes back about the charge that the NMOS leaves on CF2.
+The tap multiplexer is break-before-make: each switch's local inverters have 4 um long devices,
+so a switch turns on slowly and off fast, and the old tap is off 1.4 to 5 ns before the new one
+conducts. Two taps never short through the ladder, which would also move the feedback tap.
 
 A change of code a few tenths of a nanosecond before a rising clock edge can be taken by the
 registered copy and missed by the flip-flop that stretches step, so step ends at that edge and the

@@ -282,9 +282,9 @@ temperature ends, core extracted) show that no fixed low-pass meets both the str
 | 3 | none | 1.6 pF | 1.07 us | 6.2 dB (ff), below the limit of 20 dB |
 
 The low-pass is what makes PSRR at 1 MHz, so a 2 us step needs a pole near 500 kHz, where it no
-longer rejects 1 MHz. The stretch needs a code-change mode that shorts RF2 and drives CF2 from a
-low impedance for one clock period after a code change, which is beyond this specification. The
-design keeps 200 kohm and 16 pF, and the row stays listed as missed with 23.8 us.
+longer rejects 1 MHz. The design now shorts RF2 for one to two clock periods after a code change
+(the logic's step window) and keeps the pole for PSRR outside it, with RF2 of 1.7 Mohm and CF2 of
+2.4 pF (see the next section).
 
 ## Logic flow
 
@@ -389,3 +389,41 @@ counts run at reltol 1e-4. That cures it here as well, but doubled the ripple ru
 163 CPU-seconds for two samples). Gear integration at the default tolerance counted right in
 both samples at 199 CPU-seconds, and its ripple figures lie within 3 % of those at reltol 1e-4,
 so the ripple and duty decks use it.
+
+**CF2 of 3.2 pF behind a shorted RF2 took 5.06 us at ss (scratch run on the schematic core).**
+Charging CF2 from the tap pulled the ladder, so the gain stage overshot vr12 by about 75 mV and
+took about 2 us to recover at ss, longer than the 2 us window. CF2 is 2.4 pF (two 24.4 um
+plates) and RF2 1.7 Mohm (four 425 kohm units at W 0.35), which keeps the old time constant with
+the tap's 56 kohm included. Attempts along the way:
+
+| Attempt | What failed | Fix |
+|---|---|---|
+| RF2 1 Mohm, CF2 3.2 pF | PSRR at 1 MHz 30.9 dB at ff, 1.62 V, 125 C, 0.9 dB over the budget | RF2 1.7 Mohm, CF2 2.4 pF |
+| nfet_01v8 of 1 um in the tap switches | 30 kohm at 0.75 V at ss, -40 C, and 4.2 to 5.9 us to settle | nfet_01v8_lvt of 2 um |
+| equal 1 um devices in the RF2 gate | -0.28 mV at tt and -0.45 mV at ff, code 0, when the window closed | nfet_01v8_lvt of 0.42 um with a pfet_01v8 of 2 um, whose overlap charge cancels the NMOS's; at most 0.066 mV |
+| break-before-make from one extra inverter | 0.2 to 0.3 ns between one switch turning off and the next turning on | inverters of 4 um length that turn each switch on slowly and off fast; 1.4 to 5 ns |
+| the jump read from VREF | VREF was still settling at ss, -0.16 mV | the jump is read from vtapf, with straight lines carried to the edge from either side |
+
+## Skewed process corners
+
+**The buffer's pair kept 55 mV at fs, 125 C, code 0.** The kit's fs makes the lvt NMOS slow (vth0
+27 mV up) and the lvt PMOS fast (|Vth| 155 mV down), against 90 mV at ss and ff. The pair's tail
+sat only 90 mV above its 0.40 V input while the slow NMOS load held the drains at 0.356 V. A
+longer pair would have raised the tail, whose source XM5a has 112 mV at sf, -40 C, code 7. The
+loads M3 and M4 keep their 320 um2 at L 0.8 instead of 2, which lowers the drains by about 55
+mV, M6 follows at L 0.5 so that its gate equals the diode's, and R1 goes to about 10 kohm to keep
+the zero on the output pole. A first try with four times wider loads at L 2 kept the headroom
+but left pm_buffer at 46.6 deg at fs, 125 C, 1.98 V, because the larger gate of M6 lowered the
+output pole.
+
+**The clamp's output cascode XM8 kept 80 mV at fs, 125 C, 1.98 V.** Its source sits about 0.39 V
+under vdd because the lvt thresholds of M17 and M8 cancel, while ga follows the fast PMOS up to
+0.577 V under vdd. M17 ran at 1.25 times the core mirror's density. At W 12 instead of 10 it
+runs at 1.04 times, and XM8 keeps 113 mV. The same lever takes 16 to 18 mV from the folding
+source XM5 at sf and ss, -40 C, where 112 mV is the new least, and costs 0.3 to 1.1 dB of the
+clamp's gain and about 1 dB of PSRR at 100 Hz (3.4 dB at sf, -40 C, 1.62 V). W 12 is the height
+of the cascode units beside it in the layout, so the clamp's outline is unchanged.
+
+**M6 of 1100 um did not bin outside signoff.** ngspice picks a model bin by total W unless
+ngbehavior=hsa asks it to use W/nf, so a plain ngspice run failed with "could not find a valid
+modelname". signoff's runs set hsa, and so must any scratch deck.
