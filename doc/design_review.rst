@@ -294,4 +294,4 @@ M1 concerns power-down.
        the code step's corner runs are a make target. Simulated time and the time step were cut
        where a figure did not move.
      - The README's table of run costs, priced side by side on one machine (runs
-       ``price-0f87978``), and the CI time of run ``CIRUN``.
+       ``price-20a1752``), and the CI time of run ``CIRUN``.

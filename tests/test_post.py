@@ -143,13 +143,13 @@ def test_headroom_with_one_phase_fails(tmp_path, capsys):
 
 
 def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):
-    """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 61 us run whose vbgf starts at
+    """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 41 us run whose vbgf starts at
     filter_start and whose vbg starts at phase A's point, shifted by core_shift, and jumps by
     core_jump at 30 us.
     The chopper changes phase on every clock edge from 1 us, or not at all."""
     op(folder, "op_a.raw", **{"v(vref)": 0.74, f"v({TOP}vbg)": 0.99, f"v({TOP}vbgf)": 0.99})
     op(folder, "op_b.raw", **{"v(vref)": 0.76, f"v({TOP}vbg)": 1.01, f"v({TOP}vbgf)": 1.01})
-    time = np.linspace(0, 61e-6, 6101)
+    time = np.linspace(0, 41e-6, 4101)
     triangle = np.abs(((time - 1e-6) / 4e-6) % 1 - 0.5) - 0.25
     vbgf = 1.0 + (filter_start - 1.0) * np.exp(-time / 80e-6) + 20e-6 * triangle
     vbg = 0.99 + core_shift + 4e-3 * triangle + core_jump * (time > 30e-6)
@@ -164,7 +164,7 @@ def test_ripple_started_at_the_held_mean_is_measured(tmp_path, capsys):
     assert run("ripple", tmp_path) == 0
     found = figures(capsys)
     assert found["ripple_pp_mv"] == pytest.approx(0.75 * 20e-3 * 0.5, rel=0.05)
-    assert abs(found["chop_changes"] - 30.5) <= 1
+    assert abs(found["chop_changes"] - 20.5) <= 1
 
 
 def test_ripple_that_did_not_chop_fails(tmp_path, capsys):

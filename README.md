@@ -423,7 +423,7 @@ routed netlist differs from build/ctrl/oshtap_ctrl.spice in any cell or connecti
 | benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the two drawn cells' own benches; the model bench's block decks are model_*.sp |
 | oshtap/ | the measurements (Python, numpy and scipy) that turn each deck's raw files into figures |
 | tests/ | pytest cases of the measurements and generators, and the planted faults |
-| signoff/ | the sign-off configurations (the whole circuit, and the drawn core of kind analog), the locked limits and the open items |
+| signoff/ | the sign-off configurations (the whole circuit, the drawn core of kind analog, and the headroom at the skewed corners sf and fs), the locked limits and the open items |
 | crossings/ | the extra corners that `make crossings` runs |
 | model/ | the Verilog-A model of the whole IP (see Model) |
 | doc/ | design review, design failures, layout conventions, the crossing tables and plots |
@@ -468,27 +468,42 @@ Other targets:
 | `make datasheet RUN=NAME` | doc/datasheet.md from the last sign-off in build/signoff (running it first where there is none), the noise run and the records |
 | `make schematic-plots` | the pictures of the leaf schematics (see Schematics) |
 | `make crossings` | the crossing runs (see Crossings) |
+| `make codestep-corners` | the code step at ss and ff, recorded in doc/records (CI runs it at tt) |
 
 ## How the benches hold the circuit
 
 Every bench instantiates the whole chip, with vdd through 1 ohm, clk through 50 ohm with 2 ns
-edges, code and rst_n through 1 kohm and 2 pF at vref. DC and AC benches hold clk low (phase A)
-and high (phase B), hold rst_n low so that the flip-flops are in reset, and print the mean of
-the two phases where the figure is a level. Each of their operating points first passes a guard
-that stops the bench if a node lies outside -0.3 V to vdd + 0.3 V, if vbgf and vbg differ by
-more than 0.2 mV, if the core's emitter nodes lie outside 0.40 to 0.95 V, or if the supply
-current lies outside 20 to 250 uA. ngspice otherwise keeps a transient operating point, or a
-false state of the xhigh resistor, without an error. Where gmin stepping lands on such a false
+edges, code, hold and rst_n through 1 kohm and 2 pF at vref. DC and AC benches hold hold high and
+clk low (phase A) or high (phase B), hold rst_n low so that the flip-flops are in reset, and print
+the mean of the two phases where the figure is a level. Each of their operating points first
+passes a guard that stops the bench if a node lies outside -0.3 V to vdd + 0.3 V, if vbgf and vbg
+differ by more than 0.2 mV, if the core's emitter nodes lie outside 0.40 to 0.95 V, or if the
+supply current lies outside 20 to 250 uA. ngspice otherwise keeps a transient operating point, or
+a false state of the xhigh resistor, without an error. Where gmin stepping lands on such a false
 point (vbg more than 0.4 V from 1 V, or vbgf more than 1 mV from vbg), a bench solves that point
 once more by source stepping and says so in its log, and the guard judges what comes out. The
-chopped benches stop where vbgf does not start within 1 mV of the held-phase mean that their
-initial condition sets, since ngspice's transient operating point can leave it without an error.
-The loop bench breaks each of the three loops between two leaves with a series voltage probe and
-a shunt current probe and combines the two (general feedback theorem). The ripple bench starts
-vbgf at the mean of the two held phases, runs 60 us and takes the peak to peak of the last ten
-periods, less a straight line. The chop-mean bench holds rst_n low, so that the quick start
-stays off, starts vbgf at the held-phase mean as well and takes the mean of VREF over 300 to 400
-us. The start-up benches run to 160 us after the start of the 10 us ramp and to 160 us after the
-end of the 1 ms ramp, and take the final value as the mean of the last ten periods. Benches
-whose logic is clocked run at a reltol of 1e-4, because the kit's flip-flops miscount at
-ngspice's default.
+loop bench breaks each of the three loops between two leaves with a series voltage probe and a
+shunt current probe and combines the two (general feedback theorem).
+
+The chopped benches (ripple, duty and chop-mean) solve both held phases with hold high, then start
+their transient with vbgf at the mean of the two and vbg at phase A's point by initial
+conditions, release hold at 0.5 us and start clk at 1 us. They stop where vbgf or vbg does not
+start where its initial condition sets it, since ngspice's transient operating point can leave
+it without an error. A start at the mean of vbg and ga as well, which would put the core on its
+running mean at once, failed its transient operating point on one duty sample in three, so the
+core's settling (about 9 us) is measured out instead. The ripple bench runs 41 us and takes the
+peak to peak of the last five chopper periods (21 to 41 us), less a quadratic and the best-fitting
+settling exponential. Five periods gave the figure of ten within 1 % on the two samples tried
+(runs `price-20a1752`), and each corner was checked once against an 81 us run (runs
+`ripplecheck-RIPCOMMIT`). The duty bench runs 80 us and takes the mean of vbg over the last five
+chopper periods. The chop-mean bench holds rst_n low, so that the quick start stays off, and takes
+the mean of VREF over 300 to 400 us. The start-up benches run to 160 us after the start of the 10
+us ramp and to 160 us after the end of the 1 ms ramp, and take the final value as the mean of the
+last five chopper periods. The code-step bench releases rst_n, steps code from 0 to 7 at 80.8 us
+and back at 98.8 us, each 0.2 us before a rising clock edge, which gives the shortest step window
+(2.2 us), and prints the worse direction.
+
+Every transient whose logic is clocked counts the chopper's phase changes and fails where they
+are not one per clock period, and all of them run at a reltol of 1e-4, because the kit's
+flip-flops miscount at ngspice's default: the divider toggled twice on some edges of the ripple
+and duty runs (see the design failures).

@@ -87,7 +87,7 @@ Error of VREF against its ideal tap at codes 0 and 7 over the sign-off's mismatc
 
 ![Chopping ripple]({ripple_plot})
 
-The chopping ripple at VREF over the last ten chopper periods of the sign-off's ripple run with
+The chopping ripple at VREF over the last five chopper periods of the sign-off's ripple run with
 the largest figure ({ripple_where}), less the core's settling and a quadratic trend, extracted
 core.
 
