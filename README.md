@@ -495,7 +495,7 @@ core's settling (about 9 us) is measured out instead. The ripple bench runs 41 u
 peak to peak of the last five chopper periods (21 to 41 us), less a quadratic and the best-fitting
 settling exponential. Five periods gave the figure of ten within 1 % on the two samples tried
 (runs `price-20a1752`), and each corner was checked once against an 81 us run (runs
-`ripplecheck-RIPCOMMIT`). The duty bench runs 80 us and takes the mean of vbg over the last five
+`ripplecheck-3018403`). The duty bench runs 80 us and takes the mean of vbg over the last five
 chopper periods. The chop-mean bench holds rst_n low, so that the quick start stays off, and takes
 the mean of VREF over 300 to 400 us. The start-up benches run to 160 us after the start of the 10
 us ramp and to 160 us after the end of the 1 ms ramp, and take the final value as the mean of the

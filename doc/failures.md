@@ -404,6 +404,26 @@ the tap's 56 kohm included. Attempts along the way:
 | break-before-make from one extra inverter | 0.2 to 0.3 ns between one switch turning off and the next turning on | inverters of 4 um length that turn each switch on slowly and off fast; 1.4 to 5 ns |
 | the jump read from VREF | VREF was still settling at ss, -0.16 mV | the jump is read from vtapf, with straight lines carried to the edge from either side |
 
+**The sign-off did not get cheaper (runs `price-20a1752` and `price-3018403`).** Profiling one
+ripple run showed that loading the netlist takes about 3 s, the two held operating points about
+8 s and the transient the rest, so only the transient's time points could be cut. Attempts, each
+compared with the figure before it:
+
+- A longer time step where no figure moved: 100 ns in the ripple, duty and supply decks (ripple
+  at ss within 2 %, supply identical), 500 ns in the start-up deck (73.5 against 70.5 us at ss,
+  125 C, both far inside 600 us) and 1 us in the slow-ramp deck (the same settling at tt). The
+  chop-mean deck keeps 50 ns, because 200 ns moved its figure by 0.02 mV for a tenth of the time.
+  Kept.
+- Gear integration, or trtol=1, at the default tolerance, so that the divider would not need
+  reltol 1e-4. Gear counted right on two ripple samples but toggled wrongly in every duty run at
+  30 and 70 %, and trtol=1 in three of six. Dropped.
+- A start at the running mean: vbgf, vbg and ga set to the means of the held phases in mid-phase
+  A, which put the core on its running mean at once (the ripple over 4 to 44 us equalled that
+  over 20 to 60 us on two samples at ss). The transient operating point with the three initial
+  conditions failed on one duty sample in three, and with ga and vbgf alone on two, so the decks
+  start at phase A's point as before. The ripple window is five chopper periods (21 to 41 us)
+  instead of ten, which gave the same figure within 1 %.
+
 ## Skewed process corners
 
 **The buffer's pair kept 55 mV at fs, 125 C, code 0.** The kit's fs makes the lvt NMOS slow (vth0
