@@ -179,6 +179,24 @@ module tb_oshtap_ctrl;
       fail($sformatf("%s: chop left phase A before the first clk edge", what));
   endtask
 
+  // hold rises half way through one clk phase and falls in the other, with the divider running
+  // before and after
+  task automatic cycle_hold(input string what, input bit in_high_phase);
+    if (in_high_phase) begin
+      @(posedge clk);
+      #(duty * PERIOD / 2);
+    end else begin
+      @(negedge clk);
+      #((1.0 - duty) * PERIOD / 2);
+    end
+    hold = 1'b1;
+    #20;
+    if (chop !== in_high_phase) fail($sformatf("%s: chop is not clk once hold rises", what));
+    check_chop_follows_clk($sformatf("hold high at %s", what), 4);
+    release_hold($sformatf("hold released at %s", what), !in_high_phase);
+    check_divider($sformatf("%s after hold", what), 10);
+  endtask
+
   // Changes code at OFFSET after a rising clk edge and checks that step rises at once and
   // falls at the second rising edge after the change, so its length is one to two periods.
   task automatic check_step(input string what, input logic [2:0] next_code, input real offset);
@@ -270,25 +288,10 @@ module tb_oshtap_ctrl;
     check_divider("70 % duty", 20);
 
     // hold toggled while running, at both duty ends
-    @(negedge clk);
-    #(PERIOD / 10);
-    hold = 1'b1;
-    #20;
-    if (chop !== 1'b0) fail("chop is not clk once hold rises with clk low");
-    check_chop_follows_clk("hold high at 70 % duty", 4);
-    release_hold("hold released with clk high at 70 % duty", 1'b1);
-    check_divider("70 % duty after hold", 10);
-
+    cycle_hold("70 % duty", 1'b0);
     duty = 0.3;
     repeat (3) @(posedge clk);
-    @(posedge clk);
-    #(duty * PERIOD / 2);
-    hold = 1'b1;
-    #20;
-    if (chop !== 1'b1) fail("chop is not clk once hold rises with clk high");
-    check_chop_follows_clk("hold high at 30 % duty", 4);
-    release_hold("hold released with clk low at 30 % duty", 1'b0);
-    check_divider("30 % duty after hold", 10);
+    cycle_hold("30 % duty", 1'b1);
 
     duty = 0.5;
     repeat (3) @(posedge clk);

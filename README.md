@@ -51,13 +51,16 @@ step moves their currents alike. Without these strings PSRR at 100 Hz was 40.4 d
 ## Modes
 
 **Chopping.** The clamp's offset cancels in the mean of the two chopper phases only when both
-phases last equally long. The held phases of a mismatch sample differ by up to 49 mV at VREF, so
-a clock of 45 % duty driving the chopper directly would move such a part by about 2.5 mV, against
-the 1 mV that the specification allows between the running and the held mean. The logic therefore
+phases last equally long. The held phases of a mismatch sample differ by up to 35 mV at VREF (the
+ripple runs of run `ci-485a9a6`, 20 seeds at each corner), so a clock of 45 % duty driving the
+chopper directly would move such a part by about 1.8 mV, against the 1 mV that the specification
+allows between the running and the held mean. The logic therefore
 divides clk by two with a flip-flop that toggles on every rising edge, and each chopper phase lasts
 exactly one clock period whatever the duty cycle. The clamp is chopped at 250 kHz, so the core's
 chopping triangle at vbg roughly doubles (a few mV peak to peak for the worst sample), which the
-filter still takes out.
+filter still takes out (up to 5.1 mV peak to peak at vbg in the ripple runs, against 0.06 mV at
+vbgf). With the divider, the running mean of VREF lies 0.270 mV from the held-phase mean at tt
+(row chop_mean), and at 30 and 70 % duty at most 0.229 mV on seeds 1 to 3 (row duty_mean).
 
 The divider has no reset from rst_n or core_ok, so the chopper keeps running through a logic
 reset. hold is its only reset. With hold high the divider rests in phase A and chop follows the
@@ -79,6 +82,10 @@ The tap multiplexer is break-before-make: each switch's local inverters have 4 u
 so a switch turns on slowly and off fast, and the old tap is off 1.4 to 5 ns before the new one
 conducts. Two taps never short through the ladder, which would also move the feedback tap.
 
+A step of code 0 to 7 or back settles to 0.1 % in 1.39 us at tt (row code_step, run
+`ci-485a9a6`), 2.09 us at ss and 1.02 us at ff (run `codestep-485a9a6`), and the closing window
+moves VREF by at most 0.066 mV.
+
 A change of code a few tenths of a nanosecond before a rising clock edge can be taken by the
 registered copy and missed by the flip-flop that stretches step, so step ends at that edge and the
 code settles through RF2 as it did before (about 20 us). The logic's bench estimates this at about
@@ -89,48 +96,55 @@ code settles through RF2 as it did before (about 20 us). The logic's bench estim
 Every row of the whole circuit runs with the drawn core, oshtap_bgr and oshtap_clamp, extracted
 from its layout (capacitance only), and with the other leaves on their schematic netlists
 (xschem, with junction areas and estimated wire loads) and the logic as the kit cells that the
-stock OpenROAD flow routed (see The logic's flow). The sign-off's
-table calls these figures "met on the schematic", since five cells run from their netlists; its
-note names those five. Figures at all three corners are the worst of tt, ss (1.62 V, -40 C, res
-and cap high) and ff (1.98 V, 125 C, res and cap low). All figures below come from run
-`ci-ea177f4`, except the last column, which gives the worst figure of the crossing run
-`crossings-d41231c` (schematic, core included) where that run has the row.
+stock OpenROAD flow routed (see The logic's flow). The sign-off's table calls these figures "met
+on the schematic", since five cells run from their netlists; its note names those five. Figures
+at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
+125 C, res and cap low). All figures below come from run `ci-485a9a6`, except the last column,
+which gives the worst figure of the crossing run `crossings-0f87978` (schematic, core included,
+seven corners) where that run has the row.
 
 | Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
 |---|---|---|---|---|---|
-| spread_code7 | spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.19 % (3-sigma 0.58 %) | tt, 20 seeds | |
-| spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.23 % (3-sigma 0.70 %) | tt, 20 seeds | |
-| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.19 % | tt, 20 seeds | |
-| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.6 ppm/C | ff (23.1 at tt, 23.3 at ss) | |
-| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.5 dB | ff | 61.1 dB (ss, 1.98 V, -40 C) |
-| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.1 dB | ff | 33.0 dB (ff) |
-| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.071 mV | ss, seed 6 | |
-| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 72.0 us | ss, 125 C | 53.5 us (mixed corners) |
-| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 19.8 us | ss | |
-| chop_mean | running mean against held-phase mean | at most 1 mV | 0.555 mV | tt | |
-| supply_current | supply current, chopper running | at most 120 uA | 82.2 uA | tt | |
-| taps_typical | tap error, every code | at most 1 % | 0.182 % | tt, code 0 | 0.229 % |
-| taps_corners | tap error, every code | at most 2 % | 0.182 % | tt, code 0 | 0.284 % (ff, 1.62 V, -40 C) |
-| pm_clamp | phase margin, core loop | at least 45 deg | 93.1 deg | ff | 92.8 deg (ff, res and cap high) |
-| pm_gain | phase margin, gain stage | at least 45 deg | 73.3 deg | ff | 73.1 deg (ff, 1.62 V) |
-| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 69.2 deg | ff | 68.2 deg (ss, res and cap low, 125 C) |
-| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 23.8 us, missed | tt | |
+| spread_code7 | spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.255 % (3-sigma 0.77 %) | tt, 20 seeds | |
+| spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.308 % (3-sigma 0.92 %) | tt, 20 seeds | |
+| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.255 %, missed | tt, 20 seeds | |
+| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 23.9 ppm/C | ss (22.1 at tt) | |
+| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.2 dB | ff | 60.0 dB (sf, 1.98 V, -40 C) |
+| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 32.6 dB | ff | 32.4 dB (ss, passives low, 1.62 V, 125 C) |
+| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.467 mV | ff, seed 6 (0.360 at tt, 0.315 at ss) | |
+| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 72.7 us | ss, 125 C | 55.9 us (mixed corners) |
+| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.7 us | ss | |
+| chop_mean | running mean against held-phase mean | at most 1 mV | 0.270 mV | tt | |
+| supply_current | supply current, chopper running | at most 120 uA | 82.0 uA | tt | |
+| taps_typical | tap error, every code | at most 1 % | 0.192 % | tt, code 0 | 0.224 % |
+| taps_corners | tap error, every code | at most 2 % | 0.192 % | tt, code 0 | 0.459 % (sf, 1.62 V, -40 C) |
+| pm_clamp | phase margin, core loop | at least 45 deg | 93.1 deg | ff | 92.8 deg (ff, passives high) |
+| pm_gain | phase margin, gain stage | at least 45 deg | 70.0 deg | ff | 69.7 deg (ff, 1.62 V, 125 C) |
+| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 79.1 deg | ff | 77.7 deg (ss, passives low, 125 C) |
+| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 1.39 us | tt | |
 | logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | |
 | logic_reset | outputs unknown after reset | 0 | 0 | Icarus | |
-| duty_mean | running against held mean at 49 and 51 % duty (project row) | at most 1 mV | 0.678 mV | tt, 49 %, seed 3 | |
-| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 24.1 mV | tt, seeds 1 to 3 | |
-| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 160.3 mV | ff, code 0, 125 C, 1.98 V | 104.2 mV over every block (tb) |
-| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 62.4 dB | ss, 125 C | 61.1 dB (ss, -40 C, 1.98 V: the crossing run swept both supplies) |
-| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.123 mV | tt | |
-| flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.67 ns | slow corner | |
-| flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.209 ns | fast corner | |
-| flow_route | violations left by the detailed router | 0 | 0 | | |
+| duty_mean | running against held mean at 30 and 70 % duty (project row) | at most 1 mV | 0.229 mV | tt, 70 %, seed 3 | |
+| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 17.3 mV | tt, seeds 1 to 3 | |
+| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 173.0 mV | ss, code 7, -40 C, 1.62 V | 104.4 mV over every block (tb) |
+| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.8 dB | ss, 125 C | 60.0 dB (sf, -40 C, 1.98 V) |
+| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.130 mV | tt | |
+| flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.38 ns | slow corner | |
+| flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.216 ns | fast corner | |
+| flow_route | violations left by the router | 0 | 0 | | |
 
 The spread is drawn on the extracted core, whose devices draw their own mismatch, so its seeds
-are not the schematic's: the duty runs of seeds 1 to 3, for one, carry a held-phase split of
-24.1 mV (sigma) here against 15.5 mV on the schematic (runs `cut-1bf97b6`).
+are not the schematic's. The ladder and the buffer gained and changed devices in this issue, so
+every seed now draws a different circuit from before: the largest held-phase split at VREF is
+26.8 mV in the duty runs, and the spread at code 7 rose from 0.19 % (run `ci-ea177f4`) to 0.255 %,
+over the stretch of 0.25 %. Where the rise comes from was not traced; the buffer's loads, now at L
+0.8 instead of 2 for the fs corner, are the first place to look.
 
-The drawn core's own configuration (run `ci-ea177f4`, `signoff run signoff/oshtap_core.toml`):
+The headroom of every block at the skewed corners sf and fs (run `ci-485a9a6`, `signoff run
+signoff/oshtap_skew.toml`, SIGNOFF PASS) is at least 107.6 mV (the clamp's XM3 at fs, 125 C,
+1.98 V), and 109.7 mV for the gain stage and buffer alone.
+
+The drawn core's own configuration (run `ci-485a9a6`, `signoff run signoff/oshtap_core.toml`):
 DRC clean in the kit's KLayout deck and in Magic's full rules for both cells, LVS matched, vbg at
 the core's balance point and the clamp's DC gain (at least 70 dB in each held phase) met at tt,
 ss and ff on the extracted cells, and the layout fault caught by LVS (SIGNOFF PASS). The core is
@@ -140,6 +154,16 @@ Other runs named in this project's documents:
 
 | Run | What was run |
 |---|---|
+| `ci-485a9a6` | `bash .ci/run` in a fresh clone of commit 485a9a6 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: the figures of this page |
+| `codestep-485a9a6` | `make codestep-corners` in the clone of run `ci-485a9a6`, after its CI: the codestep bench at ss (2.09 us) and ff (1.02 us), against the 5 us that the plan allows there (doc/records/codestep_corners.md) |
+| `noise-485a9a6` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-485a9a6` in that clone, for the datasheet |
+| `crossings-0f87978` | `make crossings` on commit 0f87978: tb, psrr, loop and taps at seven corners (sf and fs added), both supply and temperature ends, and start-up at the two mixed corners, on the schematic (see Crossings) |
+| `residue-611c984` | on the circuit of commit 611c984, core extracted, tt, no mismatch: the duty bench at 50 % with the clamp's extracted netlist as it is, without the clock lines' coupling capacitors, without every coupling between two nets, without the capacitance to the rails, and as its schematic, each through a configuration that names the copy as the clamp's netlist; and chopmean with the clock at 250 kHz and 50 % (design failures, section Duty-free chopping and the fast code step) |
+| `cost-2bc69c0` | `signoff sim` runs on commit 2bc69c0 and on its merge with the logic's final cut (099bcb9), one bench at one corner, old deck against a changed copy run side by side: the time step of ripple, duty, supply, start-up, slow ramp and chop-mean, Gear integration, trtol=1 and reltol 1e-4 in the ripple and duty decks, and a profile of one ripple run's load, operating points and transient |
+| `price-20a1752`, `price-3018403` | one run of each long bench (and two of ripple, duty and mc) on commit 611c984 and on commit 20a1752 (ripple on 3018403, whose ripple deck runs 41 us), each pair started together on this machine, timed as CPU seconds (see What the sign-off costs) |
+| `ripplecheck-3018403` | the ripple deck of commit 3018403 run to 81 us instead of 41 us, seeds 1 and 2 at tt, ss and ff, against the 41 us runs of `ci-485a9a6` |
+| `codestep-b8aad57` | the codestep bench at tt, ss and ff on commit b8aad57, extracted core, and psrr, taps and loop at the three corners on a working tree with the same ladder |
+| `skew-b57c447` | tb, psrr and loop at the seven corners of the crossings, both supply and temperature ends, codes 0 and 7, before and after the mends of the buffer and the clamp (commit b57c447), on the schematic, and `signoff run signoff/oshtap_core.toml` after them (SIGNOFF PASS) |
 | `ci-86a9439` | `bash .ci/run` in a fresh clone of commit 86a9439 beside a copy of the shared folder, with an empty HOME: rc 1 in 2189 s; one headroom point overflowed and the routed logic made the run too long (design failures, section Logic flow) |
 | `ci-835bebf` | the same on commit 835bebf: rc 0 in 1983 s, both configurations SIGNOFF PASS, but over the 30 minutes that CI may take |
 | `ci-0abeb84` | the same on commit 0abeb84: rc 1 in 1521 s; one ripple sample started from a false transient operating point (design failures, section The extracted core in the whole circuit) |
@@ -182,55 +206,80 @@ Other runs named in this project's documents:
 
 ## What the sign-off costs
 
-Run `ci-ea177f4` took 32.3 minutes (1938 s) from clone to verdict on 8 cores, over the 30 minutes
-that CI may take, while runs `ci-9a21fe0` and `ci-84a9f7a` on nearly the same work took 25.3 and
-23.7 minutes (1517 and 1424 s), so CI has little margin (design failures, section Logic flow). The build with the logic's flow took about a minute,
-the core's configuration another, the whole circuit 29.6 minutes with ten jobs on the eight
-cores, and its planted faults 77 s. The long runs, each on one thread, with the drawn core
-extracted and the routed logic, while ten shared the machine:
+Run `ci-485a9a6` took 50.8 minutes (3048 s) from clone to verdict on 8 cores with nothing else
+running, over the 30 minutes that CI should take (listed among the open items). The build with
+the logic's flow took about 3 minutes, the core's configuration 1, the skewed corners 1, the whole
+circuit's rows 45.5 minutes with ten jobs on the eight cores and its planted faults 2.6 minutes.
+The runs of the whole circuit, each on one thread while ten shared the machine, took 378 minutes
+in all (wall time of each run, from its files): ripple 179 (60 runs, longest 3.5 minutes),
+startup 68 (6, longest 16.3), duty 35 (6), startslow 31 (3), chopmean 24 (1), codestep 8 (1),
+and the other 92 runs 34. The running-chopper transient starts only after the ripple runs and
+ends the sign-off. On 2 cores the sign-off would take about 2.5 hours, over the 120 minutes that
+a CI run may take.
 
-| Bench | Runs | Simulated time | Longest run | All runs |
-|---|---|---|---|---|
-| ripple | 60 (20 seeds at each corner) | 60 us | 2.2 min | 105 min |
-| startup | 6 (both temperature ends at each corner) | 160 us, reltol 1e-4 | 11.6 min | 53 min |
-| startslow | 3 | 1.16 ms, reltol 1e-4 | 11.2 min | 31 min |
-| duty | 6 (seeds 1 to 3 at 49 and 51 %) | 100 us | 2.9 min | 16 min |
-| chopmean | 1 | 400 us, reltol 1e-4 | 16.6 min | 17 min |
-| the other benches | 90, the model and the flow among them | operating points, AC, DC sweeps, short transients | 2.4 min | 22 min |
+Each long bench was priced from one run (two of ripple, duty and mc) of the old and the new deck
+started together on this machine, so that both saw the same load (runs `price-20a1752` and
+`price-3018403` against commit 611c984). The figures are CPU seconds of a run, and the totals
+multiply them by the runs of one sign-off:
 
-Before the analog benches took the routed logic (run `ci-da21e70`), the same runs took 136
-minutes in all and CI 22 minutes. The routed logic has more transistors than the analog part, and
-every clocked transient simulates all of them. The design failures (section Logic flow) give
-what was tried. On 2 cores the sign-off would take about 100 minutes.
+| Bench | Runs | Old deck | New deck | Old total | New total |
+|---|---|---|---|---|---|
+| ripple | 60 | 60 us, 500 kHz, default tolerance: 126 s | 41 us, 250 kHz, reltol 1e-4: 190 s | 126 min | 190 min |
+| startup | 6 | 160 us, 100 ns step: 453 s | 160 us, 500 ns step: 501 s | 45 min | 50 min |
+| startslow | 3 | 1.16 ms, 100 ns step: 569 s | 1.16 ms, 1 us step: 491 s | 28 min | 25 min |
+| chopmean | 1 | 400 us: 996 s | 400 us: 998 s | 17 min | 17 min |
+| duty | 6 | 100 us, default tolerance: 167 s | 80 us, reltol 1e-4: 271 s | 17 min | 27 min |
+| supply | 1 | 40 us, 20 ns step: 165 s | 40 us, 100 ns step: 171 s | 3 min | 3 min |
+| codestep | 1 | not priced | 117 us, reltol 1e-4: 336 s (run `codestep-b8aad57`, alone) | | 6 min |
+| mc | 20 | 21 s | 27 s | 7 min | 9 min |
+| psrr | 9 | 67 s | 74 s | 10 min | 11 min |
+| taps | 24 | 21 s | 24 s | 8 min | 9 min |
+| signoff/oshtap_skew.toml | 32 | | tb and headroom: 300 s in all | | 5 min |
+| in all | | | | 261 min | 351 min |
+
+The sign-off did not get cheaper, and its cost is listed as missed among the open items. Two
+things outweigh the cuts. The divider's flip-flop toggled twice on some clock edges at ngspice's
+default tolerance, so the ripple and duty runs now run at reltol 1e-4 like every other clocked
+transient, and the logic grew from 444 to 660 transistors, all of which every clocked transient
+simulates. The longer time steps, the shorter ripple, duty and supply runs, and the ripple's
+window of five chopper periods took back part of it. The design failures (section Duty-free
+chopping and the fast code step) give what was tried.
 
 ## Crossings
 
-Beyond the three sign-off corners, the whole circuit was run once at each process corner and at
-two mixed corners, ss with the resistors and MIM low and ff with them high, each at 1.62 and
-1.98 V and at -40 and 125 C (run `crossings-d41231c`, `make crossings` on commit d41231c, on the
-schematic). The table gives the worst figure over both supplies and both temperatures at each
-corner, with both codes 0 and 7 for the headroom. The full tables of the run, with the place of
-each worst figure, are in the documents under Crossings.
+Beyond the three sign-off corners, the whole circuit was run once at every process corner (tt, ss,
+ff and the skewed sf and fs) and at two mixed corners, ss with the resistors and MIM low and ff
+with them high, each at 1.62 and 1.98 V and at -40 and 125 C (run `crossings-0f87978`, `make
+crossings` on commit 0f87978, on the schematic). The table gives the worst figure over both
+supplies and both temperatures at each corner, with both codes 0 and 7 for the headroom. The full
+tables of the run, with the place of each worst figure, are in the documents under Crossings.
 
-| Figure | tt | ss | ff | ss, passives low | ff, passives high |
-|---|---|---|---|---|---|
-| PSRR 100 Hz (dB, least) | 62.42 | 61.08 | 63.85 | 62.31 | 62.58 |
-| PSRR 1 MHz (dB, least) | 35.89 | 38.74 | 33.03 | 33.46 | 38.35 |
-| pm_clamp (deg, least) | 93.07 | 93.11 | 93.03 | 93.33 | 92.84 |
-| pm_gain (deg, least) | 82.38 | 90.12 | 73.05 | 76.73 | 86.91 |
-| pm_buffer (deg, least) | 74.23 | 79.05 | 68.73 | 68.23 | 79.62 |
-| tap error (%, most) | 0.2289 | 0.1763 | 0.2843 | 0.198 | 0.2511 |
-| headroom (mV, least) | 130.9 | 122.9 | 126.5 | 104.2 | 117.7 |
-| vbg (V, least) | 0.9977 | 0.9983 | 0.9972 | 0.9979 | 0.9975 |
-| vbg (V, most) | 0.9984 | 0.9987 | 0.9985 | 0.9992 | 0.9981 |
+| Figure | tt | ss | ff | sf | fs | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|---|---|
+| PSRR 100 Hz (dB, least) | 61.54 | 60.07 | 63.17 | 59.97 | 62.17 | 61.25 | 61.86 |
+| PSRR 1 MHz (dB, least) | 35.53 | 38.68 | 32.48 | 35.28 | 35.04 | 32.37 | 38.84 |
+| pm_clamp (deg, least) | 93.06 | 93.10 | 93.02 | 93.24 | 92.89 | 93.32 | 92.83 |
+| pm_gain (deg, least) | 79.36 | 87.43 | 69.75 | 82.74 | 75.52 | 73.59 | 84.11 |
+| pm_buffer (deg, least) | 82.62 | 86.46 | 78.61 | 83.02 | 82.25 | 77.74 | 87.22 |
+| tap error (%, most) | 0.224 | 0.188 | 0.277 | 0.459 | 0.111 | 0.186 | 0.275 |
+| headroom (mV, least) | 126.4 | 114.4 | 127.2 | 112.0 | 107.6 | 104.4 | 118.4 |
+| vbg (V, least) | 0.9977 | 0.9983 | 0.9972 | 0.9954 | 0.9986 | 0.9979 | 0.9975 |
+| vbg (V, most) | 0.9984 | 0.9987 | 0.9985 | 0.9965 | 0.9994 | 0.9992 | 0.9981 |
 
-Start-up at the two mixed corners, at both temperature ends, takes 40.2 to 53.5 us (limit
+Start-up at the two mixed corners, at both temperature ends, takes 41.4 to 55.9 us (limit
 600 us). Every device that must stay saturated keeps at least 104 mV, the least being the
-clamp's tails at ss with the passives low, 125 C, 1.98 V. Two project rows of the sign-off keep
-the crossings that failed before: psrr_100hz_low_supply (1.62 V at both temperature ends, every
-corner) and headroom (the gain stage and buffer at both ends of supply and temperature, every
-corner). The drawn core is judged there by its function, since tb's device probes need the
-schematic.
+clamp's tails at ss with the passives low, 125 C, 1.98 V. At sf, -40 C vbg sits 2.3 mV below
+its value at tt, which puts VREF 0.46 % low at code 7 (limit 2 % at the corners); the buffer and
+gain stage add less than 0.4 mV of it, and the core's own share was not traced further.
+
+Three project rows keep the crossings that failed before: psrr_100hz_low_supply (1.62 V at both
+temperature ends, every corner) and headroom (the gain stage and buffer at both ends of supply and
+temperature, every corner) in the whole circuit's configuration, and the headroom of every block
+at sf and fs in signoff/oshtap_skew.toml. That configuration runs tb and headroom at both supply
+and temperature ends and codes 0 and 7 on the schematics (tb probes devices by their schematic
+names), about 300 s of simulation for its 32 runs. Before the mends of the design failures
+(section Skewed process corners) the buffer's pair kept 55 mV and the clamp's cascode XM8 80 mV at
+fs, 125 C.
 
 ## Schematics
 
@@ -325,8 +374,8 @@ and the whole chip (spice/oshtap.spice, core extracted) at code 7 over the same 
 both held phases, and prints the largest difference of the held-phase mean of VREF as
 vref_error_mv, beside every fitted parameter. Its run at tt takes about a minute of CPU.
 
-At tt the model agrees with the transistors within 0.123 mV (run `model-tt-5a76940`, limit
-3 mV). Most of that is the quadratic's residue on the core's curvature (0.165 mV at vbg).
+At tt the model agrees with the transistors within 0.130 mV (run `ci-485a9a6`, limit 3 mV;
+0.123 mV in run `model-tt-5a76940`, whose fitted parameters the table below gives). Most of that is the quadratic's residue on the core's curvature (0.165 mV at vbg).
 
 ![Model against transistors](doc/plots/model_tt.png)
 

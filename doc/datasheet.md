@@ -5,15 +5,17 @@
 Oshtap is a 3-bit programmable voltage reference for the core-voltage regulators of a processor's
 power-management block, on SKY130 (sky130A). It gives VREF = 0.40 V + 50 mV x code into up to 2 pF
 from a 1.62 to 1.98 V supply over -40 to 125 C. It is used untrimmed. The clamp amplifier of its
-bandgap core is chopped at 500 kHz, so the amplifier's offset, which a reference of this kind would
-otherwise trim, leaves the output as a triangle at the clock frequency that an on-chip filter
-removes. The untrimmed 3-sigma spread of VREF stays under 1.5 % at every tap.
+bandgap core is chopped at 250 kHz, half the clock, so the amplifier's offset, which a reference of
+this kind would otherwise trim, leaves the output as a triangle that an on-chip filter removes.
+The chopper's phases come from a divider and stay equal at any clock duty cycle from 30 to 70 %. The untrimmed 3-sigma spread of VREF stays under 1.5 % at every tap.
 
 A scaled bandgap core makes 1.000 V, a 4 Mohm, 20 pF filter takes off the chopping triangle, and a
 two-stage amplifier makes 1.200 V across a ladder of 24 equal resistor units. Tap 20 closes the
 amplifier's loop, so tap k gives 1.000 V x k/20 by unit ratio. The code selects taps 8 to 15, and a
 unity-gain buffer drives the pin. After reset the logic shorts the filter resistor through 200 kohm
-for 32 clock periods, so VREF settles in tens of microseconds after power-up.
+for 32 clock periods, so VREF settles in tens of microseconds after power-up, and on a change of
+code the logic shorts the buffer's input filter for one to two clock periods, so a new code settles
+within microseconds (row code_step).
 
 ## Pins
 
@@ -21,8 +23,9 @@ for 32 clock periods, so VREF settles in tens of microseconds after power-up.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| code[2:0] | input | tap select, static, rail to rail |
-| clk | input | chopper clock, 500 kHz, rail to rail, duty cycle 49 to 51 % |
+| code[2:0] | input | tap select, rail to rail; a change starts a fast step |
+| clk | input | 500 kHz, rail to rail, duty cycle 30 to 70 % |
+| hold | input | test input, tie low; high holds the chopper in the phase that the level of clk selects |
 | rst_n | input | reset of the logic, active low; tie to vdd for the automatic quick start |
 | vref | output | 0.40 + 0.05 x code V |
 
@@ -34,15 +37,15 @@ for 32 clock periods, so VREF settles in tens of microseconds after power-up.
 | Temperature | -40 | 27 | 125 | C |
 | Load capacitance at vref | | | 2 | pF |
 | Clock frequency | | 500 | | kHz |
-| Clock duty cycle | 49 | 50 | 51 | % |
+| Clock duty cycle | 30 | 50 | 70 | % |
 
-The clamp's offset cancels in the mean of the two chopper phases only at a 50 % duty cycle. Each
-percent of duty error moves VREF by about 1 % of the held-phase split of a part, which reaches
-tens of millivolts, so the clock should come from a toggle flip-flop.
+The clamp's offset cancels in the mean of the two chopper phases only when both phases last
+equally long. The logic divides the clock by two, so each phase lasts exactly one clock period and
+the duty cycle of clk does not matter within this range.
 
 ## Electrical characteristics
 
-Every row below is one row of the sign-off, run `ci-84a9f7a`. Min and Max are the least and greatest
+Every row below is one row of the sign-off, run `ci-485a9a6`. Min and Max are the least and greatest
 figure over the corners and conditions of the row, and Typ is the worst figure at tt. The corners
 are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C,
 resistors and capacitors low). Source tells what was simulated:
@@ -55,66 +58,66 @@ resistors and capacitors low). Source tells what was simulated:
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.192 | 0.192 | 0.192 | % (sigma/mean) | at most 0.5 | met | extracted, ci-84a9f7a |
-| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.233 | 0.233 | 0.233 | % (sigma/mean) | at most 0.5 | met | extracted, ci-84a9f7a |
-| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 23.1 | 23.1 | 24.6 | ppm/C | at most 80 | met | extracted, ci-84a9f7a |
-| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.5 | 64.9 | 68.4 | dB | at least 45 | met | extracted, ci-84a9f7a |
-| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.1 | 36.1 | 42.1 | dB | at least 20 | met | extracted, ci-84a9f7a |
-| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00635 | 0.0509 | 0.0715 | mV | at most 1 | met | extracted, ci-84a9f7a |
-| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 54.1 | 63.5 | 72 | us | at most 600 | met | extracted, ci-84a9f7a |
-| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 19.8 | us | at most 600 | met | extracted, ci-84a9f7a |
-| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.555 | 0.555 | 0.555 | mV | at most 1 | met | extracted, ci-84a9f7a |
-| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82.2 | 82.2 | 82.2 | uA | at most 120 | met | extracted, ci-84a9f7a |
-| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.154 | 0.182 | 0.182 | % | at most 1 | met | extracted, ci-84a9f7a |
-| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.115 | 0.182 | 0.182 | % | at most 2 | met | extracted, ci-84a9f7a |
-| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-84a9f7a |
-| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 73.3 | 85.2 | 97 | deg | at least 45 | met | extracted, ci-84a9f7a |
-| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 69.2 | 76.6 | 80 | deg | at least 45 | met | extracted, ci-84a9f7a |
-| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.123 | 0.123 | 0.123 | mV | at most 3 | met | model, ci-84a9f7a |
-| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-84a9f7a |
-| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-84a9f7a |
-| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.7 | 996.7 | 996.7 | ns | at least 0 | met | routed, ci-84a9f7a |
-| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.209 | 0.209 | 0.209 | ns | at least 0 | met | routed, ci-84a9f7a |
-| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-84a9f7a |
-| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.192 | 0.192 | 0.192 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-84a9f7a |
-| code_step | settling of a code step to 0.1% | 23.8 | 23.8 | 23.8 | us | at most 2 | missed (stretch) | extracted, ci-84a9f7a |
-| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (49 and 51 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.0189 | 0.678 | 0.678 | mV | at most 1 | met | extracted, ci-84a9f7a |
-| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 24.1 | 24.1 | 24.1 | mV | at least 5 | met | extracted, ci-84a9f7a |
-| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 160.3 | 222.5 | 280.9 | mV | at least 100 | met | extracted, ci-84a9f7a |
-| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 62.4 | 63.5 | 71 | dB | at least 45 | met | extracted, ci-84a9f7a |
+| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.255 | 0.255 | 0.255 | % (sigma/mean) | at most 0.5 | met | extracted, ci-485a9a6 |
+| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.308 | 0.308 | 0.308 | % (sigma/mean) | at most 0.5 | met | extracted, ci-485a9a6 |
+| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 22.1 | 22.1 | 23.9 | ppm/C | at most 80 | met | extracted, ci-485a9a6 |
+| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.2 | 64 | 66.1 | dB | at least 45 | met | extracted, ci-485a9a6 |
+| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 32.6 | 35.6 | 38.6 | dB | at least 20 | met | extracted, ci-485a9a6 |
+| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00652 | 0.36 | 0.467 | mV | at most 1 | met | extracted, ci-485a9a6 |
+| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 53.7 | 63.1 | 72.7 | us | at most 600 | met | extracted, ci-485a9a6 |
+| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 18.7 | us | at most 600 | met | extracted, ci-485a9a6 |
+| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.27 | 0.27 | 0.27 | mV | at most 1 | met | extracted, ci-485a9a6 |
+| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82 | 82 | 82 | uA | at most 120 | met | extracted, ci-485a9a6 |
+| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.153 | 0.192 | 0.192 | % | at most 1 | met | extracted, ci-485a9a6 |
+| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.0818 | 0.192 | 0.192 | % | at most 2 | met | extracted, ci-485a9a6 |
+| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-485a9a6 |
+| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 70 | 82.4 | 95 | deg | at least 45 | met | extracted, ci-485a9a6 |
+| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 79.1 | 84.8 | 88.3 | deg | at least 45 | met | extracted, ci-485a9a6 |
+| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.13 | 0.13 | 0.13 | mV | at most 3 | met | model, ci-485a9a6 |
+| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-485a9a6 |
+| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-485a9a6 |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.4 | 996.4 | 996.4 | ns | at least 0 | met | routed, ci-485a9a6 |
+| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.216 | 0.216 | 0.216 | ns | at least 0 | met | routed, ci-485a9a6 |
+| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-485a9a6 |
+| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.255 | 0.255 | 0.255 | % (sigma/mean) | at most 0.25 | missed (stretch) | extracted, ci-485a9a6 |
+| code_step | settling of a code step to 0.1% | 1.39 | 1.39 | 1.39 | us | at most 2 | met (stretch) | extracted, ci-485a9a6 |
+| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (30 and 70 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.13 | 0.229 | 0.229 | mV | at most 1 | met | extracted, ci-485a9a6 |
+| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 17.3 | 17.3 | 17.3 | mV | at least 5 | met | extracted, ci-485a9a6 |
+| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 173.0 | 205.2 | 272.0 | mV | at least 100 | met | extracted, ci-485a9a6 |
+| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 61.8 | 63.2 | 70.9 | dB | at least 45 | met | extracted, ci-485a9a6 |
 
 Statistical rows (spread) give sigma/mean over 20 mismatch seeds at tt; the 3-sigma spread is
 three times that figure.
 
 ## Model
 
-The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-84a9f7a` the two differ by at most 0.123 mV (limit 3 mV), and the fit of vbg leaves 0.165 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
+The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-485a9a6` the two differ by at most 0.13 mV (limit 3 mV), and the fit of vbg leaves 0.161 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
 
 | Parameter | Meaning | Value | Unit |
 |---|---|---|---|
-| vbg_a | vbg in phase A at the fit's temperature and supply | 1.00151 | V |
-| vbg_a_tc1 | its first-order temperature coefficient | 1.78968e-05 | V/K |
-| vbg_a_tc2 | its second-order temperature coefficient | -5.42111e-07 | V/K2 |
-| vbg_a_supply | its supply coefficient | 0.000432598 | V/V |
-| vbg_b | vbg in phase B | 1.00151 | V |
-| vbg_b_tc1 | its first-order temperature coefficient | 1.78968e-05 | V/K |
-| vbg_b_tc2 | its second-order temperature coefficient | -5.42111e-07 | V/K2 |
-| vbg_b_supply | its supply coefficient | 0.000432596 | V/V |
-| filter_drop | drop across the filter at the fit's temperature | 7.94016e-07 | V |
-| filter_leak | junction leakage drop at the filter at 125 C | 1.96368e-05 | V |
+| vbg_a | vbg in phase A at the fit's temperature and supply | 1.00153 | V |
+| vbg_a_tc1 | its first-order temperature coefficient | 1.78667e-05 | V/K |
+| vbg_a_tc2 | its second-order temperature coefficient | -5.42444e-07 | V/K2 |
+| vbg_a_supply | its supply coefficient | 0.000510822 | V/V |
+| vbg_b | vbg in phase B | 1.00153 | V |
+| vbg_b_tc1 | its first-order temperature coefficient | 1.78662e-05 | V/K |
+| vbg_b_tc2 | its second-order temperature coefficient | -5.42436e-07 | V/K2 |
+| vbg_b_supply | its supply coefficient | 0.000511122 | V/V |
+| filter_drop | drop across the filter at the fit's temperature | 7.94172e-07 | V |
+| filter_leak | junction leakage drop at the filter at 125 C | 1.96367e-05 | V |
 | gain | closed-loop gain of the gain stage | 1.19966 |  |
-| gain_offset | input offset of the gain stage | 0.000277918 | V |
-| tap_ratio0 | ladder tap ratio at code 0 (8/24) | 0.333334 |  |
-| tap_ratio7 | ladder tap ratio at code 7 (15/24) | 0.625 |  |
-| buffer_offset | buffer offset at 0.75 V | -2.8208e-06 | V |
-| buffer_offset_input | change of the buffer offset with its input level | -0.00031821 | V/V |
-| buffer_rout | buffer output resistance | 73.4633 | ohm |
-| idd | supply current | 8.15593e-05 | A |
-| idd_supply | supply current's supply coefficient | 2.30649e-06 | A/V |
+| gain_offset | input offset of the gain stage | 0.000277658 | V |
+| tap_ratio0 | ladder tap ratio at code 0 (8/24) | 0.333337 |  |
+| tap_ratio7 | ladder tap ratio at code 7 (15/24) | 0.625002 |  |
+| buffer_offset | buffer offset at 0.75 V | -2.72451e-05 | V |
+| buffer_offset_input | change of the buffer offset with its input level | -0.000489709 | V/V |
+| buffer_rout | buffer output resistance | 90.0705 | ohm |
+| idd | supply current | 8.15568e-05 | A |
+| idd_supply | supply current's supply coefficient | 2.31206e-06 | A/V |
 
 ![VREF against temperature for every code, model](plots/datasheet_vref_temperature.png)
 
-VREF against temperature at every code, from the model fitted at tt (run `ci-84a9f7a`, chopper running, the band spans 1.62 to 1.98 V).
+VREF against temperature at every code, from the model fitted at tt (run `ci-485a9a6`, chopper running, the band spans 1.62 to 1.98 V).
 
 ## Typical curves
 
@@ -134,28 +137,43 @@ Error of VREF against its ideal tap at codes 0 and 7 over the sign-off's mismatc
 
 ![Chopping ripple](plots/datasheet_ripple.png)
 
-The chopping ripple at VREF over the last ten clock periods of the sign-off's ripple run with the
-largest figure (ss, code 7, seed 6, 0.0715 mV peak to peak), less a straight-line trend, extracted core.
+The chopping ripple at VREF over the last five chopper periods of the sign-off's ripple run with
+the largest figure (ff, code 7, seed 6, 0.467 mV peak to peak), less the core's settling and a quadratic trend, extracted
+core.
+
+![Code step](plots/datasheet_codestep.png)
+
+VREF after a step of code from 0 to 7 and from 7 to 0 at tt (tt), from the
+sign-off's code-step run, extracted core.
 
 ## Output noise
 
 ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the
 chopper held in each phase. A held phase leaves the clamp's own flicker noise unchopped, and it
-then makes most of the low-frequency noise. The running chopper moves that share to 500 kHz and
+then makes most of the low-frequency noise. The running chopper moves that share to 250 kHz and
 its odd harmonics, where the filter removes it, so the second column takes out the clamp devices'
 flicker noise and keeps the rest, their thermal noise included.
 
 | Band | Held phase (worse) | Chopper running, estimate | Unit |
 |---|---|---|---|
-| 0.1 Hz to 10 Hz, rms | 71.1 | 36.4 | uV |
-| 10 Hz to 100 kHz, rms | 101.0 | 64.7 | uV |
-| density at 1 kHz | 1420.1 | 974.8 | nV/rtHz |
+| 0.1 Hz to 10 Hz, rms | 70.9 | 36.3 | uV |
+| 10 Hz to 100 kHz, rms | 106.7 | 73.7 | uV |
+| density at 1 kHz | 1424.5 | 985.1 | nV/rtHz |
 
-Run `noise-84a9f7a`: tt, code 7, extracted core.
+Run `noise-485a9a6`: tt, code 7, extracted core.
 
 ## Long sweeps
 
 These runs are too long for CI and are recorded with the run that made them.
+
+### Code step at ss and ff
+
+Run `codestep-485a9a6`: the codestep bench at ss and ff, extracted core, code 0 to 7 and back (us, and mV for the jump as the step window closes).
+
+| Run | t_settle_up_us | t_settle_down_us | t_settle_us | jump_mv |
+|---|---|---|---|---|
+| ff | 0.9525 | 1.021 | 1.021 | 0.06553 |
+| ss | 2.093 | 1.821 | 2.093 | 0.01364 |
 
 ### Mismatch run of 100 seeds
 
@@ -208,4 +226,7 @@ The leaves' schematics, as xschem draws them.
 
 | Item | Why it is open |
 |---|---|
-| code_step_stretch | missed: a code step settles to 0.1 % in 23.8 us at tt with the core extracted (run ci-da21e70) against the stretch of 2 us; three attempts (run codestep-1a625f0) reached 2.07 us only with PSRR at 1 MHz at 12.0 dB, under its limit of 20 dB, so the fixed RF2/CF2 low-pass cannot meet both (design failures, section Code-step settling) |
+| spread_stretch | missed: sigma/mean of VREF at code 7 is 0.255 % over 20 seeds at tt (run ci-485a9a6) against the stretch of 0.25 %; it was 0.19 % (run ci-ea177f4) before the ladder and the buffer changed, which also changes what every seed draws; the cause is not traced and no attempt has been made yet |
+| signoff_cost | missed: the whole circuit's run times were to fall to 60 % of those of commit 611c984; priced side by side on one machine (runs price-20a1752 and price-3018403) they rose from 261 to 351 CPU-minutes, because the divider's flip-flop miscounts at ngspice's default tolerance, so the ripple and duty runs need reltol 1e-4, and the logic grew from 444 to 660 transistors; three attempts: a longer time step and shorter transients (kept), Gear integration and trtol=1 at the default tolerance (both miscounted), a start at the running mean (its operating point failed on one sample in three) (design failures, section Duty-free chopping and the fast code step) |
+| ci_time | missed: bash .ci/run took 3048 s (50.8 minutes) on 8 cores in a fresh clone (run ci-485a9a6) against 30 minutes; the whole circuit's sign-off took 45.5 minutes of it, and its last run, the running-chopper transient (23.6 minutes alone at reltol 1e-4), starts only after the 60 ripple runs; on a machine of 2 cores the sign-off would take about 2.5 hours, over the 120 minutes of a CI run; the same causes as signoff_cost |
+| ripple_budget | missed: the chopping ripple at VREF at 250 kHz is 0.467 mV peak to peak at ff, seed 6 (run ci-485a9a6) against the plan's budget of 0.3 mV (the limit of 1 mV is met); a triangle at the chopping frequency that reaches VREF around the filter, path not yet checked by a run (design failures, section Duty-free chopping and the fast code step) |

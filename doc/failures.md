@@ -424,6 +424,16 @@ compared with the figure before it:
   start at phase A's point as before. The ripple window is five chopper periods (21 to 41 us)
   instead of ten, which gave the same figure within 1 %.
 
+**The chopping ripple at VREF rose from 0.071 mV to 0.467 mV (run `ci-485a9a6`, ff, seed 6),
+over the 0.3 mV that the plan budgets, though inside the 1 mV limit.** vbgf carries at most
+0.06 mV of it, so it reaches VREF around the filter, and its waveform is a clean triangle at the
+chopping frequency rather than spikes at the clock's edges. The core's triangle at vbg doubled
+with the halved chopping frequency (up to 5.1 mV peak to peak), and the RF2/CF2 low-pass takes
+half as much off 250 kHz as off 500 kHz, a factor of four by themselves. The path around the
+filter is most likely the PTAT bias currents that the core hands to the gain stage and the
+buffer, which carry the same triangle. Neither was checked by a run, and the ripple is left as it
+is.
+
 ## Skewed process corners
 
 **The buffer's pair kept 55 mV at fs, 125 C, code 0.** The kit's fs makes the lvt NMOS slow (vth0
