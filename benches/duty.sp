@@ -1,8 +1,6 @@
 * Oshtap running mean of vbg at a clock duty cycle away from 50 %, for one mismatch sample
 .include ../spice/oshtap.spice
 .include pins.sp
-* The divider's flip-flop toggled twice on some clock edges at the default tolerance.
-.option reltol=1e-4
 .param code=7 phase=0 clocked=0 duty=0.5 filter_start=1.0 core_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the
@@ -11,8 +9,10 @@
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+* clk's edges take 0.2 ns, as a logic clock's do. With 2 ns edges the kit's flip-flops miscounted
+* at ngspice's default tolerance even at 64 ps steps (Design failures, the sign-off's cost).
 vclock clock_drive clock_run {phase*vdd}
-vrun clock_run 0 pulse(0 {clocked*vdd} 1u 2n 2n {duty*2u-2n} 2u)
+vrun clock_run 0 pulse(0 {clocked*vdd} 1u 0.2n 0.2n {duty*2u-0.2n} 2u)
 rclock clock_drive clk 50
 vreset reset_drive 0 0
 rreset reset_drive rst_n 1k

@@ -1,12 +1,13 @@
 * Oshtap start-up after a 1 ms supply ramp, rst_n tied to vdd
 .include ../spice/oshtap.spice
 .include pins.sp
-.option reltol=1e-4
 .param code=7
 
 vsupply supply 0 pwl(0 0 1m {vdd})
 rsupply supply vdd 1
-vclock clock_drive 0 pulse(0 {vdd} 1m 2n 2n 998n 2u)
+* clk's edges take 0.2 ns, as a logic clock's do. With 2 ns edges the kit's flip-flops miscounted
+* at ngspice's default tolerance even at 64 ps steps (Design failures, the sign-off's cost).
+vclock clock_drive 0 pulse(0 {vdd} 1m 0.2n 0.2n 999.8n 2u)
 rclock clock_drive clk 50
 rreset vdd rst_n 1k
 rhold hold 0 1k
