@@ -4,10 +4,8 @@
 * rst_n is held low, so the quick start stays off and only the chopper's divider counts. The filter
 * starts at the mean of the held phases, and a difference between the running and the held mean
 * reaches VREF with the filter's time constant of 80 us: the mean over 300 to 400 us reads about
-* 1.3 % short of it. The tight tolerance stays although nothing counts: at the default, a variant
-* of this deck read half the figure of the extracted core (Design failures, the extracted core
-* in the whole circuit).
-.option reltol=1e-4
+* 1.3 % short of it. At the default tolerance it read 0.273 mV where reltol 1e-4 read 0.261 mV, in
+* half the time (runs price-f0a2b8a).
 .param code=7 phase=0 clocked=0 filter_start=1.0 core_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the

@@ -1,6 +1,8 @@
 * Oshtap running mean of vbg at a clock duty cycle away from 50 %, for one mismatch sample
 .include ../spice/oshtap.spice
 .include pins.sp
+* At the default tolerance the means lay within 0.04 mV of those at reltol 1e-4, in half the time
+* (runs price-f0a2b8a, 30 %, seeds 1 and 2).
 .param code=7 phase=0 clocked=0 duty=0.5 filter_start=1.0 core_start=1.0
 .include nodesets.sp
 * vbg is set too: with vbgf alone held, the transient operating point once put vbg on the

@@ -24,12 +24,12 @@ xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
 cload vref 0 2p
 
 * The core starts from phase A and reaches its running mean with a time constant of about 9 us.
-* The last five chopper periods, 21 to 41 us, are measured less that settling and a quadratic. The
+* The last five chopper periods, 11 to 31 us, are measured less that settling and a quadratic. The
 * window starts on a change of phase, where vbg's triangle turns.
 .control
 set filetype=ascii
 .include chopped_start.inc
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.chop)
-tran 10n 41u 0 100n
+tran 10n 31u 0 100n
 write ripple.raw
 .endc

@@ -143,16 +143,16 @@ def test_headroom_with_one_phase_fails(tmp_path, capsys):
 
 
 def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):
-    """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 41 us run whose vbgf starts at
+    """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 31 us run whose vbgf starts at
     filter_start and whose vbg starts at phase A's point, shifted by core_shift, and jumps by
-    core_jump at 30 us.
+    core_jump at 20 us.
     The chopper changes phase on every clock edge from 1 us, or not at all."""
     op(folder, "op_a.raw", **{"v(vref)": 0.74, f"v({TOP}vbg)": 0.99, f"v({TOP}vbgf)": 0.99})
     op(folder, "op_b.raw", **{"v(vref)": 0.76, f"v({TOP}vbg)": 1.01, f"v({TOP}vbgf)": 1.01})
-    time = np.linspace(0, 41e-6, 4101)
+    time = np.linspace(0, 31e-6, 3101)
     triangle = np.abs(((time - 1e-6) / 4e-6) % 1 - 0.5) - 0.25
     vbgf = 1.0 + (filter_start - 1.0) * np.exp(-time / 80e-6) + 20e-6 * triangle
-    vbg = 0.99 + core_shift + 4e-3 * triangle + core_jump * (time > 30e-6)
+    vbg = 0.99 + core_shift + 4e-3 * triangle + core_jump * (time > 20e-6)
     chop = np.where(((time - 1e-6) // 2e-6) % 2 == 0, 1.8, 0.0) * (time >= 1e-6) if chopping else np.zeros_like(time)
     write(folder / "ripple.raw", [("Transient Analysis", {"time": time, "v(vref)": 0.75 * vbgf,
                                                            f"v({TOP}vbg)": vbg, f"v({TOP}vbgf)": vbgf,
@@ -164,7 +164,7 @@ def test_ripple_started_at_the_held_mean_is_measured(tmp_path, capsys):
     assert run("ripple", tmp_path) == 0
     found = figures(capsys)
     assert found["ripple_pp_mv"] == pytest.approx(0.75 * 20e-3 * 0.5, rel=0.05)
-    assert abs(found["chop_changes"] - 20.5) <= 1
+    assert abs(found["chop_changes"] - 15.5) <= 1
 
 
 def test_ripple_that_did_not_chop_fails(tmp_path, capsys):
