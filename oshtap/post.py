@@ -18,6 +18,8 @@ CLOCK_PERIOD = 2e-6
 # the logic divides clk by two, so a chopper period is two clock periods
 CHOP_PERIOD = 2 * CLOCK_PERIOD
 CHOP = f"v({CHIP}chop)"
+FAST = f"v({CHIP}fast)"
+QUICK_START_PERIODS = 32
 NOMINAL_VBG = 1.0
 
 
@@ -258,10 +260,33 @@ def supply(run):
     run.figure("idd_ua", -measure.period_mean(time, current, CHOP_PERIOD, periods=5, earliest=20e-6) * 1e6)
 
 
+def check_quick_start(run, plot, ramp_end):
+    """Once the logic's reset releases, fast stays high for 32 clock periods, and for one more
+    where the synchroniser powered up released and the first clock edge resets it again (slow
+    ramp). With 2 ns clock edges the counter once ran seven periods long (startup, ss, 125 C),
+    which moved the settling time by 20 us, and once never ended (slow ramp, tt)."""
+    time = np.real(np.asarray(plot["time"]))
+    after = time >= ramp_end
+    high = np.real(np.asarray(plot[FAST]))[after] > run.vdd / 2
+    time = time[after]
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    if not len(rises):
+        raise BenchError("fast never rose after the supply ramp")
+    falls = falls[falls > rises[-1]]
+    if len(falls) != 1:
+        raise BenchError("the quick start did not end: fast stayed high to the end of the run")
+    periods = (time[falls[0]] - time[rises[-1]]) / CLOCK_PERIOD
+    if abs(periods - QUICK_START_PERIODS) > 1.5:
+        raise BenchError(f"fast was high for {periods:.2f} clock periods, not {QUICK_START_PERIODS}")
+    run.figure("quick_start_periods", round(periods, 2))
+
+
 def settle(run, name, ramp_end):
     time, vref, plot = transient(run, name)
     stop = float(np.real(time[-1]))
     check_chopping(run, plot, stop - 5 * CHOP_PERIOD, stop)
+    check_quick_start(run, plot, ramp_end)
     final = measure.period_mean(time, vref, CHOP_PERIOD, periods=5, earliest=ramp_end)
     run.figure("vref_final", final)
     run.figure("t_settle_us", measure.settling_time(time, vref, final, 0.005, start=0.0 if ramp_end < 100e-6 else ramp_end) * 1e6)

@@ -213,6 +213,38 @@ def test_supply_whose_divider_missed_edges_fails(tmp_path, capsys):
     assert "did not chop" in capsys.readouterr().err
 
 
+def startup_file(folder, fast_periods):
+    """A 160 us start-up whose VREF settles from 30 us with a time constant of 5 us, whose
+    chopper changes phase on every clock edge from 10 us, and whose quick start runs from 16 us
+    for the clock periods given."""
+    time = np.sort(np.concatenate([np.linspace(0, 160e-6, 16001), np.arange(10e-6, 160e-6, 2e-6) + 1e-12]))
+    vref = 0.75 - 0.05 * np.exp(-np.clip(time - 30e-6, 0, None) / 5e-6)
+    chop = np.where(((time - 10e-6) // 2e-6) % 2 == 0, 1.8, 0.0) * (time >= 10e-6)
+    fast = np.where((time >= 16e-6) & (time < 16e-6 + fast_periods * 2e-6), 1.8, 0.0)
+    write(folder / "startup.raw", [("Transient Analysis", {"time": time, "v(vref)": vref,
+                                                            f"v({TOP}chop)": chop, f"v({TOP}fast)": fast})])
+
+
+def test_startup_settles_after_a_quick_start_of_32_periods(tmp_path, capsys):
+    startup_file(tmp_path, 32)
+    assert run("startup", tmp_path) == 0
+    found = figures(capsys)
+    assert found["quick_start_periods"] == pytest.approx(32)
+    assert found["t_settle_us"] == pytest.approx(30 + 5 * np.log(0.05 / 0.00375), rel=0.01)
+
+
+def test_startup_whose_counter_missed_edges_fails(tmp_path, capsys):
+    startup_file(tmp_path, 39)
+    assert run("startup", tmp_path) == 1
+    assert "not 32" in capsys.readouterr().err
+
+
+def test_startup_whose_quick_start_never_ended_fails(tmp_path, capsys):
+    startup_file(tmp_path, 100)
+    assert run("startup", tmp_path) == 1
+    assert "did not end" in capsys.readouterr().err
+
+
 def noise_spectrum(folder, phase, white, clamp_flicker_at_1hz):
     frequency = np.logspace(-1, 6, 36)
     flicker = clamp_flicker_at_1hz / np.sqrt(frequency)

@@ -388,7 +388,17 @@ flip-flops had miscounted at the default tolerance before, which is why the deck
 counts run at reltol 1e-4. That cures it here as well, but doubled the ripple runs (363 against
 163 CPU-seconds for two samples). Gear integration at the default tolerance counted right in
 both samples at 199 CPU-seconds, and its ripple figures lie within 3 % of those at reltol 1e-4,
-so the ripple and duty decks use it.
+but it miscounted in the duty runs (below).
+
+The cause was the benches' clock, whose edges took 2 ns (scratch runs on commit ad684e1's
+circuit, ripple, tt, seed 1, 41 us). At the default tolerance the phase flip-flop's output
+crossed mid-supply and came straight back on every third rising edge, 27 crossings where 20 were
+due, and it did so just the same with the edge drawn as ten segments of 0.2 ns, which held the
+steps through it to 64 ps. With edges of 0.5 or 0.2 ns it counted right, and the ripple read
+0.2166 and 0.2175 mV against 0.2171 mV at reltol 1e-4 with 2 ns edges. Since short steps did
+not help and a tight tolerance did, we take it to be the Newton iterations' loose convergence
+while the clock tree's first buffer sat mid-swing, not the time step. Every clocked deck now drives clk with 0.2 ns edges, as a logic clock has, at
+the default tolerance (runs `price-f0a2b8a`).
 
 **CF2 of 3.2 pF behind a shorted RF2 took 5.06 us at ss (scratch run on the schematic core).**
 Charging CF2 from the tap pulled the ladder, so the gain stage overshot vr12 by about 75 mV and
