@@ -400,6 +400,16 @@ not help and a tight tolerance did, we take it to be the Newton iterations' loos
 while the clock tree's first buffer sat mid-swing, not the time step. Every clocked deck now drives clk with 0.2 ns edges, as a logic clock has, at
 the default tolerance (runs `price-f0a2b8a`).
 
+**The quick start ran long, or never ended, in the start-up runs of the signed-off circuit (runs
+`price-f0a2b8a`).** The same slow edges had upset the quick start's counter at reltol 1e-4 as
+well, with nothing to see it. On commit ad684e1's decks fast stayed high for 39 clock periods
+instead of 32 in the start-up run at ss, 125 C, which gave the settling time of 72.7 us that
+run `ci-485a9a6` reported, and it never fell in the start-up run at tt, -40 C or in the slow-ramp
+run at tt. With 0.2 ns edges it lasts 32 periods (33 after the slow ramp, where the synchroniser
+powers up released and the first clock edge resets it again), and the start-up at ss, 125 C
+settles in 52.1 us. The posts of both start-up benches now fail a run whose quick start does not
+end or is more than one period off.
+
 **CF2 of 3.2 pF behind a shorted RF2 took 5.06 us at ss (scratch run on the schematic core).**
 Charging CF2 from the tap pulled the ladder, so the gain stage overshot vr12 by about 75 mV and
 took about 2 us to recover at ss, longer than the 2 us window. CF2 is 2.4 pF (two 24.4 um
