@@ -11,7 +11,14 @@ the PMOS diode} 270 215 0 0 0.2 0.2 {}
 T {PMOS unit, 2.5 uA} 100 -130 0 0 0.2 0.2 {}
 T {holds vbp to vdd above
 100 kHz for PSRR} -20 -280 0 0 0.2 0.2 {}
-T {PMOS units, 10 uA tail} 420 -275 0 0 0.2 0.2 {}
+T {PMOS units, 10 uA tail, gates on the filtered vbpf} 420 -275 0 0 0.2 0.2 {}
+T {RB1, RB2: two 425 kohm units as in the ladder's RF.
+With CB1, CB2 and the tail gates, a pole near 45 kHz
+takes the core's 250 kHz triangle on ib off the tail
+current about five times. The tail's swing otherwise
+reaches vtapf through XM1's gate capacitance.} 1760 -100 0 0 0.2 0.2 {}
+T {two plates of 1.7 pF to vdd,
+so vbpf keeps following vdd} 2000 -290 0 0 0.2 0.2 {}
 T {800 um2 for offset, weak inversion
 keeps the tail saturated at 0.75 V cold} 330 -60 0 0 0.2 0.2 {}
 T {matches XM1} 420 40 0 0 0.2 0.2 {}
@@ -46,10 +53,6 @@ N 220 -90 260 -90 {}
 N 220 -220 220 -150 {}
 N 160 -300 160 -280 {}
 N 160 -220 1500 -220 {}
-N 380 -220 380 -150 {}
-N 480 -220 480 -150 {}
-N 580 -220 580 -150 {}
-N 680 -220 680 -150 {}
 N 420 -150 420 -300 {}
 N 520 -150 520 -300 {}
 N 620 -150 620 -300 {}
@@ -103,6 +106,8 @@ N 700 100 700 170 {}
 N 700 230 700 300 {}
 N 1600 0 1600 70 {}
 N 1600 130 1600 300 {}
+N 1900 -200 2010 -200 {}
+N 2010 -200 2110 -200 {}
 C {iopin.sym} -180 -380 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -180 -350 0 0 {name=p2 lab=vss}
 C {iopin.sym} -180 -320 0 0 {name=p3 lab=inp}
@@ -146,3 +151,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 0 3 0 {name=C3 model=cap_mim_m3_1 W=25.3 L
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 60 3 0 {name=C4 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
 C {capa.sym} 700 200 0 0 {name=C1 value=10f}
 C {capa.sym} 1600 100 0 0 {name=C2 value=20f}
+C {lab_pin.sym} 380 -150 0 0 {name=l13 lab=vbpf}
+C {lab_pin.sym} 480 -150 0 0 {name=l14 lab=vbpf}
+C {lab_pin.sym} 580 -150 0 0 {name=l15 lab=vbpf}
+C {lab_pin.sym} 680 -150 0 0 {name=l16 lab=vbpf}
+C {sky130_fd_pr/res_high_po.sym} 1810 -200 1 0 {name=RB1 W=0.35 L=426 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1870 -200 1 0 {name=RB2 W=0.35 L=426 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1780 -200 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} 1810 -220 3 0 {name=l18 lab=vss}
+C {lab_pin.sym} 1870 -220 3 0 {name=l19 lab=vss}
+C {lab_wire.sym} 1960 -200 0 0 {name=l20 lab=vbpf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2010 -170 0 0 {name=CB1 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2110 -170 0 0 {name=CB2 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2010 -140 3 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 2110 -140 3 0 {name=l22 lab=vdd}
