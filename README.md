@@ -62,6 +62,19 @@ filter still takes out (up to 5.1 mV peak to peak at vbg in the ripple runs, aga
 vbgf). With the divider, the running mean of VREF lies 0.270 mV from the held-phase mean at tt
 (row chop_mean), and at 30 and 70 % duty at most 0.229 mV on seeds 1 to 3 (row duty_mean).
 
+The triangle also leaves the core on its PTAT bias currents, which are copies of the mirror whose
+gate ga carries it. In the buffer, ibb sets the tail current, and as that current moves, the
+pair's gate-source voltage and so the tail node move with it (about 1 mV peak to peak at ff, seed
+6). The tail reaches vtapf through the gate capacitance of XM1, and vtapf has only CF2's 2.4 pF
+behind RF2 to hold it, so VREF carried 0.465 mV peak to peak although vbgf carried 0.06 mV. The
+tail sources XM5a to XM5d therefore take their gate from vbpf, which sits behind two 425 kohm
+units (RB1, RB2) and 3.3 pF of MIM to vdd (CB1, CB2). This puts a pole near 50 kHz on the tail
+current and brings the ripple at ff, seed 6 down to 0.054 mV, and the worst of 20 seeds to
+0.035 mV at tt and 0.054 mV at ss (run `ripple-44cbbcd`). The output sources XM7a to XM7f stay
+on vbp, because the loop takes out what their current carries. The gain stage's ibg carries the
+triangle as well and moves vr12 by 0.25 mV peak to peak, but RF2 and CF2 keep most of that from
+VREF. With the buffer's bias line held quiet, VREF carried 0.026 mV (runs `ripplepath-f0a2b8a`).
+
 The divider has no reset from rst_n or core_ok, so the chopper keeps running through a logic
 reset. hold is its only reset. With hold high the divider rests in phase A and chop follows the
 level of clk, which is how every DC and AC bench holds a phase: clk low is phase A, clk high is
@@ -159,6 +172,8 @@ Other runs named in this project's documents:
 | `noise-485a9a6` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-485a9a6` in that clone, for the datasheet |
 | `crossings-0f87978` | `make crossings` on commit 0f87978: tb, psrr, loop and taps at seven corners (sf and fs added), both supply and temperature ends, and start-up at the two mixed corners, on the schematic (see Crossings) |
 | `residue-611c984` | on the circuit of commit 611c984, core extracted, tt, no mismatch: the duty bench at 50 % with the clamp's extracted netlist as it is, without the clock lines' coupling capacitors, without every coupling between two nets, without the capacitance to the rails, and as its schematic, each through a configuration that names the copy as the clamp's netlist; and chopmean with the clock at 250 kHz and 50 % (design failures, section Duty-free chopping and the fast code step) |
+| `ripplepath-f0a2b8a` | the ripple deck that `signoff sim signoff/oshtap.toml ripple --corner ff --samples 6` wrote for seed 6 on commit f0a2b8a, copied and run by ngspice with the bias lines and the nodes of the gain stage, ladder and buffer saved: as it was (VREF 0.465 mV), with 10 nF from the buffer's vbp to vdd (0.026 mV), with 10 nF from the gain stage's ib to vss (0.483 mV), with 20 pF more on vtapf (0.060 mV), and with the tail's RC of commit 44cbbcd (0.054 mV) |
+| `ripple-44cbbcd` | on commit 44cbbcd: `signoff sim signoff/oshtap.toml ripple --corner ff --samples 20` and `--corner tt,ss --samples 20`, `psrr loop taps --corner tt,ss,ff`, `codestep --corner tt` and `startup --corner ss`: psrr_1mhz 33.7 dB, pm_gain 70.0 deg, pm_buffer 79.0 deg (all at ff), taps 0.192 % (tt, code 0), code_step 1.39 us, start-up 67.1 us (ss, 125 C) |
 | `cost-2bc69c0` | `signoff sim` runs on commit 2bc69c0 and on its merge with the logic's final cut (099bcb9), one bench at one corner, old deck against a changed copy run side by side: the time step of ripple, duty, supply, start-up, slow ramp and chop-mean, Gear integration, trtol=1 and reltol 1e-4 in the ripple and duty decks, and a profile of one ripple run's load, operating points and transient |
 | `price-20a1752`, `price-3018403` | one run of each long bench (and two of ripple, duty and mc) on commit 611c984 and on commit 20a1752 (ripple on 3018403, whose ripple deck runs 41 us), each pair started together on this machine, timed as CPU seconds (see What the sign-off costs) |
 | `ripplecheck-3018403` | the ripple deck of commit 3018403 run to 81 us instead of 41 us, seeds 1 and 2 at tt, ss and ff, against the 41 us runs of `ci-485a9a6` |
