@@ -11,22 +11,26 @@ the PMOS diode} 270 215 0 0 0.2 0.2 {}
 T {PMOS unit, 2.5 uA} 100 -130 0 0 0.2 0.2 {}
 T {holds vbp to vdd above
 100 kHz for PSRR} -20 -280 0 0 0.2 0.2 {}
-T {PMOS units, 10 uA tail} 420 -275 0 0 0.2 0.2 {}
-T {800 um2 for offset, weak inversion
-keeps the tail saturated at 0.75 V cold} 330 -60 0 0 0.2 0.2 {}
+T {PMOS units, 10 uA tail. L=4 so that vdd
+moves the tail current less (PSRR at 1 MHz)} 420 -285 0 0 0.2 0.2 {}
+T {2450 um2 for offset, W/L 200 for
+the tail at 0.75 V cold and the
+pair at 0.40 V hot} 300 -60 0 0 0.2 0.2 {}
 T {matches XM1} 420 40 0 0 0.2 0.2 {}
-T {lvt, 320 um2 as at L=2, but L=0.8 puts d1
-and d2 55 mV lower, which the pair needs at
-fs, 125 C, where it sits only 0.09 V over
-its 0.40 V input} 760 125 0 0 0.2 0.2 {}
+T {lvt, 1000 um2, since in weak inversion its gm
+is 1.5 times the pair's and its mismatch counts
+the more. L=2 at W/L 250 puts d2 at M6's gate
+and keeps 110 mV for the pair at fs, 125 C, code 0} 760 125 0 0 0.2 0.2 {}
 T {matches XM3} 505 185 0 0 0.2 0.2 {}
 T {L=0.5 for the least gate at d1, width sets
 its gate voltage equal to d2 at 15 uA} 1060 190 0 0 0.2 0.2 {}
 T {PMOS units, 15 uA load} 1040 -275 0 0 0.2 0.2 {}
-T {near 10 kohm, puts the zero on the
+T {near 8 kohm, puts the zero on the
 output pole, which the wider M6 lowers} 690 -30 0 0 0.2 0.2 {}
-T {Miller capacitor near
-3.9 pF in three plates} 930 -50 0 0 0.2 0.2 {}
+T {Miller capacitor near 5.4 pF in three
+plates. The larger pair's gate carries
+supply ripple into vtapf, and the slower
+loop wins back about 1 dB at 1 MHz} 930 -50 0 0 0.2 0.2 {}
 T {wire load estimate} 720 220 0 0 0.2 0.2 {}
 T {wire load estimate} 1620 110 0 0 0.2 0.2 {}
 N 60 -300 1700 -300 {}
@@ -123,26 +127,26 @@ C {lab_pin.sym} 790 -80 3 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1700 0 2 0 {name=l12 lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M9 L=2 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 150 0 0 {name=M10 L=2 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -150 0 0 {name=M11 L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -150 0 0 {name=M11 L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -250 2 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=M5a L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=M5b L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M5c L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=M5d L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=M1 L=2 W=400 nf=20 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=2 W=400 nf=20 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 150 0 0 {name=M3 L=0.8 W=400 nf=20 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 150 0 0 {name=M4 L=0.8 W=400 nf=20 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=M5a L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=M5b L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M5c L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=M5d L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=M1 L=3.5 W=700 nf=35 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=3.5 W=700 nf=35 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 150 0 0 {name=M3 L=2 W=500 nf=25 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 150 0 0 {name=M4 L=2 W=500 nf=25 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 150 0 0 {name=M6 L=0.5 W=1100 nf=55 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -150 0 0 {name=M7a L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -150 0 0 {name=M7b L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 -150 0 0 {name=M7c L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 -150 0 0 {name=M7d L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 -150 0 0 {name=M7e L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -150 0 0 {name=M7f L=2 W=10 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 790 -60 1 0 {name=R1 W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -60 3 0 {name=C1 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 0 3 0 {name=C3 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 60 3 0 {name=C4 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -150 0 0 {name=M7a L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -150 0 0 {name=M7b L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -150 0 0 {name=M7c L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -150 0 0 {name=M7d L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -150 0 0 {name=M7e L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -150 0 0 {name=M7f L=4 W=20 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 790 -60 1 0 {name=R1 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -60 3 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 0 3 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 60 3 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {capa.sym} 700 200 0 0 {name=C1 value=10f}
 C {capa.sym} 1600 100 0 0 {name=C2 value=20f}
