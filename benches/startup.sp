@@ -14,10 +14,12 @@ rhold hold 0 1k
 xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
 cload vref 0 2p
 
-* VREF settles within 72 us at the slowest corner; its final value is the mean of 140 to 160 us.
+* VREF settles within 62 us at the slowest corner; its final value is the mean of 140 to 160 us.
+* Steps of 500 ns let the quick start's counter miscount at tt, -40 C; 100 ns held it at 32 periods
+* at every corner and both temperature ends (runs price-f0a2b8a).
 .control
 set filetype=ascii
 save v(vref) v(xchip.xcore.vbg) v(xchip.xcore.vbgf) v(xchip.xcore.core_ok) v(xchip.xcore.fast) v(xchip.xcore.chop)
-tran 20n 160u 0 500n uic
+tran 20n 160u 0 100n uic
 write startup.raw
 .endc

@@ -447,12 +447,36 @@ compared with the figure before it:
 **The chopping ripple at VREF rose from 0.071 mV to 0.467 mV (run `ci-485a9a6`, ff, seed 6),
 over the 0.3 mV that the plan budgets, though inside the 1 mV limit.** vbgf carries at most
 0.06 mV of it, so it reaches VREF around the filter, and its waveform is a clean triangle at the
-chopping frequency rather than spikes at the clock's edges. The core's triangle at vbg doubled
-with the halved chopping frequency (up to 5.1 mV peak to peak), and the RF2/CF2 low-pass takes
-half as much off 250 kHz as off 500 kHz, a factor of four by themselves. The path around the
-filter is most likely the PTAT bias currents that the core hands to the gain stage and the
-buffer, which carry the same triangle. Neither was checked by a run, and the ripple is left as it
-is.
+chopping frequency rather than spikes at the clock's edges. Scratch changes to a copy of the
+seed-6 deck at ff (runs `ripplepath-f0a2b8a`) found the path:
+
+| Scratch change | Ripple at VREF |
+|---|---|
+| none | 0.465 mV |
+| 10 nF from the buffer's vbp to vdd | 0.026 mV |
+| 10 nF from the gain stage's bias to vss | 0.483 mV |
+| 20 pF more on vtapf | 0.060 mV |
+| an RC on the gates of the buffer's tail sources | 0.054 mV |
+
+The core's PTAT bias ibb carries the chopping triangle and sets the buffer's tail current, so the
+tail node moved about 1 mV peak to peak, and that reached vtapf through XM1's gate capacitance.
+vtapf sits behind RF2 (1.7 Mohm) with only CF2's 2.4 pF to hold it, and the mux output ahead of
+RF2 carried only 0.16 mV. The tail sources now take their gate from vbp through 850 kohm, with
+3.3 pF of MIM to vdd, a pole near 45 kHz. The ripple at ff, seed 6 fell to 0.054 mV with the old
+pair and is 0.160 mV with the larger pair that the spread needs (below), whose gate couples more.
+
+**The spread at code 7 rose from 0.19 % to 0.255 %, over the stretch of 0.25 % (runs
+`spread-f0a2b8a`).** A split of 20 operating points by stage gave 1.566 mV from the core, 0.715 mV
+from the buffer, 0.32 mV from the gain stage and 0.19 mV from the ladder's tap ratio (0.25 % is
+1.875 mV). The buffer's NMOS load, shortened from L=2 to L=0.8 for the pair's headroom at fs, runs
+in deep weak inversion with a gm/Id of 27 against the pair's 18.5, so its threshold mismatch
+reaches the input 1.45 times over. The load went to L=2, W=500 (W/L 250, which keeps d2 at M6's
+gate), the pair to L=3.5, W=700, and the tail and output PMOS units to L=4. The buffer's share fell
+to 0.410 mV and the spread to 0.236 % on the same seeds. A pair of L=4, W=800 gave 0.232 % but
+cost 4 dB of PSRR at 1 MHz at ff, because its gate capacitance carries the tail's supply ripple
+into vtapf; a smaller Miller capacitor made that worse (27.3 dB), so it went the other way, to
+5.4 pF. With both mends the least PSRR at 1 MHz over the crossings is 30.1 dB (ss, passives low,
+1.62 V, -40 C).
 
 ## Skewed process corners
 
