@@ -408,7 +408,20 @@ run `ci-485a9a6` reported, and it never fell in the start-up run at tt, -40 C or
 run at tt. With 0.2 ns edges it lasts 32 periods (33 after the slow ramp, where the synchroniser
 powers up released and the first clock edge resets it again), and the start-up at ss, 125 C
 settles in 52.1 us. The posts of both start-up benches now fail a run whose quick start does not
-end or is more than one period off.
+end, and the start-up's post one that is more than one period off.
+
+The sharp edges alone did not settle it (runs `price-f0a2b8a`). With steps of up to 500 ns the
+start-up at tt, -40 C counted 52 periods at reltol 1e-4 and, at the default tolerance, let count5
+fall back 22 periods after the count had stopped. The logic alone in a deck of its own, at tt,
+-40 C, miscounted at 500 ns steps too (35 periods), and counted 32 with steps of at most 200,
+100 or 10 ns, at reltol 1e-5 and with chgtol 1e-16, but not with Gear integration (28) or
+chgtol 1e-15 (52). The start-up deck now steps at most 100 ns, as it did before the sign-off's
+cost was cut, and counted 32 periods at all six corners and temperatures (1.4 times the time of
+500 ns steps). After the slow ramp the count stayed wrong at 100 ns steps near the clock (a
+source of no load whose edges held the steps to 25 ns from 1 ms): 30 periods at tt, where the
+synchroniser leaves reset during the ramp with no clock edge, which the logic alone does not do
+at full supply, and 36 at ff after a clean release. That bench's post prints the length and
+fails only a quick start that never ends, and the item is open (signoff/pending).
 
 **CF2 of 3.2 pF behind a shorted RF2 took 5.06 us at ss (scratch run on the schematic core).**
 Charging CF2 from the tap pulled the ladder, so the gain stage overshot vr12 by about 75 mV and
