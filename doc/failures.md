@@ -417,8 +417,8 @@ fall back 22 periods after the count had stopped. The logic alone in a deck of i
 100 or 10 ns, at reltol 1e-5 and with chgtol 1e-16, but not with Gear integration (28) or
 chgtol 1e-15 (52). The start-up deck now steps at most 100 ns, as it did before the sign-off's
 cost was cut, and counted 32 periods at all six corners and temperatures (1.4 times the time of
-500 ns steps). After the slow ramp the count stayed wrong at 100 ns steps near the clock (a
-source of no load whose edges held the steps to 25 ns from 1 ms): 30 periods at tt, where the
+500 ns steps). After the slow ramp the count stayed wrong with the steps held to 25 ns once the
+clock ran (by a source of no load whose edges came every 25 ns from 1 ms): 30 periods at tt, where the
 synchroniser leaves reset during the ramp with no clock edge, which the logic alone does not do
 at full supply, and 36 at ff after a clean release. That bench's post prints the length and
 fails only a quick start that never ends, and the item is open (signoff/pending).
