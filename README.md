@@ -221,44 +221,37 @@ Other runs named in this project's documents:
 
 ## What the sign-off costs
 
-Run `ci-485a9a6` took 50.8 minutes (3048 s) from clone to verdict on 8 cores with nothing else
-running, over the 30 minutes that CI should take (listed among the open items). The build with
-the logic's flow took about 3 minutes, the core's configuration 1, the skewed corners 1, the whole
-circuit's rows 45.5 minutes with ten jobs on the eight cores and its planted faults 2.6 minutes.
-The runs of the whole circuit, each on one thread while ten shared the machine, took 378 minutes
-in all (wall time of each run, from its files): ripple 179 (60 runs, longest 3.5 minutes),
-startup 68 (6, longest 16.3), duty 35 (6), startslow 31 (3), chopmean 24 (1), codestep 8 (1),
-and the other 92 runs 34. The running-chopper transient starts only after the ripple runs and
-ends the sign-off. On 2 cores the sign-off would take about 2.5 hours, over the 120 minutes that
-a CI run may take.
+CI_PARAGRAPH
 
-Each long bench was priced from one run (two of ripple, duty and mc) of the old and the new deck
-started together on this machine, so that both saw the same load (runs `price-20a1752` and
-`price-3018403` against commit 611c984). The figures are CPU seconds of a run, and the totals
-multiply them by the runs of one sign-off:
+Each long bench was priced from one run (two of ripple, duty and mc) of the deck of commit 611c984
+and of today's deck, started together on this machine so that both saw the same load (runs
+`price-f0a2b8a`). The figures are CPU seconds of a run, and the totals multiply them by the runs
+of one sign-off:
 
-| Bench | Runs | Old deck | New deck | Old total | New total |
+| Bench | Runs | Deck of 611c984 | Today's deck | Total then | Total now |
 |---|---|---|---|---|---|
-| ripple | 60 | 60 us, 500 kHz, default tolerance: 126 s | 41 us, 250 kHz, reltol 1e-4: 190 s | 126 min | 190 min |
-| startup | 6 | 160 us, 100 ns step: 453 s | 160 us, 500 ns step: 501 s | 45 min | 50 min |
-| startslow | 3 | 1.16 ms, 100 ns step: 569 s | 1.16 ms, 1 us step: 491 s | 28 min | 25 min |
-| chopmean | 1 | 400 us: 996 s | 400 us: 998 s | 17 min | 17 min |
-| duty | 6 | 100 us, default tolerance: 167 s | 80 us, reltol 1e-4: 271 s | 17 min | 27 min |
-| supply | 1 | 40 us, 20 ns step: 165 s | 40 us, 100 ns step: 171 s | 3 min | 3 min |
-| codestep | 1 | not priced | 117 us, reltol 1e-4: 336 s (run `codestep-b8aad57`, alone) | | 6 min |
-| mc | 20 | 21 s | 27 s | 7 min | 9 min |
-| psrr | 9 | 67 s | 74 s | 10 min | 11 min |
-| taps | 24 | 21 s | 24 s | 8 min | 9 min |
-| signoff/oshtap_skew.toml | 32 | | tb and headroom: 300 s in all | | 5 min |
-| in all | | | | 261 min | 351 min |
+| ripple | 60 | 60 us, 500 kHz, 20 ns steps: 116 s | 31 us, 250 kHz, 100 ns steps: 77 s | 116 min | 77 min |
+| startup | 6 | 160 us, 100 ns steps, reltol 1e-4: 399 s | 160 us, 100 ns steps: 197 s | 40 min | 20 min |
+| startslow | 3 | 1.16 ms, 100 ns steps, reltol 1e-4: 482 s | 1.16 ms, 1 us steps: 221 s | 24 min | 11 min |
+| chopmean | 1 | 400 us, reltol 1e-4: 778 s | 400 us: 493 s | 13 min | 8 min |
+| duty | 6 | 100 us, 20 ns steps: 162 s | 80 us, 100 ns steps: 137 s | 16 min | 14 min |
+| supply | 1 | 40 us, 20 ns steps, reltol 1e-4: 169 s | 40 us, 100 ns steps: 86 s | 3 min | 1 min |
+| codestep | 1 | | 117 us, 50 ns steps: 191 s | | 3 min |
+| mc | 20 | 21 s | 30 s | 7 min | 10 min |
+| psrr | 9 | 65 s | 80 s | 10 min | 12 min |
+| taps | 24 | 17 s | 23 s | 7 min | 9 min |
+| signoff/oshtap_skew.toml | 32 | | tb and headroom: 10.5 s | | 6 min |
+| in all | | | | 235 min | 171 min |
 
-The sign-off did not get cheaper, and its cost is listed as missed among the open items. Two
-things outweigh the cuts. The divider's flip-flop toggled twice on some clock edges at ngspice's
-default tolerance, so the ripple and duty runs now run at reltol 1e-4 like every other clocked
-transient, and the logic grew from 444 to 660 transistors, all of which every clocked transient
-simulates. The longer time steps, the shorter ripple, duty and supply runs, and the ripple's
-window of five chopper periods took back part of it. The design failures (section Duty-free
-chopping and the fast code step) give what was tried.
+The whole circuit's runs cost 73 % of what they cost at commit 611c984, against the 60 % that
+was planned, and the item stays open. The clocked transients got cheaper once the benches drove
+clk with edges of 0.2 ns: with the 2 ns edges of before, the kit's flip-flops miscounted at
+ngspice's default tolerance, so every clocked deck had run at reltol 1e-4, and now all of them
+run at the default. The ripple runs are a third cheaper and the start-up runs half. Every DC and
+AC run, though, takes 20 to 45 % longer than at commit 611c984, because the logic grew from 444
+to 660 transistors and the buffer gained its tail filter and longer devices, and the start-up needs steps of 100 ns
+to keep its quick start's count (design failures, section Duty-free chopping and the fast code
+step).
 
 ## Crossings
 
@@ -555,11 +548,12 @@ conditions, release hold at 0.5 us and start clk at 1 us. They stop where vbgf o
 start where its initial condition sets it, since ngspice's transient operating point can leave
 it without an error. A start at the mean of vbg and ga as well, which would put the core on its
 running mean at once, failed its transient operating point on one duty sample in three, so the
-core's settling (about 9 us) is measured out instead. The ripple bench runs 41 us and takes the
-peak to peak of the last five chopper periods (21 to 41 us), less a quadratic and the best-fitting
+core's settling (about 9 us) is measured out instead. The ripple bench runs 31 us and takes the
+peak to peak of the last five chopper periods (11 to 31 us), less a quadratic and the best-fitting
 settling exponential. Five periods gave the figure of ten within 1 % on the two samples tried
-(runs `price-20a1752`), and each corner was checked once against an 81 us run (runs
-`ripplecheck-3018403`). The duty bench runs 80 us and takes the mean of vbg over the last five
+(runs `price-20a1752`), each corner was checked once against an 81 us run with the window at 21
+to 41 us (runs `ripplecheck-3018403`), and the window at 11 to 31 us read within 1 % of that at
+ff and within 2.2 % at ss on seeds 1 to 6 (runs `price-f0a2b8a`). The duty bench runs 80 us and takes the mean of vbg over the last five
 chopper periods. The chop-mean bench holds rst_n low, so that the quick start stays off, and takes
 the mean of VREF over 300 to 400 us. The start-up benches run to 160 us after the start of the 10
 us ramp and to 160 us after the end of the 1 ms ramp, and take the final value as the mean of the
@@ -567,7 +561,9 @@ last five chopper periods. The code-step bench releases rst_n, steps code from 0
 and back at 98.8 us, each 0.2 us before a rising clock edge, which gives the shortest step window
 (2.2 us), and prints the worse direction.
 
-Every transient whose logic is clocked counts the chopper's phase changes and fails where they
-are not one per clock period, and all of them run at a reltol of 1e-4, because the kit's
-flip-flops miscount at ngspice's default: the divider toggled twice on some edges of the ripple
-and duty runs (see the design failures).
+Every transient whose logic is clocked drives clk with edges of 0.2 ns, counts the chopper's
+phase changes and fails where they are not one per clock period. With edges of 2 ns the kit's
+flip-flops miscounted at ngspice's default tolerance, and the quick start's counter even at
+reltol 1e-4 (see the design failures). The start-up bench also fails a run whose quick start is
+not 32 clock periods long, and steps at most 100 ns for that reason; the slow-ramp bench prints
+the length and fails only a quick start that never ends (an open item).

@@ -457,6 +457,16 @@ compared with the figure before it:
   start at phase A's point as before. The ripple window is five chopper periods (21 to 41 us)
   instead of ten, which gave the same figure within 1 %.
 
+**The sign-off came down to 73 % of its cost at commit 611c984, not 60 % (runs
+`price-f0a2b8a`).** The clock's sharp edges let every clocked deck run at the default tolerance,
+which made a ripple run 2.2 times and a start-up run about 3 times cheaper than on commit
+ad684e1, and the ripple's window moved to 11 to 31 us, which took off another 18 %. Against that,
+the start-up needs 100 ns steps again to keep its quick start's count (1.4 times the time of
+500 ns steps), the duty runs read their mean within 0.04 mV of reltol 1e-4 only, and the DC and
+AC runs take 20 to 45 % longer than at commit 611c984 with the larger logic and buffer. A run
+split by ngspice's own timing showed the operating points and the netlist's load at about a third
+of a 35 s ripple run, which a shorter transient does not reduce.
+
 **The chopping ripple at VREF rose from 0.071 mV to 0.467 mV (run `ci-485a9a6`, ff, seed 6),
 over the 0.3 mV that the plan budgets, though inside the 1 mV limit.** vbgf carries at most
 0.06 mV of it, so it reaches VREF around the filter, and its waveform is a clean triangle at the
