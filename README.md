@@ -51,16 +51,16 @@ step moves their currents alike. Without these strings PSRR at 100 Hz was 40.4 d
 ## Modes
 
 **Chopping.** The clamp's offset cancels in the mean of the two chopper phases only when both
-phases last equally long. The held phases of a mismatch sample differ by up to 35 mV at VREF (the
-ripple runs of run `ci-485a9a6`, 20 seeds at each corner), so a clock of 45 % duty driving the
-chopper directly would move such a part by about 1.8 mV, against the 1 mV that the specification
+phases last equally long. The held phases of a mismatch sample differ by up to 44 mV at VREF (the
+ripple runs of run `ci-2a9f56a`, 20 seeds at each corner), so a clock of 45 % duty driving the
+chopper directly would move such a part by about 2.2 mV, against the 1 mV that the specification
 allows between the running and the held mean. The logic therefore
 divides clk by two with a flip-flop that toggles on every rising edge, and each chopper phase lasts
 exactly one clock period whatever the duty cycle. The clamp is chopped at 250 kHz, so the core's
 chopping triangle at vbg roughly doubles (a few mV peak to peak for the worst sample), which the
-filter still takes out (up to 5.1 mV peak to peak at vbg in the ripple runs, against 0.06 mV at
-vbgf). With the divider, the running mean of VREF lies 0.270 mV from the held-phase mean at tt
-(row chop_mean), and at 30 and 70 % duty at most 0.229 mV on seeds 1 to 3 (row duty_mean).
+filter still takes out (up to 5.3 mV peak to peak at vbg in the ripple runs, against 0.06 mV at
+vbgf). With the divider, the running mean of VREF lies 0.273 mV from the held-phase mean at tt
+(row chop_mean), and at 30 and 70 % duty at most 0.221 mV on seeds 1 to 3 (row duty_mean).
 
 The triangle also leaves the core on its PTAT bias currents, which are copies of the mirror whose
 gate ga carries it. In the buffer, ibb sets the tail current, and as that current moves, the
@@ -69,8 +69,10 @@ pair's gate-source voltage and so the tail node move with it (about 1 mV peak to
 behind RF2 to hold it, so VREF carried 0.465 mV peak to peak although vbgf carried 0.06 mV. The
 tail sources XM5a to XM5d therefore take their gate from vbpf, which sits behind two 425 kohm
 units (RB1, RB2) and 3.3 pF of MIM to vdd (CB1, CB2). This puts a pole near 50 kHz on the tail
-current and brings the ripple at ff, seed 6 down to 0.054 mV, and the worst of 20 seeds to
-0.035 mV at tt and 0.054 mV at ss (run `ripple-44cbbcd`). The output sources XM7a to XM7f stay
+current and brought the ripple at ff, seed 6 down to 0.054 mV, and the worst of 20 seeds to
+0.035 mV at tt and 0.054 mV at ss (run `ripple-44cbbcd`). The larger input pair that the spread
+needed (see Results) couples more through its gate: the worst of 20 seeds is now 0.160 mV at ff,
+0.074 mV at tt and 0.043 mV at ss (run `ci-2a9f56a`), against the 0.3 mV that the plan budgets. The output sources XM7a to XM7f stay
 on vbp, because the loop takes out what their current carries. The gain stage's ibg carries the
 triangle as well and moves vr12 by 0.25 mV peak to peak, but RF2 and CF2 keep most of that from
 VREF. With the buffer's bias line held quiet, VREF carried 0.026 mV (runs `ripplepath-f0a2b8a`).
@@ -95,9 +97,9 @@ The tap multiplexer is break-before-make: each switch's local inverters have 4 u
 so a switch turns on slowly and off fast, and the old tap is off 1.4 to 5 ns before the new one
 conducts. Two taps never short through the ladder, which would also move the feedback tap.
 
-A step of code 0 to 7 or back settles to 0.1 % in 1.39 us at tt (row code_step, run
-`ci-485a9a6`), 2.09 us at ss and 1.02 us at ff (run `codestep-485a9a6`), and the closing window
-moves VREF by at most 0.066 mV.
+A step of code 0 to 7 or back settles to 0.1 % in 1.57 us at tt (row code_step, run
+`ci-2a9f56a`), 1.85 us at ss and 1.62 us at ff (run `codestep-2a9f56a`), and the closing window
+moves VREF by at most 0.036 mV.
 
 A change of code a few tenths of a nanosecond before a rising clock edge can be taken by the
 registered copy and missed by the flip-flop that stretches step, so step ends at that edge and the
@@ -112,52 +114,55 @@ from its layout (capacitance only), and with the other leaves on their schematic
 stock OpenROAD flow routed (see The logic's flow). The sign-off's table calls these figures "met
 on the schematic", since five cells run from their netlists; its note names those five. Figures
 at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
-125 C, res and cap low). All figures below come from run `ci-485a9a6`, except the last column,
+125 C, res and cap low). All figures below come from run `ci-2a9f56a`, except the last column,
 which gives the worst figure of the crossing run `crossings-0f87978` (schematic, core included,
 seven corners) where that run has the row.
 
 | Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
 |---|---|---|---|---|---|
-| spread_code7 | spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.255 % (3-sigma 0.77 %) | tt, 20 seeds | |
-| spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.308 % (3-sigma 0.92 %) | tt, 20 seeds | |
-| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.255 %, missed | tt, 20 seeds | |
-| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 23.9 ppm/C | ss (22.1 at tt) | |
-| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.2 dB | ff | 60.0 dB (sf, 1.98 V, -40 C) |
-| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 32.6 dB | ff | 32.4 dB (ss, passives low, 1.62 V, 125 C) |
-| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.467 mV | ff, seed 6 (0.360 at tt, 0.315 at ss) | |
-| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 72.7 us | ss, 125 C | 55.9 us (mixed corners) |
+| spread_code7 | spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.236 % (3-sigma 0.71 %) | tt, 20 seeds | |
+| spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.259 % (3-sigma 0.78 %) | tt, 20 seeds | |
+| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.236 % | tt, 20 seeds | |
+| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.7 ppm/C | ss (22.9 at tt) | |
+| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.1 dB | ff | 60.0 dB (sf, 1.98 V, -40 C) |
+| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.7 dB | ff | 32.4 dB (ss, passives low, 1.62 V, 125 C) |
+| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.160 mV | ff, seed 6 (0.074 at tt, 0.043 at ss) | |
+| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 61.5 us | tt, -40 C | 55.9 us (mixed corners) |
 | startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.7 us | ss | |
-| chop_mean | running mean against held-phase mean | at most 1 mV | 0.270 mV | tt | |
+| chop_mean | running mean against held-phase mean | at most 1 mV | 0.273 mV | tt | |
 | supply_current | supply current, chopper running | at most 120 uA | 82.0 uA | tt | |
-| taps_typical | tap error, every code | at most 1 % | 0.192 % | tt, code 0 | 0.224 % |
-| taps_corners | tap error, every code | at most 2 % | 0.192 % | tt, code 0 | 0.459 % (sf, 1.62 V, -40 C) |
+| taps_typical | tap error, every code | at most 1 % | 0.208 % | tt, code 0 | 0.224 % |
+| taps_corners | tap error, every code | at most 2 % | 0.219 % | ff, code 0 | 0.459 % (sf, 1.62 V, -40 C) |
 | pm_clamp | phase margin, core loop | at least 45 deg | 93.1 deg | ff | 92.8 deg (ff, passives high) |
 | pm_gain | phase margin, gain stage | at least 45 deg | 70.0 deg | ff | 69.7 deg (ff, 1.62 V, 125 C) |
-| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 79.1 deg | ff | 77.7 deg (ss, passives low, 125 C) |
-| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 1.39 us | tt | |
+| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 75.5 deg | ff | 77.7 deg (ss, passives low, 125 C) |
+| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 1.57 us | tt | |
 | logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | |
 | logic_reset | outputs unknown after reset | 0 | 0 | Icarus | |
-| duty_mean | running against held mean at 30 and 70 % duty (project row) | at most 1 mV | 0.229 mV | tt, 70 %, seed 3 | |
+| duty_mean | running against held mean at 30 and 70 % duty (project row) | at most 1 mV | 0.221 mV | tt, 70 %, seed 3 | |
 | duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 17.3 mV | tt, seeds 1 to 3 | |
-| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 173.0 mV | ss, code 7, -40 C, 1.62 V | 104.4 mV over every block (tb) |
-| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.8 dB | ss, 125 C | 60.0 dB (sf, -40 C, 1.98 V) |
-| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.130 mV | tt | |
+| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 180.1 mV | ss, code 7, -40 C, 1.62 V | 104.4 mV over every block (tb) |
+| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.6 dB | ss, 125 C | 60.0 dB (sf, -40 C, 1.98 V) |
+| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.131 mV | tt | |
 | flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.38 ns | slow corner | |
 | flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.216 ns | fast corner | |
 | flow_route | violations left by the router | 0 | 0 | | |
 
 The spread is drawn on the extracted core, whose devices draw their own mismatch, so its seeds
-are not the schematic's. The ladder and the buffer gained and changed devices in this issue, so
-every seed now draws a different circuit from before: the largest held-phase split at VREF is
-26.8 mV in the duty runs, and the spread at code 7 rose from 0.19 % (run `ci-ea177f4`) to 0.255 %,
-over the stretch of 0.25 %. Where the rise comes from was not traced; the buffer's loads, now at L
-0.8 instead of 2 for the fs corner, are the first place to look.
+are not the schematic's. A split of the 20 operating points by stage put 1.57 mV of the 1.92 mV
+sigma at VREF in the core, 0.72 mV in the buffer, 0.32 mV in the gain stage and 0.19 mV in the
+ladder's taps (runs `spread-f0a2b8a`). The buffer's NMOS load, shortened to L 0.8 for the pair's
+headroom at fs, runs in deep weak inversion with more gm than the pair, so its mismatch reached
+the input 1.45 times over. With the load at L 2, W 500, the pair at L 3.5, W 700 and the PMOS
+units at L 4, the buffer's share is 0.41 mV and the spread at code 7 0.236 %, under the stretch
+of 0.25 % (it was 0.255 % in run `ci-485a9a6`). The buffer's unity-gain frequency halved with
+the larger pair and Miller capacitor, which slowed the code step from 1.39 to 1.57 us at tt.
 
-The headroom of every block at the skewed corners sf and fs (run `ci-485a9a6`, `signoff run
+The headroom of every block at the skewed corners sf and fs (run `ci-2a9f56a`, `signoff run
 signoff/oshtap_skew.toml`, SIGNOFF PASS) is at least 107.6 mV (the clamp's XM3 at fs, 125 C,
-1.98 V), and 109.7 mV for the gain stage and buffer alone.
+1.98 V), and 110.7 mV for the gain stage and buffer alone (fs, 125 C, 1.62 V, code 0).
 
-The drawn core's own configuration (run `ci-485a9a6`, `signoff run signoff/oshtap_core.toml`):
+The drawn core's own configuration (run `ci-2a9f56a`, `signoff run signoff/oshtap_core.toml`):
 DRC clean in the kit's KLayout deck and in Magic's full rules for both cells, LVS matched, vbg at
 the core's balance point and the clamp's DC gain (at least 70 dB in each held phase) met at tt,
 ss and ff on the extracted cells, and the layout fault caught by LVS (SIGNOFF PASS). The core is
@@ -167,7 +172,12 @@ Other runs named in this project's documents:
 
 | Run | What was run |
 |---|---|
-| `ci-485a9a6` | `bash .ci/run` in a fresh clone of commit 485a9a6 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: the figures of this page |
+| `ci-2a9f56a` | `bash .ci/run` in a fresh clone of commit 2a9f56a beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 996 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the figures of this page |
+| `codestep-2a9f56a` | `make codestep-corners` in the clone of run `ci-2a9f56a`, after its CI: the codestep bench at ss and ff (doc/records/codestep_corners.md) |
+| `crossings-2a9f56a` | `make crossings` in the clone of run `ci-2a9f56a`, after its CI: tb, psrr, loop and taps at seven corners, both supply and temperature ends, and start-up at the two mixed corners, on the schematic (see Crossings) |
+| `price-f0a2b8a` | `signoff sim` runs, one bench at one corner, on commits ad684e1, f0a2b8a and its successors up to 51e239a, and on commit 611c984, old and new deck started together: the clock's edges and the tolerance (ripple, duty, supply, start-up, slow ramp, code step, chop-mean), the ripple window (11 to 31 against 21 to 41 us, seeds 1 to 6 at ss and ff), the start-up's and slow ramp's steps, and the final pricing against commit 611c984 (see What the sign-off costs); scratch decks of the logic alone and of the whole circuit with the flip-flops' nodes saved (design failures, section Duty-free chopping and the fast code step) |
+| `spread-f0a2b8a` | `signoff sim signoff/oshtap.toml mc --corner tt --samples 20` on commit f0a2b8a and on the buffer's variants, with the operating points split by stage; tb and headroom at sf and fs, loop, psrr and taps at tt, ss and ff, and the code step at tt on the chosen buffer (commit c21ef20) |
+| `ci-485a9a6` | `bash .ci/run` in a fresh clone of commit 485a9a6 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: the figures before the buffer's and the benches' changes |
 | `codestep-485a9a6` | `make codestep-corners` in the clone of run `ci-485a9a6`, after its CI: the codestep bench at ss (2.09 us) and ff (1.02 us), against the 5 us that the plan allows there (doc/records/codestep_corners.md) |
 | `noise-485a9a6` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-485a9a6` in that clone, for the datasheet |
 | `crossings-0f87978` | `make crossings` on commit 0f87978: tb, psrr, loop and taps at seven corners (sf and fs added), both supply and temperature ends, and start-up at the two mixed corners, on the schematic (see Crossings) |
@@ -221,7 +231,13 @@ Other runs named in this project's documents:
 
 ## What the sign-off costs
 
-CI_PARAGRAPH
+Run `ci-2a9f56a` took 16.6 minutes (996 s) from clone to verdict on 8 cores with nothing else
+running, against 50.8 minutes in run `ci-485a9a6`. The whole circuit's rows took 12.5 minutes
+(751 s) with ten jobs on the eight cores, and its planted faults 1.7 minutes. Its runs, each on
+one thread while ten shared the machine, took 117 minutes in all (wall time of each run, from its
+files): ripple 49 (60 runs, longest 1.3 minutes), startup 18 (6, longest 5.5), duty 8 (6), mc 7
+(20), startslow 7 (3), chopmean 6 (1), codestep 2 (1) and the other 64 runs 19. On 2 cores the
+whole sign-off would take about 70 minutes, within the 120 minutes of a CI run.
 
 Each long bench was priced from one run (two of ripple, duty and mc) of the deck of commit 611c984
 and of today's deck, started together on this machine so that both saw the same load (runs
@@ -382,7 +398,7 @@ and the whole chip (spice/oshtap.spice, core extracted) at code 7 over the same 
 both held phases, and prints the largest difference of the held-phase mean of VREF as
 vref_error_mv, beside every fitted parameter. Its run at tt takes about a minute of CPU.
 
-At tt the model agrees with the transistors within 0.130 mV (run `ci-485a9a6`, limit 3 mV;
+At tt the model agrees with the transistors within 0.131 mV (run `ci-2a9f56a`, limit 3 mV;
 0.123 mV in run `model-tt-5a76940`, whose fitted parameters the table below gives). Most of that is the quadratic's residue on the core's curvature (0.165 mV at vbg).
 
 ![Model against transistors](doc/plots/model_tt.png)
