@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, spiceraw, spread
-from .post import RIPPLE_EARLIEST
 
 # the chopper's period, two periods of the 500 kHz clock
 CHOP_PERIOD = 4e-6
@@ -125,7 +124,7 @@ def ripple(folder, values_path, output):
     run = Path(folder) / f"{corner}_code_{code.split('=')[1]}_sample_{seed}"
     wave, = spiceraw.read(run / "ripple.raw")
     time, residue = measure.settled_residue(np.real(wave["time"]), np.real(wave["v(vref)"]), CHOP_PERIOD,
-                                            periods=5, earliest=RIPPLE_EARLIEST)
+                                            periods=5, earliest=11e-6)
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 3.0), dpi=100)
     axes.plot(time * 1e6, residue * 1e3)

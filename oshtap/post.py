@@ -20,8 +20,6 @@ CHOP_PERIOD = 2 * CLOCK_PERIOD
 CHOP = f"v({CHIP}chop)"
 FAST = f"v({CHIP}fast)"
 QUICK_START_PERIODS = 32
-# the ripple deck runs 31 us and is measured over its last five chopper periods
-RIPPLE_EARLIEST = 11e-6
 NOMINAL_VBG = 1.0
 
 
@@ -224,7 +222,7 @@ def ripple(run):
     check_filter_start(plot, phase_a, phase_b, run.vdd)
     check_chopping(run, plot, 0.0, float(np.real(time[-1])))
     for name, vector in (("ripple_pp_mv", "v(vref)"), ("vbg_pp_mv", f"v({CHIP}vbg)"), ("vbgf_pp_mv", f"v({CHIP}vbgf)")):
-        run.figure(name, measure.ripple_pp_settling(time, plot[vector], CHOP_PERIOD, periods=5, earliest=RIPPLE_EARLIEST) * 1e3)
+        run.figure(name, measure.ripple_pp_settling(time, plot[vector], CHOP_PERIOD, periods=5, earliest=11e-6) * 1e3)
     run.figure("split_mv", (scalar(phase_a, "v(vref)") - scalar(phase_b, "v(vref)")) * 1e3)
     run.figure("vbg_split_mv", (scalar(phase_a, f"v({CHIP}vbg)") - scalar(phase_b, f"v({CHIP}vbg)")) * 1e3)
 
