@@ -268,7 +268,8 @@ M1 concerns power-down.
        halves with the chopping frequency. The clamp's coupling capacitors between its own nets
        carry almost all that extraction adds. The divider chops at 250 kHz.
      - Runs ``residue-611c984``: 0.269 mV at 250 kHz on the circuit as it stood, and the
-       net-class split in the design failures. Row chop_mean in run ``ci-485a9a6``.
+       net-class split in the design failures. Row chop_mean in runs ``ci-485a9a6`` and ``ci-2a9f56a``
+       (0.273 mV).
    * - M3
      - step stays high in every DC and AC bench if the registered copy of code keeps its reset
        value, and PSRR at 1 MHz falls to about 8 dB.
@@ -276,7 +277,7 @@ M1 concerns power-down.
      - step is gated by the synchronised reset and the copy is cleared by the raw one, so it has
        loaded code before the release. The codestep bench releases rst_n and changes code after
        the quick start.
-     - Rows psrr_1mhz at every corner and code_step at tt in run ``ci-485a9a6``; the logic bench checks
+     - Rows psrr_1mhz at every corner and code_step at tt in runs ``ci-485a9a6`` and ``ci-2a9f56a``; the logic bench checks
        that step stays low in reset and does not pulse at its release.
    * - M4
      - A divider reset by rst_n never chops in the benches that hold rst_n low, so ripple passes on
@@ -286,12 +287,14 @@ M1 concerns power-down.
        high and release it before the first clock edge.
      - The posts of ripple, duty, chopmean, supply and both start-ups count the chopper's phase
        changes and fail a run that did not chop (pytest cases of both kinds). Rows ripple,
-       duty_mean and chop_mean in run ``ci-485a9a6``.
+       duty_mean and chop_mean in runs ``ci-485a9a6`` and ``ci-2a9f56a``.
    * - M5
      - The new rows overrun CI.
      - high
      - Each new row was priced from one run first. One typical run of each mode stays in CI and
        the code step's corner runs are a make target. Simulated time and the time step were cut
-       where a figure did not move.
+       where a figure did not move, and the clocked decks drive clk with 0.2 ns edges at ngspice's
+       default tolerance.
      - The README's table of run costs, priced side by side on one machine (runs
-       ``price-20a1752``), and the CI time of run ``ci-485a9a6``.
+       ``price-20a1752`` and ``price-f0a2b8a``), and the CI time of runs ``ci-485a9a6`` (50.8
+       minutes) and ``ci-2a9f56a`` (16.6 minutes).

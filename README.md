@@ -173,6 +173,7 @@ Other runs named in this project's documents:
 | Run | What was run |
 |---|---|
 | `ci-2a9f56a` | `bash .ci/run` in a fresh clone of commit 2a9f56a beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 996 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the figures of this page |
+| `noise-2a9f56a` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-2a9f56a` in the clone of run `ci-2a9f56a`, which wrote the datasheet and its plots |
 | `codestep-2a9f56a` | `make codestep-corners` in the clone of run `ci-2a9f56a`, after its CI: the codestep bench at ss and ff (doc/records/codestep_corners.md) |
 | `crossings-2a9f56a` | `make crossings` in the clone of run `ci-2a9f56a`, after its CI: tb, psrr, loop and taps at seven corners, both supply and temperature ends, and start-up at the two mixed corners, on the schematic (see Crossings) |
 | `price-f0a2b8a` | `signoff sim` runs, one bench at one corner, on commits ad684e1, f0a2b8a and its successors up to 51e239a, and on commit 611c984, old and new deck started together: the clock's edges and the tolerance (ripple, duty, supply, start-up, slow ramp, code step, chop-mean), the ripple window (11 to 31 against 21 to 41 us, seeds 1 to 6 at ss and ff), the start-up's and slow ramp's steps, and the final pricing against commit 611c984 (see What the sign-off costs); scratch decks of the logic alone and of the whole circuit with the flip-flops' nodes saved (design failures, section Duty-free chopping and the fast code step) |

@@ -45,7 +45,7 @@ the duty cycle of clk does not matter within this range.
 
 ## Electrical characteristics
 
-Every row below is one row of the sign-off, run `ci-485a9a6`. Min and Max are the least and greatest
+Every row below is one row of the sign-off, run `ci-2a9f56a`. Min and Max are the least and greatest
 figure over the corners and conditions of the row, and Typ is the worst figure at tt. The corners
 are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C,
 resistors and capacitors low). Source tells what was simulated:
@@ -58,40 +58,40 @@ resistors and capacitors low). Source tells what was simulated:
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.255 | 0.255 | 0.255 | % (sigma/mean) | at most 0.5 | met | extracted, ci-485a9a6 |
-| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.308 | 0.308 | 0.308 | % (sigma/mean) | at most 0.5 | met | extracted, ci-485a9a6 |
-| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 22.1 | 22.1 | 23.9 | ppm/C | at most 80 | met | extracted, ci-485a9a6 |
-| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.2 | 64 | 66.1 | dB | at least 45 | met | extracted, ci-485a9a6 |
-| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 32.6 | 35.6 | 38.6 | dB | at least 20 | met | extracted, ci-485a9a6 |
-| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00652 | 0.36 | 0.467 | mV | at most 1 | met | extracted, ci-485a9a6 |
-| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 53.7 | 63.1 | 72.7 | us | at most 600 | met | extracted, ci-485a9a6 |
-| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 18.7 | us | at most 600 | met | extracted, ci-485a9a6 |
-| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.27 | 0.27 | 0.27 | mV | at most 1 | met | extracted, ci-485a9a6 |
-| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82 | 82 | 82 | uA | at most 120 | met | extracted, ci-485a9a6 |
-| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.153 | 0.192 | 0.192 | % | at most 1 | met | extracted, ci-485a9a6 |
-| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.0818 | 0.192 | 0.192 | % | at most 2 | met | extracted, ci-485a9a6 |
-| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-485a9a6 |
-| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 70 | 82.4 | 95 | deg | at least 45 | met | extracted, ci-485a9a6 |
-| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 79.1 | 84.8 | 88.3 | deg | at least 45 | met | extracted, ci-485a9a6 |
-| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.13 | 0.13 | 0.13 | mV | at most 3 | met | model, ci-485a9a6 |
-| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-485a9a6 |
-| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-485a9a6 |
-| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.4 | 996.4 | 996.4 | ns | at least 0 | met | routed, ci-485a9a6 |
-| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.216 | 0.216 | 0.216 | ns | at least 0 | met | routed, ci-485a9a6 |
-| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-485a9a6 |
-| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.255 | 0.255 | 0.255 | % (sigma/mean) | at most 0.25 | missed (stretch) | extracted, ci-485a9a6 |
-| code_step | settling of a code step to 0.1% | 1.39 | 1.39 | 1.39 | us | at most 2 | met (stretch) | extracted, ci-485a9a6 |
-| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (30 and 70 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.13 | 0.229 | 0.229 | mV | at most 1 | met | extracted, ci-485a9a6 |
-| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 17.3 | 17.3 | 17.3 | mV | at least 5 | met | extracted, ci-485a9a6 |
-| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 173.0 | 205.2 | 272.0 | mV | at least 100 | met | extracted, ci-485a9a6 |
-| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 61.8 | 63.2 | 70.9 | dB | at least 45 | met | extracted, ci-485a9a6 |
+| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.5 | met | extracted, ci-2a9f56a |
+| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.259 | 0.259 | 0.259 | % (sigma/mean) | at most 0.5 | met | extracted, ci-2a9f56a |
+| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 22.7 | 22.9 | 24.7 | ppm/C | at most 80 | met | extracted, ci-2a9f56a |
+| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.1 | 63.9 | 65.5 | dB | at least 45 | met | extracted, ci-2a9f56a |
+| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.7 | 37.5 | 39.1 | dB | at least 20 | met | extracted, ci-2a9f56a |
+| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00603 | 0.0737 | 0.16 | mV | at most 1 | met | extracted, ci-2a9f56a |
+| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 48.4 | 61.5 | 61.5 | us | at most 600 | met | extracted, ci-2a9f56a |
+| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 18.7 | us | at most 600 | met | extracted, ci-2a9f56a |
+| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.273 | 0.273 | 0.273 | mV | at most 1 | met | extracted, ci-2a9f56a |
+| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82 | 82 | 82 | uA | at most 120 | met | extracted, ci-2a9f56a |
+| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.167 | 0.208 | 0.208 | % | at most 1 | met | extracted, ci-2a9f56a |
+| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.0371 | 0.208 | 0.219 | % | at most 2 | met | extracted, ci-2a9f56a |
+| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-2a9f56a |
+| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 70 | 82.4 | 95 | deg | at least 45 | met | extracted, ci-2a9f56a |
+| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 75.5 | 78.8 | 80.6 | deg | at least 45 | met | extracted, ci-2a9f56a |
+| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.131 | 0.131 | 0.131 | mV | at most 3 | met | model, ci-2a9f56a |
+| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-2a9f56a |
+| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-2a9f56a |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.4 | 996.4 | 996.4 | ns | at least 0 | met | routed, ci-2a9f56a |
+| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.216 | 0.216 | 0.216 | ns | at least 0 | met | routed, ci-2a9f56a |
+| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-2a9f56a |
+| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-2a9f56a |
+| code_step | settling of a code step to 0.1% | 1.57 | 1.57 | 1.57 | us | at most 2 | met (stretch) | extracted, ci-2a9f56a |
+| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (30 and 70 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.111 | 0.221 | 0.221 | mV | at most 1 | met | extracted, ci-2a9f56a |
+| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 17.3 | 17.3 | 17.3 | mV | at least 5 | met | extracted, ci-2a9f56a |
+| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 180.1 | 207.5 | 272.0 | mV | at least 100 | met | extracted, ci-2a9f56a |
+| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 61.6 | 63 | 70.2 | dB | at least 45 | met | extracted, ci-2a9f56a |
 
 Statistical rows (spread) give sigma/mean over 20 mismatch seeds at tt; the 3-sigma spread is
 three times that figure.
 
 ## Model
 
-The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-485a9a6` the two differ by at most 0.13 mV (limit 3 mV), and the fit of vbg leaves 0.161 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
+The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-2a9f56a` the two differ by at most 0.131 mV (limit 3 mV), and the fit of vbg leaves 0.161 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
 
 | Parameter | Meaning | Value | Unit |
 |---|---|---|---|
@@ -106,18 +106,18 @@ The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less 
 | filter_drop | drop across the filter at the fit's temperature | 7.94172e-07 | V |
 | filter_leak | junction leakage drop at the filter at 125 C | 1.96367e-05 | V |
 | gain | closed-loop gain of the gain stage | 1.19966 |  |
-| gain_offset | input offset of the gain stage | 0.000277658 | V |
+| gain_offset | input offset of the gain stage | 0.000277849 | V |
 | tap_ratio0 | ladder tap ratio at code 0 (8/24) | 0.333337 |  |
 | tap_ratio7 | ladder tap ratio at code 7 (15/24) | 0.625002 |  |
-| buffer_offset | buffer offset at 0.75 V | -2.72451e-05 | V |
-| buffer_offset_input | change of the buffer offset with its input level | -0.000489709 | V/V |
-| buffer_rout | buffer output resistance | 90.0705 | ohm |
-| idd | supply current | 8.15568e-05 | A |
+| buffer_offset | buffer offset at 0.75 V | 7.95124e-05 | V |
+| buffer_offset_input | change of the buffer offset with its input level | -0.000350645 | V/V |
+| buffer_rout | buffer output resistance | 64.5953 | ohm |
+| idd | supply current | 8.15883e-05 | A |
 | idd_supply | supply current's supply coefficient | 2.31206e-06 | A/V |
 
 ![VREF against temperature for every code, model](plots/datasheet_vref_temperature.png)
 
-VREF against temperature at every code, from the model fitted at tt (run `ci-485a9a6`, chopper running, the band spans 1.62 to 1.98 V).
+VREF against temperature at every code, from the model fitted at tt (run `ci-2a9f56a`, chopper running, the band spans 1.62 to 1.98 V).
 
 ## Typical curves
 
@@ -138,7 +138,7 @@ Error of VREF against its ideal tap at codes 0 and 7 over the sign-off's mismatc
 ![Chopping ripple](plots/datasheet_ripple.png)
 
 The chopping ripple at VREF over the last five chopper periods of the sign-off's ripple run with
-the largest figure (ff, code 7, seed 6, 0.467 mV peak to peak), less the core's settling and a quadratic trend, extracted
+the largest figure (ff, code 7, seed 6, 0.16 mV peak to peak), less the core's settling and a quadratic trend, extracted
 core.
 
 ![Code step](plots/datasheet_codestep.png)
@@ -157,10 +157,10 @@ flicker noise and keeps the rest, their thermal noise included.
 | Band | Held phase (worse) | Chopper running, estimate | Unit |
 |---|---|---|---|
 | 0.1 Hz to 10 Hz, rms | 70.9 | 36.3 | uV |
-| 10 Hz to 100 kHz, rms | 106.7 | 73.7 | uV |
-| density at 1 kHz | 1424.5 | 985.1 | nV/rtHz |
+| 10 Hz to 100 kHz, rms | 111.5 | 80.7 | uV |
+| density at 1 kHz | 1420.4 | 982.3 | nV/rtHz |
 
-Run `noise-485a9a6`: tt, code 7, extracted core.
+Run `noise-2a9f56a`: tt, code 7, extracted core.
 
 ## Long sweeps
 
@@ -168,12 +168,12 @@ These runs are too long for CI and are recorded with the run that made them.
 
 ### Code step at ss and ff
 
-Run `codestep-485a9a6`: the codestep bench at ss and ff, extracted core, code 0 to 7 and back (us, and mV for the jump as the step window closes).
+Run `codestep-2a9f56a`: the codestep bench at ss and ff, extracted core, code 0 to 7 and back (us, and mV for the jump as the step window closes).
 
 | Run | t_settle_up_us | t_settle_down_us | t_settle_us | jump_mv |
 |---|---|---|---|---|
-| ff | 0.9525 | 1.021 | 1.021 | 0.06553 |
-| ss | 2.093 | 1.821 | 2.093 | 0.01364 |
+| ff | 1.622 | 1.119 | 1.622 | 0.03599 |
+| ss | 1.852 | 1.488 | 1.852 | 0.008354 |
 
 ### Mismatch run of 100 seeds
 
@@ -226,7 +226,6 @@ The leaves' schematics, as xschem draws them.
 
 | Item | Why it is open |
 |---|---|
-| spread_stretch | missed: sigma/mean of VREF at code 7 is 0.255 % over 20 seeds at tt (run ci-485a9a6) against the stretch of 0.25 %; it was 0.19 % (run ci-ea177f4) before the ladder and the buffer changed, which also changes what every seed draws; the cause is not traced and no attempt has been made yet |
-| signoff_cost | missed: the whole circuit's run times were to fall to 60 % of those of commit 611c984; priced side by side on one machine (runs price-20a1752 and price-3018403) they rose from 261 to 351 CPU-minutes, because the divider's flip-flop miscounts at ngspice's default tolerance, so the ripple and duty runs need reltol 1e-4, and the logic grew from 444 to 660 transistors; three attempts: a longer time step and shorter transients (kept), Gear integration and trtol=1 at the default tolerance (both miscounted), a start at the running mean (its operating point failed on one sample in three) (design failures, section Duty-free chopping and the fast code step) |
+| signoff_cost | missed: the whole circuit's run times were to fall to 60 % of those of commit 611c984; priced side by side on one machine (runs price-f0a2b8a) they are 171 against 235 CPU-minutes, 73 %; the 60 ripple runs are a third cheaper and the start-up runs half, but every DC and AC run takes 20 to 45 % longer with the larger logic (660 transistors against 444) and buffer, the code step is a new run, and the start-up's quick start needs 100 ns steps; attempts: clock edges of 0.2 ns at the default tolerance (kept), the ripple window at 11 to 31 us (kept), longer steps in the start-up and slow-ramp decks (dropped, the quick start miscounted), Gear integration, trtol=1 and a start at the running mean (dropped earlier) (design failures, section Duty-free chopping and the fast code step) |
 | ci_time | missed: bash .ci/run took 3048 s (50.8 minutes) on 8 cores in a fresh clone (run ci-485a9a6) against 30 minutes; the whole circuit's sign-off took 45.5 minutes of it, and its last run, the running-chopper transient (23.6 minutes alone at reltol 1e-4), starts only after the 60 ripple runs; on a machine of 2 cores the sign-off would take about 2.5 hours, over the 120 minutes of a CI run; the same causes as signoff_cost |
-| ripple_budget | missed: the chopping ripple at VREF at 250 kHz is 0.467 mV peak to peak at ff, seed 6 (run ci-485a9a6) against the plan's budget of 0.3 mV (the limit of 1 mV is met); a triangle at the chopping frequency that reaches VREF around the filter, path not yet checked by a run (design failures, section Duty-free chopping and the fast code step) |
+| quick_start_slow_ramp | unmet check: after the 1 ms ramp the quick start lasts 30 clock periods at tt and 36 at ff instead of 32 (runs price-f0a2b8a; 30 to 36 at tt with other steps and tolerances); at tt the logic leaves reset during the ramp with no clock edge, which it should not, and at ff the counter miscounts after a clean release; the 10 us ramp's runs count 32 at every corner at 100 ns steps, and the logic's own bench counts 32; the slow ramp's post prints the length and fails only a quick start that never ends, because the row reads VREF's settling after the ramp (0 to 18.7 us) and the cause is not traced |
