@@ -115,7 +115,7 @@ stock OpenROAD flow routed (see The logic's flow). The sign-off's table calls th
 on the schematic", since five cells run from their netlists; its note names those five. Figures
 at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
 125 C, res and cap low). All figures below come from run `ci-2a9f56a`, except the last column,
-which gives the worst figure of the crossing run `crossings-0f87978` (schematic, core included,
+which gives the worst figure of the crossing run `crossings-2a9f56a` (schematic, core included,
 seven corners) where that run has the row.
 
 | Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
@@ -124,25 +124,25 @@ seven corners) where that run has the row.
 | spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.259 % (3-sigma 0.78 %) | tt, 20 seeds | |
 | spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.236 % | tt, 20 seeds | |
 | drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.7 ppm/C | ss (22.9 at tt) | |
-| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.1 dB | ff | 60.0 dB (sf, 1.98 V, -40 C) |
-| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.7 dB | ff | 32.4 dB (ss, passives low, 1.62 V, 125 C) |
+| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.1 dB | ff | 59.9 dB (sf, 1.98 V, -40 C) |
+| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.7 dB | ff | 30.1 dB (ss, passives low, 1.62 V, -40 C) |
 | ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.160 mV | ff, seed 6 (0.074 at tt, 0.043 at ss) | |
-| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 61.5 us | tt, -40 C | 55.9 us (mixed corners) |
+| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 61.5 us | tt, -40 C | 57.5 us (mixed corners) |
 | startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.7 us | ss | |
 | chop_mean | running mean against held-phase mean | at most 1 mV | 0.273 mV | tt | |
 | supply_current | supply current, chopper running | at most 120 uA | 82.0 uA | tt | |
-| taps_typical | tap error, every code | at most 1 % | 0.208 % | tt, code 0 | 0.224 % |
-| taps_corners | tap error, every code | at most 2 % | 0.219 % | ff, code 0 | 0.459 % (sf, 1.62 V, -40 C) |
+| taps_typical | tap error, every code | at most 1 % | 0.208 % | tt, code 0 | 0.233 % |
+| taps_corners | tap error, every code | at most 2 % | 0.219 % | ff, code 0 | 0.465 % (sf, 1.62 V, 125 C) |
 | pm_clamp | phase margin, core loop | at least 45 deg | 93.1 deg | ff | 92.8 deg (ff, passives high) |
-| pm_gain | phase margin, gain stage | at least 45 deg | 70.0 deg | ff | 69.7 deg (ff, 1.62 V, 125 C) |
-| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 75.5 deg | ff | 77.7 deg (ss, passives low, 125 C) |
+| pm_gain | phase margin, gain stage | at least 45 deg | 70.0 deg | ff | 69.8 deg (ff, 1.62 V, 125 C) |
+| pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 75.5 deg | ff | 74.7 deg (ss, passives low, 125 C) |
 | code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 1.57 us | tt | |
 | logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | |
 | logic_reset | outputs unknown after reset | 0 | 0 | Icarus | |
 | duty_mean | running against held mean at 30 and 70 % duty (project row) | at most 1 mV | 0.221 mV | tt, 70 %, seed 3 | |
 | duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 17.3 mV | tt, seeds 1 to 3 | |
 | headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 180.1 mV | ss, code 7, -40 C, 1.62 V | 104.4 mV over every block (tb) |
-| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.6 dB | ss, 125 C | 60.0 dB (sf, -40 C, 1.98 V) |
+| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.6 dB | ss, 125 C | 59.9 dB (sf, -40 C, 1.98 V) |
 | model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.131 mV | tt | |
 | flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.38 ns | slow corner | |
 | flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.216 ns | fast corner | |
@@ -274,28 +274,34 @@ step).
 
 Beyond the three sign-off corners, the whole circuit was run once at every process corner (tt, ss,
 ff and the skewed sf and fs) and at two mixed corners, ss with the resistors and MIM low and ff
-with them high, each at 1.62 and 1.98 V and at -40 and 125 C (run `crossings-0f87978`, `make
-crossings` on commit 0f87978, on the schematic). The table gives the worst figure over both
-supplies and both temperatures at each corner, with both codes 0 and 7 for the headroom. The full
-tables of the run, with the place of each worst figure, are in the documents under Crossings.
+with them high, each at 1.62 and 1.98 V and at -40 and 125 C (run `crossings-2a9f56a`, `make
+crossings` in the clone of run `ci-2a9f56a`, on the schematic). The table gives the worst figure
+over both supplies and both temperatures at each corner, with both codes 0 and 7 for the
+headroom. The full tables of the run, with the place of each worst figure, are in the documents
+under Crossings.
 
 | Figure | tt | ss | ff | sf | fs | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|---|---|
-| PSRR 100 Hz (dB, least) | 61.54 | 60.07 | 63.17 | 59.97 | 62.17 | 61.25 | 61.86 |
-| PSRR 1 MHz (dB, least) | 35.53 | 38.68 | 32.48 | 35.28 | 35.04 | 32.37 | 38.84 |
+| PSRR 100 Hz (dB, least) | 61.50 | 60.02 | 63.13 | 59.91 | 62.09 | 61.20 | 61.81 |
+| PSRR 1 MHz (dB, least) | 36.15 | 38.19 | 33.10 | 31.12 | 36.34 | 30.12 | 41.11 |
 | pm_clamp (deg, least) | 93.06 | 93.10 | 93.02 | 93.24 | 92.89 | 93.32 | 92.83 |
-| pm_gain (deg, least) | 79.36 | 87.43 | 69.75 | 82.74 | 75.52 | 73.59 | 84.11 |
-| pm_buffer (deg, least) | 82.62 | 86.46 | 78.61 | 83.02 | 82.25 | 77.74 | 87.22 |
-| tap error (%, most) | 0.224 | 0.188 | 0.277 | 0.459 | 0.111 | 0.186 | 0.275 |
+| pm_gain (deg, least) | 79.37 | 87.44 | 69.76 | 82.75 | 75.53 | 73.60 | 84.12 |
+| pm_buffer (deg, least) | 77.40 | 79.57 | 75.18 | 77.58 | 77.16 | 74.74 | 79.94 |
+| tap error (%, most) | 0.233 | 0.187 | 0.256 | 0.465 | 0.101 (31 of 32 runs) | 0.158 | 0.304 |
 | headroom (mV, least) | 126.4 | 114.4 | 127.2 | 112.0 | 107.6 | 104.4 | 118.4 |
 | vbg (V, least) | 0.9977 | 0.9983 | 0.9972 | 0.9954 | 0.9986 | 0.9979 | 0.9975 |
 | vbg (V, most) | 0.9984 | 0.9987 | 0.9985 | 0.9965 | 0.9994 | 0.9992 | 0.9981 |
 
-Start-up at the two mixed corners, at both temperature ends, takes 41.4 to 55.9 us (limit
+One of the 224 tap runs, fs at code 6, -40 C and 1.98 V, gave no figure: in its second held phase
+ngspice's dynamic gmin stepping failed, and true gmin stepping overflowed on the filter's inner
+resistor node before it converged, which voids the run (an open item; a like overflow happened once
+at ff before the node sets on the logic's outputs). The buffer's new pair costs PSRR at 1 MHz, whose
+least is now 30.1 dB (ss with the passives low, 1.62 V, -40 C), against the 30 dB that the plan
+keeps. Start-up at the two mixed corners, at both temperature ends, takes 34.4 to 57.5 us (limit
 600 us). Every device that must stay saturated keeps at least 104 mV, the least being the
-clamp's tails at ss with the passives low, 125 C, 1.98 V. At sf, -40 C vbg sits 2.3 mV below
-its value at tt, which puts VREF 0.46 % low at code 7 (limit 2 % at the corners); the buffer and
-gain stage add less than 0.4 mV of it, and the core's own share was not traced further.
+clamp's tails at ss with the passives low, 125 C, 1.98 V. At sf vbg sits about 2 mV below its
+value at tt, which puts VREF up to 0.47 % low (limit 2 % at the corners); the buffer and gain
+stage add less than 0.4 mV of it, and the core's own share was not traced further.
 
 Three project rows keep the crossings that failed before: psrr_100hz_low_supply (1.62 V at both
 temperature ends, every corner) and headroom (the gain stage and buffer at both ends of supply and

@@ -6,18 +6,18 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PSRR at 100 Hz, worse of the two held chopper phases | at least 45 | 59.971 | dB | sf code=7 temp=-40.0 vdd=1.98 | 59.971 | 76.03 | met on the schematic |
-| PSRR at 1 MHz, worse of the two held chopper phases | at least 20 | 32.373 | dB | ss_passives_low code=7 temp=125.0 vdd=1.62 | 32.373 | 39.23 | met on the schematic |
-| VREF against 0.40 V + 50 mV x code at every code, typical | at most 1 | 0.45857 | % | sf code=7 temp=-40.0 vdd=1.62 | 0.014372 | 0.45857 | met on the schematic |
-| VREF against 0.40 V + 50 mV x code at every code, every corner | at most 2 | 0.45857 | % | sf code=7 temp=-40.0 vdd=1.62 | 0.014372 | 0.45857 | met on the schematic |
+| PSRR at 100 Hz, worse of the two held chopper phases | at least 45 | 59.91 | dB | sf code=7 temp=-40.0 vdd=1.98 | 59.91 | 74.481 | met on the schematic |
+| PSRR at 1 MHz, worse of the two held chopper phases | at least 20 | 30.117 | dB | ss_passives_low code=7 temp=-40.0 vdd=1.62 | 30.117 | 41.471 | met on the schematic |
+| VREF against 0.40 V + 50 mV x code at every code, typical | at most 1 |  | % |  |  |  | not measured |
+| VREF against 0.40 V + 50 mV x code at every code, every corner | at most 2 |  | % |  |  |  | not measured |
 | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | at least 45 | 92.83 | deg | ff_passives_high code=7 temp=125.0 vdd=1.62 | 92.83 | 93.706 | met on the schematic |
-| phase margin of the gain stage with the ladder as its feedback and load | at least 45 | 69.745 | deg | ff code=7 temp=125.0 vdd=1.62 | 69.745 | 95.213 | met on the schematic |
-| phase margin of the unity-gain buffer with its 2 pF load | at least 45 | 77.743 | deg | ss_passives_low code=7 temp=125.0 vdd=1.62 | 77.743 | 90.057 | met on the schematic |
-| PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | at least 45 | 59.971 | dB | sf code=7 temp=-40.0 vdd=1.98 | 59.971 | 76.03 | met on the schematic |
+| phase margin of the gain stage with the ladder as its feedback and load | at least 45 | 69.757 | deg | ff code=7 temp=125.0 vdd=1.62 | 69.757 | 95.22 | met on the schematic |
+| phase margin of the unity-gain buffer with its 2 pF load | at least 45 | 74.741 | deg | ss_passives_low code=7 temp=125.0 vdd=1.62 | 74.741 | 81.742 | met on the schematic |
+| PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | at least 45 | 59.91 | dB | sf code=7 temp=-40.0 vdd=1.98 | 59.91 | 74.481 | met on the schematic |
 | least vds - vdsat of every device that must stay saturated in every block, both held phases | at least 100 | 104.42 | mV | ss_passives_low code=0 temp=125.0 vdd=1.98 | 104.42 | 155.67 | met on the schematic |
 
 ## startup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | at most 600 | 55.885 | us | ff_passives_high code=7 temp=125 | 41.413 | 55.885 | met on the schematic |
+| VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | at most 600 | 57.468 | us | ff_passives_high code=7 temp=125 | 34.376 | 57.468 | met on the schematic |

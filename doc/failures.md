@@ -501,6 +501,13 @@ into vtapf; a smaller Miller capacitor made that worse (27.3 dB), so it went the
 5.4 pF. With both mends the least PSRR at 1 MHz over the crossings is 30.1 dB (ss, passives low,
 1.62 V, -40 C).
 
+**A tap run at fs overflowed in the filter (run `crossings-2a9f56a`, fs, code 6, -40 C, 1.98
+V).** In the second held phase dynamic gmin stepping failed, and true gmin stepping then ran
+into a singular matrix at the filter's inner resistor node and overflowed before it converged.
+ngspice's error voids the run, so the crossing table lacks that point. Node sets on the filter's
+inner nodes, as on the logic's outputs before, are the likely mend; they are left for later,
+since they change the operating point of every deck (an open item).
+
 ## Skewed process corners
 
 **The buffer's pair kept 55 mV at fs, 125 C, code 0.** The kit's fs makes the lvt NMOS slow (vth0
