@@ -504,9 +504,11 @@ into vtapf; a smaller Miller capacitor made that worse (27.3 dB), so it went the
 **A tap run at fs overflowed in the filter (run `crossings-2a9f56a`, fs, code 6, -40 C, 1.98
 V).** In the second held phase dynamic gmin stepping failed, and true gmin stepping then ran
 into a singular matrix at the filter's inner resistor node and overflowed before it converged.
-ngspice's error voids the run, so the crossing table lacks that point. Node sets on the filter's
-inner nodes, as on the logic's outputs before, are the likely mend; they are left for later,
-since they change the operating point of every deck (an open item).
+ngspice's error voids the run, so the crossing table lacks that point. Node sets of 1.0 V on the
+filter's three inner nodes, as on the logic's outputs before, did not change it (scratch run). The
+overflow is in an expression of the res_xhigh_po model while true gmin stepping drives the node
+far off, and a mend in the shared operating-point routine would change every deck, so it is left
+as an open item.
 
 ## Skewed process corners
 
