@@ -506,8 +506,8 @@ V).** In the second held phase dynamic gmin stepping failed, and true gmin stepp
 into a singular matrix at the filter's inner resistor node and overflowed before it converged.
 ngspice's error voids the run, so the crossing table lacks that point. Node sets of 1.0 V on the
 filter's three inner nodes, as on the logic's outputs before, did not change it (scratch run). The
-overflow is in an expression of the res_xhigh_po model while true gmin stepping drives the node
-far off, and a mend in the shared operating-point routine would change every deck, so it is left
+error is a model expression raised to a power at 2.4e160 while true gmin stepping leaves that node
+singular, and a mend in the shared operating-point routine would change every deck, so it is left
 as an open item.
 
 ## Skewed process corners
