@@ -504,11 +504,12 @@ into vtapf; a smaller Miller capacitor made that worse (27.3 dB), so it went the
 **A tap run at fs overflowed in the filter (run `crossings-2a9f56a`, fs, code 6, -40 C, 1.98
 V).** In the second held phase dynamic gmin stepping failed, and true gmin stepping then ran
 into a singular matrix at the filter's inner resistor node and overflowed before it converged.
-ngspice's error voids the run, so the crossing table lacks that point. Node sets of 1.0 V on the
-filter's three inner nodes, as on the logic's outputs before, did not change it (scratch run). The
-error is a model expression raised to a power at 2.4e160 while true gmin stepping leaves that node
-singular, and a mend in the shared operating-point routine would change every deck, so it is left
-as an open item.
+ngspice's error voids the run, so the crossing table lacks that point. Three scratch runs of
+that point: node sets of 1.0 V on the filter's three inner nodes, as on the logic's outputs
+before, gave the same error; source stepping ahead of gmin stepping in the operating-point
+routine, and a shunt of 1e12 ohm on every node (rshunt), each solved it without an error (tap
+error 0.053 and 0.058 %). Either changes the operating point of every deck and needs the whole
+sign-off again, so neither was made yet, and the item is open.
 
 ## Skewed process corners
 
