@@ -227,5 +227,5 @@ The leaves' schematics, as xschem draws them.
 | Item | Why it is open |
 |---|---|
 | signoff_cost | missed: the whole circuit's run times were to fall to 60 % of those of commit 611c984; priced side by side on one machine (runs price-f0a2b8a) they are 171 against 235 CPU-minutes, 73 %; the 60 ripple runs are a third cheaper and the start-up runs half, but every DC and AC run takes 20 to 45 % longer with the larger logic (660 transistors against 444) and buffer, the code step is a new run, and the start-up's quick start needs 100 ns steps; attempts: clock edges of 0.2 ns at the default tolerance (kept), the ripple window at 11 to 31 us (kept), longer steps in the start-up and slow-ramp decks (dropped, the quick start miscounted), Gear integration, trtol=1 and a start at the running mean (dropped earlier) (design failures, section Duty-free chopping and the fast code step) |
-| ci_time | missed: bash .ci/run took 3048 s (50.8 minutes) on 8 cores in a fresh clone (run ci-485a9a6) against 30 minutes; the whole circuit's sign-off took 45.5 minutes of it, and its last run, the running-chopper transient (23.6 minutes alone at reltol 1e-4), starts only after the 60 ripple runs; on a machine of 2 cores the sign-off would take about 2.5 hours, over the 120 minutes of a CI run; the same causes as signoff_cost |
 | quick_start_slow_ramp | unmet check: after the 1 ms ramp the quick start lasts 30 clock periods at tt and 36 at ff instead of 32 (runs price-f0a2b8a; 30 to 36 at tt with other steps and tolerances); at tt the logic leaves reset during the ramp with no clock edge, which it should not, and at ff the counter miscounts after a clean release; the 10 us ramp's runs count 32 at every corner at 100 ns steps, and the logic's own bench counts 32; the slow ramp's post prints the length and fails only a quick start that never ends, because the row reads VREF's settling after the ramp (0 to 18.7 us) and the cause is not traced |
+| crossings_taps_fs | not measured: in run crossings-2a9f56a (make crossings, not part of CI) the taps run at fs, code 6, -40 C, 1.98 V gave no figure: in its second held phase dynamic gmin stepping failed, true gmin stepping left the filter's inner node (xfilter.net1) singular, and ngspice reported a model expression raised to a power at 2.4e160, an error that voids the run; three scratch runs of that point on commit a20b50b: node sets of 1.0 V on the filter's three inner nodes (the same error), source stepping ahead of gmin stepping in the operating-point routine (no error, tap error 0.053 %), and rshunt=1e12 (no error, 0.058 %); either mend changes the operating point of every deck, the shared routine or the configuration's options, and needs the whole sign-off again, which this change did not run, so neither was made |
