@@ -15,7 +15,8 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 * clk's edges take 0.2 ns, as a logic clock's do. With 2 ns edges the kit's flip-flops miscounted
-* at ngspice's default tolerance even at 64 ps steps (Design failures, the sign-off's cost).
+* at ngspice's default tolerance even at 64 ps steps (Design failures, section Duty-free chopping
+* and the fast code step).
 vclock clock_drive clock_run {phase*vdd}
 vrun clock_run 0 pulse(0 {clocked*vdd} 1u 0.2n 0.2n 999.8n 2u)
 rclock clock_drive clk 50

@@ -7,7 +7,8 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 * clk's edges take 0.2 ns, as a logic clock's do. With 2 ns edges the kit's flip-flops miscounted
-* at ngspice's default tolerance even at 64 ps steps (Design failures, the sign-off's cost).
+* at ngspice's default tolerance even at 64 ps steps (Design failures, section Duty-free chopping
+* and the fast code step).
 vclock clock_drive 0 pulse(0 {vdd} 1u 0.2n 0.2n 999.8n 2u)
 rclock clock_drive clk 50
 vreset reset_drive 0 pwl(0 0 1u 0 1.01u {vdd})

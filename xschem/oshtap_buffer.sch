@@ -14,7 +14,7 @@ T {holds vbp to vdd above
 T {PMOS units, 10 uA tail, gates on the filtered vbpf.
 L=4 so that vdd moves the tail current less (PSRR at 1 MHz)} 420 -285 0 0 0.2 0.2 {}
 T {RB1, RB2: two 425 kohm units as in the ladder's RF.
-With CB1, CB2 and the tail gates, a pole near 45 kHz
+With CB1, CB2 and the tail gates, a pole near 35 kHz
 takes the core's 250 kHz triangle on ib off the tail
 current about five times. The tail's swing otherwise
 reaches vtapf through XM1's gate capacitance.} 1760 -100 0 0 0.2 0.2 {}

@@ -68,7 +68,7 @@ pair's gate-source voltage and so the tail node move with it (about 1 mV peak to
 6). The tail reaches vtapf through the gate capacitance of XM1, and vtapf has only CF2's 2.4 pF
 behind RF2 to hold it, so VREF carried 0.465 mV peak to peak although vbgf carried 0.06 mV. The
 tail sources XM5a to XM5d therefore take their gate from vbpf, which sits behind two 425 kohm
-units (RB1, RB2) and 3.3 pF of MIM to vdd (CB1, CB2). This puts a pole near 50 kHz on the tail
+units (RB1, RB2) and 3.3 pF of MIM to vdd (CB1, CB2). This puts a pole near 35 kHz on the tail
 current and brought the ripple at ff, seed 6 down to 0.054 mV, and the worst of 20 seeds to
 0.035 mV at tt and 0.054 mV at ss (run `ripple-44cbbcd`). The larger input pair that the spread
 needed (see Results) couples more through its gate: the worst of 20 seeds is now 0.160 mV at ff,

@@ -485,7 +485,7 @@ The core's PTAT bias ibb carries the chopping triangle and sets the buffer's tai
 tail node moved about 1 mV peak to peak, and that reached vtapf through XM1's gate capacitance.
 vtapf sits behind RF2 (1.7 Mohm) with only CF2's 2.4 pF to hold it, and the mux output ahead of
 RF2 carried only 0.16 mV. The tail sources now take their gate from vbp through 850 kohm, with
-3.3 pF of MIM to vdd, a pole near 45 kHz. The ripple at ff, seed 6 fell to 0.054 mV with the old
+3.3 pF of MIM to vdd, a pole near 35 kHz with the tail sources' gates. The ripple at ff, seed 6 fell to 0.054 mV with the old
 pair and is 0.160 mV with the larger pair that the spread needs (below), whose gate couples more.
 
 **The spread at code 7 rose from 0.19 % to 0.255 %, over the stretch of 0.25 % (runs
