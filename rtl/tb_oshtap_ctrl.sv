@@ -155,11 +155,8 @@ module tb_oshtap_ctrl;
     end
   endtask
 
-  // hold falls half way through a clk phase: chop is phase A (low) at once and until the next
-  // rising edge, which brings phase B
-  task automatic release_hold(input string what, input bit in_high_phase);
-    int changes;
-    realtime edge_at;
+  // waits for the middle of the next high (or low) phase of clk
+  task automatic wait_mid_phase(input bit in_high_phase);
     if (in_high_phase) begin
       @(posedge clk);
       #(duty * PERIOD / 2);
@@ -167,6 +164,14 @@ module tb_oshtap_ctrl;
       @(negedge clk);
       #((1.0 - duty) * PERIOD / 2);
     end
+  endtask
+
+  // hold falls half way through a clk phase: chop is phase A (low) at once and until the next
+  // rising edge, which brings phase B
+  task automatic release_hold(input string what, input bit in_high_phase);
+    int changes;
+    realtime edge_at;
+    wait_mid_phase(in_high_phase);
     hold = 1'b0;
     #20;
     if (chop !== 1'b0) fail($sformatf("%s: chop is not in phase A once hold falls", what));
@@ -182,13 +187,7 @@ module tb_oshtap_ctrl;
   // hold rises half way through one clk phase and falls in the other, with the divider running
   // before and after
   task automatic cycle_hold(input string what, input bit in_high_phase);
-    if (in_high_phase) begin
-      @(posedge clk);
-      #(duty * PERIOD / 2);
-    end else begin
-      @(negedge clk);
-      #((1.0 - duty) * PERIOD / 2);
-    end
+    wait_mid_phase(in_high_phase);
     hold = 1'b1;
     #20;
     if (chop !== in_high_phase) fail($sformatf("%s: chop is not clk once hold rises", what));
