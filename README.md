@@ -172,7 +172,7 @@ Other runs named in this project's documents:
 
 | Run | What was run |
 |---|---|
-| `ci-a379809` | the same on commit a379809, after comment, document and logic-bench commits: rc 0 in 971 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases, and every figure of run `ci-2a9f56a` repeated |
+| `ci-a379809` | the same on commit a379809, after comment, document and logic-bench commits: rc 0 in 971 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the worst ripple, startup, startup_slow, chop_mean, duty_mean, spread_code7, code_step and psrr_1mhz equal those of run `ci-2a9f56a` |
 | `ci-2a9f56a` | `bash .ci/run` in a fresh clone of commit 2a9f56a beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 996 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the figures of this page |
 | `noise-2a9f56a` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-2a9f56a` in the clone of run `ci-2a9f56a`, which wrote the datasheet and its plots |
 | `codestep-2a9f56a` | `make codestep-corners` in the clone of run `ci-2a9f56a`, after its CI: the codestep bench at ss and ff (doc/records/codestep_corners.md) |
