@@ -115,7 +115,7 @@ stock OpenROAD flow routed (see The logic's flow). The sign-off's table calls th
 on the schematic", since five cells run from their netlists; its note names those five. Figures
 at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
 125 C, res and cap low). All figures below come from run `ci-2a9f56a`, except the last column,
-which gives the worst figure of the crossing run `crossings-2a9f56a` (schematic, core included,
+which gives the worst figure of the crossing run `crossings-fcb82f8` (schematic, core included,
 seven corners) where that run has the row.
 
 | Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
@@ -176,6 +176,8 @@ Other runs named in this project's documents:
 | `ci-2a9f56a` | `bash .ci/run` in a fresh clone of commit 2a9f56a beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 996 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the figures of this page |
 | `noise-2a9f56a` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-2a9f56a` in the clone of run `ci-2a9f56a`, which wrote the datasheet and its plots |
 | `codestep-2a9f56a` | `make codestep-corners` in the clone of run `ci-2a9f56a`, after its CI: the codestep bench at ss and ff (doc/records/codestep_corners.md) |
+| `crossings-fcb82f8` | `make crossings` on commit fcb82f8 (gmin falling by a factor of 3 a step), with five jobs: tb, psrr, loop and taps at seven corners, both supply and temperature ends, and start-up at the two mixed corners, on the schematic; every figure as in run `crossings-2a9f56a`, with the fs tap runs complete (see Crossings) |
+| `opstep-fcb82f8` | the operating-point routine's variants on commits 709f309 and fcb82f8: `signoff sim crossings/crossings.toml taps --corner fs --at vdd=1.98 --at temp=-40 --at code=6 --schematic` with source stepping first, rshunt=1e12, itl1=500, gminfactor=3 and gminfactor=30, and `signoff sim signoff/oshtap.toml mc --corner tt -j 3` (20 samples, core extracted) of the old routine started together with each of source stepping first, rshunt and gminfactor=3 (design failures, section Duty-free chopping and the fast code step) |
 | `crossings-2a9f56a` | `make crossings` in the clone of run `ci-2a9f56a`, after its CI: tb, psrr, loop and taps at seven corners, both supply and temperature ends, and start-up at the two mixed corners, on the schematic (see Crossings) |
 | `price-f0a2b8a` | `signoff sim` runs, one bench at one corner, on commits ad684e1, f0a2b8a and its successors up to 51e239a, and on commit 611c984, old and new deck started together: the clock's edges and the tolerance (ripple, duty, supply, start-up, slow ramp, code step, chop-mean), the ripple window (11 to 31 against 21 to 41 us, seeds 1 to 6 at ss and ff), the start-up's and slow ramp's steps, and the final pricing against commit 611c984 (see What the sign-off costs); scratch decks of the logic alone and of the whole circuit with the flip-flops' nodes saved (design failures, section Duty-free chopping and the fast code step) |
 | `spread-f0a2b8a` | `signoff sim signoff/oshtap.toml mc --corner tt --samples 20` on commit f0a2b8a and on the buffer's variants, with the operating points split by stage; tb and headroom at sf and fs, loop, psrr and taps at tt, ss and ff, and the code step at tt on the chosen buffer (commit c21ef20) |
@@ -275,8 +277,8 @@ step).
 
 Beyond the three sign-off corners, the whole circuit was run once at every process corner (tt, ss,
 ff and the skewed sf and fs) and at two mixed corners, ss with the resistors and MIM low and ff
-with them high, each at 1.62 and 1.98 V and at -40 and 125 C (run `crossings-2a9f56a`, `make
-crossings` in the clone of run `ci-2a9f56a`, on the schematic). The table gives the worst figure
+with them high, each at 1.62 and 1.98 V and at -40 and 125 C (run `crossings-fcb82f8`, `make
+crossings` on commit fcb82f8, on the schematic). The table gives the worst figure
 over both supplies and both temperatures at each corner, with both codes 0 and 7 for the
 headroom. The full tables of the run, with the place of each worst figure, are in the documents
 under Crossings.
@@ -288,15 +290,12 @@ under Crossings.
 | pm_clamp (deg, least) | 93.06 | 93.10 | 93.02 | 93.24 | 92.89 | 93.32 | 92.83 |
 | pm_gain (deg, least) | 79.37 | 87.44 | 69.76 | 82.75 | 75.53 | 73.60 | 84.12 |
 | pm_buffer (deg, least) | 77.40 | 79.57 | 75.18 | 77.58 | 77.16 | 74.74 | 79.94 |
-| tap error (%, most) | 0.233 | 0.187 | 0.256 | 0.465 | 0.101 (31 of 32 runs) | 0.158 | 0.304 |
+| tap error (%, most) | 0.233 | 0.187 | 0.256 | 0.465 | 0.101 | 0.158 | 0.304 |
 | headroom (mV, least) | 126.4 | 114.4 | 127.2 | 112.0 | 107.6 | 104.4 | 118.4 |
 | vbg (V, least) | 0.9977 | 0.9983 | 0.9972 | 0.9954 | 0.9986 | 0.9979 | 0.9975 |
 | vbg (V, most) | 0.9984 | 0.9987 | 0.9985 | 0.9965 | 0.9994 | 0.9992 | 0.9981 |
 
-One of the 224 tap runs, fs at code 6, -40 C and 1.98 V, gave no figure: in its second held phase
-ngspice's dynamic gmin stepping failed, and true gmin stepping overflowed on the filter's inner
-resistor node before it converged, which voids the run (an open item; a like overflow happened once
-at ff before the node sets on the logic's outputs). The buffer's new pair costs PSRR at 1 MHz, whose
+The buffer's new pair costs PSRR at 1 MHz, whose
 least is now 30.1 dB (ss with the passives low, 1.62 V, -40 C), against the 30 dB that the plan
 keeps. Start-up at the two mixed corners, at both temperature ends, takes 34.4 to 57.5 us (limit
 600 us). Every device that must stay saturated keeps at least 104 mV, the least being the

@@ -8,8 +8,8 @@
 |---|---|---|---|---|---|---|---|
 | PSRR at 100 Hz, worse of the two held chopper phases | at least 45 | 59.91 | dB | sf code=7 temp=-40.0 vdd=1.98 | 59.91 | 74.481 | met on the schematic |
 | PSRR at 1 MHz, worse of the two held chopper phases | at least 20 | 30.117 | dB | ss_passives_low code=7 temp=-40.0 vdd=1.62 | 30.117 | 41.471 | met on the schematic |
-| VREF against 0.40 V + 50 mV x code at every code, typical | at most 1 |  | % |  |  |  | not measured |
-| VREF against 0.40 V + 50 mV x code at every code, every corner | at most 2 |  | % |  |  |  | not measured |
+| VREF against 0.40 V + 50 mV x code at every code, typical | at most 1 | 0.46509 | % | sf code=0 temp=125.0 vdd=1.62 | 0.0049618 | 0.46509 | met on the schematic |
+| VREF against 0.40 V + 50 mV x code at every code, every corner | at most 2 | 0.46509 | % | sf code=0 temp=125.0 vdd=1.62 | 0.0049618 | 0.46509 | met on the schematic |
 | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | at least 45 | 92.83 | deg | ff_passives_high code=7 temp=125.0 vdd=1.62 | 92.83 | 93.706 | met on the schematic |
 | phase margin of the gain stage with the ladder as its feedback and load | at least 45 | 69.757 | deg | ff code=7 temp=125.0 vdd=1.62 | 69.757 | 95.22 | met on the schematic |
 | phase margin of the unity-gain buffer with its 2 pF load | at least 45 | 74.741 | deg | ss_passives_low code=7 temp=125.0 vdd=1.62 | 74.741 | 81.742 | met on the schematic |

@@ -508,8 +508,16 @@ ngspice's error voids the run, so the crossing table lacks that point. Three scr
 that point: node sets of 1.0 V on the filter's three inner nodes, as on the logic's outputs
 before, gave the same error; source stepping ahead of gmin stepping in the operating-point
 routine, and a shunt of 1e12 ohm on every node (rshunt), each solved it without an error (tap
-error 0.053 and 0.058 %). Either changes the operating point of every deck and needs the whole
-sign-off again, so neither was made yet, and the item is open.
+error 0.053 and 0.058 %). Each of them, though, spoilt the mismatch run (`signoff sim ... mc
+--corner tt`, 20 samples, core extracted, runs `opstep-fcb82f8`). With source stepping first, it
+failed in 6 of the 40 held phases, ngspice fell back to a transient operating point, and two
+samples were still running after 14 minutes. With rshunt, one sample's source stepping failed
+and the transient operating point ended on a false point, which the post rejected. What mended
+it was slower gmin stepping: gmin now falls by a factor of 3 a step instead of 10
+(gminfactor=3). The fs point then solves by dynamic gmin stepping alone (tap error 0.053 %), the
+mismatch run gives the same spread to seven digits in the same time, with no false point where
+the old routine had one, and `make crossings` again gives every other figure unchanged, with the
+fs tap runs complete (run `crossings-fcb82f8`).
 
 ## Skewed process corners
 
