@@ -177,6 +177,7 @@ Other runs named in this project's documents:
 | `noise-2a9f56a` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-2a9f56a` in the clone of run `ci-2a9f56a`, which wrote the datasheet and its plots |
 | `codestep-2a9f56a` | `make codestep-corners` in the clone of run `ci-2a9f56a`, after its CI: the codestep bench at ss and ff (doc/records/codestep_corners.md) |
 | `crossings-fcb82f8` | `make crossings` on commit fcb82f8 (gmin falling by a factor of 3 a step), with five jobs: tb, psrr, loop and taps at seven corners, both supply and temperature ends, and start-up at the two mixed corners, on the schematic; every figure as in run `crossings-2a9f56a`, with the fs tap runs complete (see Crossings) |
+| `slowramp-b48412f` | scratch copies of the slow-ramp deck of `signoff sim signoff/oshtap.toml startslow --corner tt` on commit b48412f with the logic's flip-flops saved: plain, damped (xmu 0.4), Gear, 100 ns steps and 25 ns steps across the release, and 20 ns steps from the clock's start with damped and with 100 ns steps; a deck of the logic alone on an ideal supply with a constant supply and after a 1 ms ramp, at 1 us, 100 ns and 10 ns steps, trtol 1 and 3, Gear, tighter abstol, 0.5 ns edges, a later clock, and steps of 10 and 20 ns from the clock's start (a run at 5 ns ended at its 900 s time-out) (design failures, section Duty-free chopping and the fast code step) |
 | `opstep-fcb82f8` | the operating-point routine's variants on commits 709f309 and fcb82f8: `signoff sim crossings/crossings.toml taps --corner fs --at vdd=1.98 --at temp=-40 --at code=6 --schematic` with source stepping first, rshunt=1e12, itl1=500, gminfactor=3 and gminfactor=30, and `signoff sim signoff/oshtap.toml mc --corner tt -j 3` (20 samples, core extracted) of the old routine started together with each of source stepping first, rshunt and gminfactor=3 (design failures, section Duty-free chopping and the fast code step) |
 | `crossings-2a9f56a` | `make crossings` in the clone of run `ci-2a9f56a`, after its CI: tb, psrr, loop and taps at seven corners, both supply and temperature ends, and start-up at the two mixed corners, on the schematic (see Crossings) |
 | `price-f0a2b8a` | `signoff sim` runs, one bench at one corner, on commits ad684e1, f0a2b8a and its successors up to 51e239a, and on commit 611c984, old and new deck started together: the clock's edges and the tolerance (ripple, duty, supply, start-up, slow ramp, code step, chop-mean), the ripple window (11 to 31 against 21 to 41 us, seeds 1 to 6 at ss and ff), the start-up's and slow ramp's steps, and the final pricing against commit 611c984 (see What the sign-off costs); scratch decks of the logic alone and of the whole circuit with the flip-flops' nodes saved (design failures, section Duty-free chopping and the fast code step) |

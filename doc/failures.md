@@ -423,6 +423,22 @@ synchroniser leaves reset during the ramp with no clock edge, which the logic al
 at full supply, and 36 at ff after a clean release. That bench's post prints the length and
 fails only a quick start that never ends, and the item is open (signoff/pending).
 
+**The slow ramp's quick start miscount is numerical (runs `slowramp-b48412f`).** With the kit's
+flip-flops saved, the tt run showed two effects. First, core_ok rises at about 0.82 V, falls at
+0.88 V and rises again at 0.92 V, and at that second rise both synchroniser stages jumped to 1
+within one step with no clock edge. The trapezoidal rule rang on core_ok (a few mV of alternating
+sign each step) while the steps were 1 us long. With damped steps (xmu 0.4), with steps of at
+most 100 ns, or with steps of 25 ns across the release, the synchroniser stayed in reset until
+the clock ran. Second, even after that clean release the counter gave 36 periods. The logic
+alone, on an ideal supply in a deck of its own, counts 32 with a constant supply and 38 after
+the same 1 ms ramp, 39 at 100 ns steps, 30 and 25 at trtol 1 and 3, 36 with Gear and 40 with
+tighter abstol. It counts 32 only with steps of 20 ns or less from the clock's start. count0
+toggled and fell back within 3 ns at every ninth clock edge. The whole circuit with steps of
+20 ns from the clock's start (a source of no load with an edge every 20 ns) counted 32 at tt,
+with damped or with 100 ns steps. Each run took 1350 to 1450 s, against 106 to 180 s without
+the short steps, and that is too dear for the three slow-ramp runs in CI. The deck is
+unchanged and the item stays open with these attempts.
+
 **CF2 of 3.2 pF behind a shorted RF2 took 5.06 us at ss (scratch run on the schematic core).**
 Charging CF2 from the tap pulled the ladder, so the gain stage overshot vr12 by about 75 mV and
 took about 2 us to recover at ss, longer than the 2 us window. CF2 is 2.4 pF (two 24.4 um
