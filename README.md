@@ -52,7 +52,7 @@ step moves their currents alike. Without these strings PSRR at 100 Hz was 40.4 d
 
 **Chopping.** The clamp's offset cancels in the mean of the two chopper phases only when both
 phases last equally long. The held phases of a mismatch sample differ by up to 44 mV at VREF (the
-ripple runs of run `ci-2a9f56a`, 20 seeds at each corner), so a clock of 45 % duty driving the
+ripple runs of run `ci-b4c29f1`, 20 seeds at each corner), so a clock of 45 % duty driving the
 chopper directly would move such a part by about 2.2 mV, against the 1 mV that the specification
 allows between the running and the held mean. The logic therefore
 divides clk by two with a flip-flop that toggles on every rising edge, and each chopper phase lasts
@@ -72,7 +72,7 @@ units (RB1, RB2) and 3.3 pF of MIM to vdd (CB1, CB2). This puts a pole near 35 k
 current and brought the ripple at ff, seed 6 down to 0.054 mV, and the worst of 20 seeds to
 0.035 mV at tt and 0.054 mV at ss (run `ripple-44cbbcd`). The larger input pair that the spread
 needed (see Results) couples more through its gate: the worst of 20 seeds is now 0.160 mV at ff,
-0.074 mV at tt and 0.043 mV at ss (run `ci-2a9f56a`), against the 0.3 mV that the plan budgets. The output sources XM7a to XM7f stay
+0.074 mV at tt and 0.043 mV at ss (run `ci-b4c29f1`), against the 0.3 mV that the plan budgets. The output sources XM7a to XM7f stay
 on vbp, because the loop takes out what their current carries. The gain stage's ibg carries the
 triangle as well and moves vr12 by 0.25 mV peak to peak, but RF2 and CF2 keep most of that from
 VREF. With the buffer's bias line held quiet, VREF carried 0.026 mV (runs `ripplepath-f0a2b8a`).
@@ -98,7 +98,7 @@ so a switch turns on slowly and off fast, and the old tap is off 1.4 to 5 ns bef
 conducts. Two taps never short through the ladder, which would also move the feedback tap.
 
 A step of code 0 to 7 or back settles to 0.1 % in 1.57 us at tt (row code_step, run
-`ci-2a9f56a`), 1.85 us at ss and 1.62 us at ff (run `codestep-2a9f56a`), and the closing window
+`ci-b4c29f1`), 1.85 us at ss and 1.62 us at ff (run `codestep-2a9f56a`), and the closing window
 moves VREF by at most 0.036 mV.
 
 A change of code a few tenths of a nanosecond before a rising clock edge can be taken by the
@@ -114,7 +114,7 @@ from its layout (capacitance only), and with the other leaves on their schematic
 stock OpenROAD flow routed (see The logic's flow). The sign-off's table calls these figures "met
 on the schematic", since five cells run from their netlists; its note names those five. Figures
 at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
-125 C, res and cap low). All figures below come from run `ci-2a9f56a`, except the last column,
+125 C, res and cap low). All figures below come from run `ci-b4c29f1`, except the last column,
 which gives the worst figure of the crossing run `crossings-fcb82f8` (schematic, core included,
 seven corners) where that run has the row.
 
@@ -158,11 +158,11 @@ units at L 4, the buffer's share is 0.41 mV and the spread at code 7 0.236 %, un
 of 0.25 % (it was 0.255 % in run `ci-485a9a6`). The buffer's unity-gain frequency halved with
 the larger pair and Miller capacitor, which slowed the code step from 1.39 to 1.57 us at tt.
 
-The headroom of every block at the skewed corners sf and fs (run `ci-2a9f56a`, `signoff run
+The headroom of every block at the skewed corners sf and fs (run `ci-b4c29f1`, `signoff run
 signoff/oshtap_skew.toml`, SIGNOFF PASS) is at least 107.6 mV (the clamp's XM3 at fs, 125 C,
 1.98 V), and 110.7 mV for the gain stage and buffer alone (fs, 125 C, 1.62 V, code 0).
 
-The drawn core's own configuration (run `ci-2a9f56a`, `signoff run signoff/oshtap_core.toml`):
+The drawn core's own configuration (run `ci-b4c29f1`, `signoff run signoff/oshtap_core.toml`):
 DRC clean in the kit's KLayout deck and in Magic's full rules for both cells, LVS matched, vbg at
 the core's balance point and the clamp's DC gain (at least 70 dB in each held phase) met at tt,
 ss and ff on the extracted cells, and the layout fault caught by LVS (SIGNOFF PASS). The core is
@@ -172,8 +172,10 @@ Other runs named in this project's documents:
 
 | Run | What was run |
 |---|---|
+| `ci-b4c29f1` | `bash .ci/run` in a fresh clone of commit b4c29f1 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 885 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; every figure of run `ci-2a9f56a` to six digits; the figures of this page |
+| `noise-b4c29f1` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-b4c29f1` in the clone of run `ci-b4c29f1`, which wrote the datasheet and its plots |
 | `ci-a379809` | the same on commit a379809, after comment, document and logic-bench commits: rc 0 in 971 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the worst ripple, startup, startup_slow, chop_mean, duty_mean, spread_code7, code_step and psrr_1mhz equal those of run `ci-2a9f56a` |
-| `ci-2a9f56a` | `bash .ci/run` in a fresh clone of commit 2a9f56a beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 996 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the figures of this page |
+| `ci-2a9f56a` | `bash .ci/run` in a fresh clone of commit 2a9f56a beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 996 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases |
 | `noise-2a9f56a` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-2a9f56a` in the clone of run `ci-2a9f56a`, which wrote the datasheet and its plots |
 | `codestep-2a9f56a` | `make codestep-corners` in the clone of run `ci-2a9f56a`, after its CI: the codestep bench at ss and ff (doc/records/codestep_corners.md) |
 | `crossings-fcb82f8` | `make crossings` on commit fcb82f8 (gmin falling by a factor of 3 a step), with five jobs: tb, psrr, loop and taps at seven corners, both supply and temperature ends, and start-up at the two mixed corners, on the schematic; every figure as in run `crossings-2a9f56a`, with the fs tap runs complete (see Crossings) |
@@ -236,13 +238,14 @@ Other runs named in this project's documents:
 
 ## What the sign-off costs
 
-Run `ci-2a9f56a` took 16.6 minutes (996 s) from clone to verdict on 8 cores with nothing else
-running, against 50.8 minutes in run `ci-485a9a6`. The whole circuit's rows took 12.5 minutes
-(751 s) with ten jobs on the eight cores, and its planted faults 1.7 minutes. Its runs, each on
-one thread while ten shared the machine, took 117 minutes in all (wall time of each run, from its
-files): ripple 49 (60 runs, longest 1.3 minutes), startup 18 (6, longest 5.5), duty 8 (6), mc 7
-(20), startslow 7 (3), chopmean 6 (1), codestep 2 (1) and the other 64 runs 19. On 2 cores the
-whole sign-off would take about 70 minutes, within the 120 minutes of a CI run.
+Run `ci-b4c29f1` took 14.8 minutes (885 s) from clone to verdict on 8 cores with nothing else
+running, against 50.8 minutes in run `ci-485a9a6`, and gave every figure of run `ci-2a9f56a`
+to six digits. The whole circuit's rows took 11.0 minutes (657 s) with ten jobs on the eight
+cores, and its planted faults 1.6 minutes. Its runs, each on one thread while ten shared the
+machine, took 97 minutes in all (wall time of each run, from its files): ripple 37 (60 runs,
+longest 0.9 minutes), startup 17 (6, longest 5.3), duty 8 (6), startslow 7 (3), chopmean 6
+(1), mc 5 (20), codestep 2 (1) and the other 64 runs 15. On 2 cores the whole sign-off would
+take about 60 minutes, within the 120 minutes of a CI run.
 
 Each long bench was priced from one run (two of ripple, duty and mc) of the deck of commit 611c984
 and of today's deck, started together on this machine so that both saw the same load (runs
@@ -406,7 +409,7 @@ and the whole chip (spice/oshtap.spice, core extracted) at code 7 over the same 
 both held phases, and prints the largest difference of the held-phase mean of VREF as
 vref_error_mv, beside every fitted parameter. Its run at tt takes about a minute of CPU.
 
-At tt the model agrees with the transistors within 0.131 mV (run `ci-2a9f56a`, limit 3 mV;
+At tt the model agrees with the transistors within 0.131 mV (run `ci-b4c29f1`, limit 3 mV;
 0.123 mV in run `model-tt-5a76940`, whose fitted parameters the table below gives). Most of that is the quadratic's residue on the core's curvature (0.165 mV at vbg).
 
 ![Model against transistors](doc/plots/model_tt.png)

@@ -45,7 +45,7 @@ the duty cycle of clk does not matter within this range.
 
 ## Electrical characteristics
 
-Every row below is one row of the sign-off, run `ci-2a9f56a`. Min and Max are the least and greatest
+Every row below is one row of the sign-off, run `ci-b4c29f1`. Min and Max are the least and greatest
 figure over the corners and conditions of the row, and Typ is the worst figure at tt. The corners
 are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C,
 resistors and capacitors low). Source tells what was simulated:
@@ -58,40 +58,40 @@ resistors and capacitors low). Source tells what was simulated:
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.5 | met | extracted, ci-2a9f56a |
-| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.259 | 0.259 | 0.259 | % (sigma/mean) | at most 0.5 | met | extracted, ci-2a9f56a |
-| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 22.7 | 22.9 | 24.7 | ppm/C | at most 80 | met | extracted, ci-2a9f56a |
-| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.1 | 63.9 | 65.5 | dB | at least 45 | met | extracted, ci-2a9f56a |
-| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.7 | 37.5 | 39.1 | dB | at least 20 | met | extracted, ci-2a9f56a |
-| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00603 | 0.0737 | 0.16 | mV | at most 1 | met | extracted, ci-2a9f56a |
-| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 48.4 | 61.5 | 61.5 | us | at most 600 | met | extracted, ci-2a9f56a |
-| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 18.7 | us | at most 600 | met | extracted, ci-2a9f56a |
-| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.273 | 0.273 | 0.273 | mV | at most 1 | met | extracted, ci-2a9f56a |
-| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82 | 82 | 82 | uA | at most 120 | met | extracted, ci-2a9f56a |
-| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.167 | 0.208 | 0.208 | % | at most 1 | met | extracted, ci-2a9f56a |
-| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.0371 | 0.208 | 0.219 | % | at most 2 | met | extracted, ci-2a9f56a |
-| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-2a9f56a |
-| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 70 | 82.4 | 95 | deg | at least 45 | met | extracted, ci-2a9f56a |
-| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 75.5 | 78.8 | 80.6 | deg | at least 45 | met | extracted, ci-2a9f56a |
-| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.131 | 0.131 | 0.131 | mV | at most 3 | met | model, ci-2a9f56a |
-| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-2a9f56a |
-| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-2a9f56a |
-| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.4 | 996.4 | 996.4 | ns | at least 0 | met | routed, ci-2a9f56a |
-| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.216 | 0.216 | 0.216 | ns | at least 0 | met | routed, ci-2a9f56a |
-| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-2a9f56a |
-| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-2a9f56a |
-| code_step | settling of a code step to 0.1% | 1.57 | 1.57 | 1.57 | us | at most 2 | met (stretch) | extracted, ci-2a9f56a |
-| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (30 and 70 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.111 | 0.221 | 0.221 | mV | at most 1 | met | extracted, ci-2a9f56a |
-| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 17.3 | 17.3 | 17.3 | mV | at least 5 | met | extracted, ci-2a9f56a |
-| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 180.1 | 207.5 | 272.0 | mV | at least 100 | met | extracted, ci-2a9f56a |
-| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 61.6 | 63 | 70.2 | dB | at least 45 | met | extracted, ci-2a9f56a |
+| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.5 | met | extracted, ci-b4c29f1 |
+| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.259 | 0.259 | 0.259 | % (sigma/mean) | at most 0.5 | met | extracted, ci-b4c29f1 |
+| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 22.7 | 22.9 | 24.7 | ppm/C | at most 80 | met | extracted, ci-b4c29f1 |
+| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.1 | 63.9 | 65.5 | dB | at least 45 | met | extracted, ci-b4c29f1 |
+| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.7 | 37.5 | 39.1 | dB | at least 20 | met | extracted, ci-b4c29f1 |
+| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00603 | 0.0737 | 0.16 | mV | at most 1 | met | extracted, ci-b4c29f1 |
+| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 48.4 | 61.5 | 61.5 | us | at most 600 | met | extracted, ci-b4c29f1 |
+| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 18.7 | us | at most 600 | met | extracted, ci-b4c29f1 |
+| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.273 | 0.273 | 0.273 | mV | at most 1 | met | extracted, ci-b4c29f1 |
+| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82 | 82 | 82 | uA | at most 120 | met | extracted, ci-b4c29f1 |
+| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.167 | 0.208 | 0.208 | % | at most 1 | met | extracted, ci-b4c29f1 |
+| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.0371 | 0.208 | 0.219 | % | at most 2 | met | extracted, ci-b4c29f1 |
+| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-b4c29f1 |
+| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 70 | 82.4 | 95 | deg | at least 45 | met | extracted, ci-b4c29f1 |
+| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 75.5 | 78.8 | 80.6 | deg | at least 45 | met | extracted, ci-b4c29f1 |
+| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.131 | 0.131 | 0.131 | mV | at most 3 | met | model, ci-b4c29f1 |
+| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-b4c29f1 |
+| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-b4c29f1 |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.4 | 996.4 | 996.4 | ns | at least 0 | met | routed, ci-b4c29f1 |
+| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.216 | 0.216 | 0.216 | ns | at least 0 | met | routed, ci-b4c29f1 |
+| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-b4c29f1 |
+| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-b4c29f1 |
+| code_step | settling of a code step to 0.1% | 1.57 | 1.57 | 1.57 | us | at most 2 | met (stretch) | extracted, ci-b4c29f1 |
+| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (30 and 70 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.111 | 0.221 | 0.221 | mV | at most 1 | met | extracted, ci-b4c29f1 |
+| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 17.3 | 17.3 | 17.3 | mV | at least 5 | met | extracted, ci-b4c29f1 |
+| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 180.1 | 207.5 | 272.0 | mV | at least 100 | met | extracted, ci-b4c29f1 |
+| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 61.6 | 63 | 70.2 | dB | at least 45 | met | extracted, ci-b4c29f1 |
 
 Statistical rows (spread) give sigma/mean over 20 mismatch seeds at tt; the 3-sigma spread is
 three times that figure.
 
 ## Model
 
-The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-2a9f56a` the two differ by at most 0.131 mV (limit 3 mV), and the fit of vbg leaves 0.161 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
+The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-b4c29f1` the two differ by at most 0.131 mV (limit 3 mV), and the fit of vbg leaves 0.161 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
 
 | Parameter | Meaning | Value | Unit |
 |---|---|---|---|
@@ -117,7 +117,7 @@ The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less 
 
 ![VREF against temperature for every code, model](plots/datasheet_vref_temperature.png)
 
-VREF against temperature at every code, from the model fitted at tt (run `ci-2a9f56a`, chopper running, the band spans 1.62 to 1.98 V).
+VREF against temperature at every code, from the model fitted at tt (run `ci-b4c29f1`, chopper running, the band spans 1.62 to 1.98 V).
 
 ## Typical curves
 
@@ -160,7 +160,7 @@ flicker noise and keeps the rest, their thermal noise included.
 | 10 Hz to 100 kHz, rms | 111.5 | 80.7 | uV |
 | density at 1 kHz | 1420.4 | 982.3 | nV/rtHz |
 
-Run `noise-2a9f56a`: tt, code 7, extracted core.
+Run `noise-b4c29f1`: tt, code 7, extracted core.
 
 ## Long sweeps
 
@@ -227,5 +227,4 @@ The leaves' schematics, as xschem draws them.
 | Item | Why it is open |
 |---|---|
 | signoff_cost | missed: the whole circuit's run times were to fall to 60 % of those of commit 611c984; priced side by side on one machine (runs price-f0a2b8a) they are 171 against 235 CPU-minutes, 73 %; the 60 ripple runs are a third cheaper and the start-up runs half, but every DC and AC run takes 20 to 45 % longer with the larger logic (660 transistors against 444) and buffer, the code step is a new run, and the start-up's quick start needs 100 ns steps; attempts: clock edges of 0.2 ns at the default tolerance (kept), the ripple window at 11 to 31 us (kept), longer steps in the start-up and slow-ramp decks (dropped, the quick start miscounted), Gear integration, trtol=1 and a start at the running mean (dropped earlier) (design failures, section Duty-free chopping and the fast code step) |
-| quick_start_slow_ramp | unmet check: after the 1 ms ramp the quick start lasts 30 clock periods at tt and 36 at ff instead of 32 (runs price-f0a2b8a; 30 to 36 at tt with other steps and tolerances); at tt the logic leaves reset during the ramp with no clock edge, which it should not, and at ff the counter miscounts after a clean release; the 10 us ramp's runs count 32 at every corner at 100 ns steps, and the logic's own bench counts 32; the slow ramp's post prints the length and fails only a quick start that never ends, because the row reads VREF's settling after the ramp (0 to 18.7 us) and the cause is not traced |
-| crossings_taps_fs | not measured: in run crossings-2a9f56a (make crossings, not part of CI) the taps run at fs, code 6, -40 C, 1.98 V gave no figure: in its second held phase dynamic gmin stepping failed, true gmin stepping left the filter's inner node (xfilter.net1) singular, and ngspice reported a model expression raised to a power at 2.4e160, an error that voids the run; three scratch runs of that point on commit a20b50b: node sets of 1.0 V on the filter's three inner nodes (the same error), source stepping ahead of gmin stepping in the operating-point routine (no error, tap error 0.053 %), and rshunt=1e12 (no error, 0.058 %); either mend changes the operating point of every deck, the shared routine or the configuration's options, and needs the whole sign-off again, which this change did not run, so neither was made |
+| quick_start_slow_ramp | unmet check: after the 1 ms ramp the quick start lasts 30 clock periods at tt and 36 at ff instead of 32 (runs price-f0a2b8a); the cause is numerical, traced in runs slowramp-b48412f: at tt the synchroniser leaves reset with no clock edge only under plain trapezoidal steps of 1 us at core_ok's rise near 0.92 V (damped steps, xmu 0.4, or steps of at most 100 ns keep it in reset), and the logic alone with an ideal supply, in a deck of its own, counts 32 with a constant supply but 38 after a 1 ms ramp (39 at 100 ns steps, 30 and 25 at trtol 1 and 3, 36 with Gear) and 32 only at steps of 20 ns or less; attempts: damped steps (36 periods), 100 ns steps (36), and 20 ns steps from the clock's start, which count 32 at tt but take 1350 to 1450 s a run against 106 to 180 s, too dear for the three runs in CI; the bench prints the length and fails only a quick start that never ends, since the row reads VREF's settling after the ramp |
