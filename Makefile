@@ -60,7 +60,9 @@ $(CTRL): $(FLOW_SOURCES)
 
 # benches, one at a time
 tb: netlists
-	signoff sim $(CONFIG) tb --corner $(CORNER) $(TB_AT) --schematic
+	@rm -rf build/tb
+	signoff sim $(CONFIG) tb --corner $(CORNER) $(TB_AT) --schematic --out build/tb
+	$(PYTHON) -m oshtap.tbtable build/tb/spec/tb
 
 mc: netlists layout
 	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS) --out build/mc
