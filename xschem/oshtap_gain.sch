@@ -24,7 +24,6 @@ so no systematic offset; its vdsat stays under
 T {nulling resistor near 25 kohm,
 above 1/gm of XM6} 660 -135 0 0 0.2 0.2 {}
 T {six plates of 1.66 pF set the unity-gain frequency} 900 90 0 0 0.2 0.2 {}
-T {wire load estimate} 1600 150 0 0 0.2 0.2 {}
 N 100 -300 1650 -300 {}
 N 100 300 1650 300 {}
 N 180 150 180 300 {}
@@ -70,8 +69,6 @@ N 1510 -150 1510 -300 {}
 N 1510 -120 1510 120 {}
 N 1510 150 1510 300 {}
 N 1510 0 1650 0 {}
-N 1590 0 1590 70 {}
-N 1590 130 1590 300 {}
 C {iopin.sym} -180 -340 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -180 -310 0 0 {name=p2 lab=vss}
 C {iopin.sym} -180 -280 0 0 {name=p3 lab=inp}
@@ -106,4 +103,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 0 0 0 {name=CC3 model=cap_mim_m3_1 W=28.7
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 0 0 0 {name=CC4 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=CC5 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1410 0 0 0 {name=CC6 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
-C {capa.sym} 1590 100 0 0 {name=C1 value=20f}
