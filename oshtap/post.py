@@ -180,6 +180,22 @@ def loop(run):
         run.figure(f"pm_{name}_deg", min(margins))
 
 
+def gain_alone(run):
+    """Open-loop gain of the gain stage alone, from the inputs to out at the sweep's lowest frequency."""
+    point = run.plot("op.raw")
+    guard.check_nodes(point, run.vdd)
+    run.figure("out_v", scalar(point, "v(out)"))
+    sweep = run.plot("ac.raw")
+    gain = np.abs(sweep["v(out)"])
+    run.figure("gain_db", 20 * np.log10(gain[0]))
+    frequency = np.real(sweep["frequency"])
+    if gain[0] <= 1 or gain[-1] >= 1:
+        raise BenchError("the gain does not cross 1 within the sweep")
+    crossing = np.argmax(gain < 1)
+    span = slice(crossing - 1, crossing + 1)
+    run.figure("ugf_khz", 10 ** np.interp(0.0, -np.log10(gain[span]), np.log10(frequency[span])) / 1e3)
+
+
 def transient(run, name, vector="v(vref)"):
     plot = run.plot(name)
     return plot["time"], plot[vector], plot
@@ -384,7 +400,8 @@ def noise(run):
 
 
 BENCHES = {function.__name__: function for function in
-           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise)}
+           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise,
+            gain_alone)}
 
 
 def main(argv, environment=os.environ):

@@ -142,6 +142,34 @@ def test_headroom_with_one_phase_fails(tmp_path, capsys):
     assert run("headroom", tmp_path) == 1
 
 
+def gain_alone_files(folder, dc_gain, out=1.2):
+    """The gain stage alone with one pole at 100 Hz."""
+    write(folder / "op.raw", [("Operating Point", {"v(out)": out, "v(inp)": 1.0, "v(inn)": 1.0, "i(vsupply)": -15e-6})])
+    frequency = np.logspace(-2, 8, 101)
+    gain = dc_gain / (1 + 1j * frequency / 100.0)
+    write(folder / "ac.raw", [("AC Analysis", {"frequency": frequency.astype(complex), "v(out)": gain})])
+
+
+def test_gain_alone_reads_the_gain_at_the_lowest_frequency(tmp_path, capsys):
+    gain_alone_files(tmp_path, 1e4)
+    assert run("gain_alone", tmp_path) == 0
+    found = figures(capsys)
+    assert found["gain_db"] == pytest.approx(80, abs=0.01)
+    # 1e4 x 100 Hz
+    assert found["ugf_khz"] == pytest.approx(1e3, rel=0.02)
+
+
+def test_gain_alone_with_out_beyond_the_rails_fails(tmp_path):
+    gain_alone_files(tmp_path, 1e4, out=2.5)
+    assert run("gain_alone", tmp_path) == 1
+
+
+def test_gain_alone_that_never_falls_to_one_fails(tmp_path, capsys):
+    gain_alone_files(tmp_path, 1e9)
+    assert run("gain_alone", tmp_path) == 1
+    assert "cross" in capsys.readouterr().err
+
+
 def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):
     """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 31 us run whose vbgf starts at
     filter_start and whose vbg starts at phase A's point, shifted by core_shift, and jumps by
