@@ -344,13 +344,14 @@ They are committed, so CI needs neither.
 
 ## Layout of the core
 
-The bandgap core (oshtap_bgr) and the chopped clamp (oshtap_clamp) are drawn, each by a Magic Tcl
-script in layout/ that places the kit's device generators and draws every wire itself (see Layout of the drawn core
-in the documents). `make layout` writes the GDS under build/layout, `make
-drc` and `make lvs` run the sign-off's checks on both cells, and `make pex` extracts them. The
-core's own configuration (kind analog) checks DRC and LVS and runs one row on each cell alone,
-extracted (capacitance only): vbg at the balance point of the core, and the clamp's DC gain in
-each held phase. Every row of the whole circuit runs with both cells extracted as well.
+The bandgap core (oshtap_bgr), the chopped clamp (oshtap_clamp) and the gain stage (oshtap_gain)
+are drawn, each by a Magic Tcl script in layout/ that places the kit's device generators and draws
+every wire itself (see Layout of the drawn core in the documents). `make layout` writes the GDS
+under build/layout, `make drc` and `make lvs` run the sign-off's checks on the three cells, and
+`make pex` extracts them. The core's own configuration (kind analog) checks DRC and LVS and runs
+one row on each cell alone, extracted (capacitance only): vbg at the balance point of the core,
+the clamp's DC gain in each held phase, and the gain stage's DC open-loop gain with the ladder as
+its load. Every row of the whole circuit runs with the three cells extracted as well.
 
 ![Core layout](doc/plots/layout_oshtap_bgr.png)
 
@@ -372,6 +373,17 @@ The load mirror and the folding sources are each a common centroid over two rows
 choppers are placed mirror-symmetrically, and in every wiring channel each chopped pair's tracks
 are ordered mirror-wise about a supply shield. The non-overlapping clock driver sits in a corner
 about 45 um from the pair, and its phase lines rise beside the NMOS choppers, clear of the pair.
+
+![Gain stage layout](doc/plots/layout_oshtap_gain.png)
+
+The gain stage is 148 x 125 um. Its input pair is twelve two-finger units in a common centroid
+over two rows that face one wiring channel, A B B A A B below and B A A B B A above, with a dummy
+at each row end. The upper row is shifted by 1 um, so that no stripe of one row meets a stripe of
+the other in the channel. The load mirror is interdigitated M3 M4 M4 M3 with end dummies, and M6
+faces it across the second channel. MB0 to MB2 share one row as MB2 MB1 MB0 MB1 MB2 between two
+dummies. RZ is two 53 um segments of res_high_po in one guard ring. The six Miller plates stand
+in two rows, their bottom plates joined into one m3 sheet on out, and their top plates join on
+m4 and reach RZ on a bar below the array.
 
 ## Model
 
@@ -496,12 +508,12 @@ routed netlist differs from build/ctrl/oshtap_ctrl.spice in any cell or connecti
 
 | Folder | Content |
 |---|---|
-| layout/ | the Magic Tcl scripts of the drawn core, oshtap_bgr and oshtap_clamp |
+| layout/ | the Magic Tcl scripts of the drawn leaves, oshtap_bgr, oshtap_clamp and oshtap_gain |
 | xschem/ | the six leaf schematics, the source of every leaf netlist, which xschem writes in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
 | rtl/ | the logic in SystemVerilog and its testbench |
 | flow/ | the logic's configuration, constraints and script for the stock OpenROAD flow; scripts/ctrl_netlist.py writes the routed netlist as kit cells |
-| benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the two drawn cells' own benches; the model bench's block decks are model_*.sp |
+| benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the three drawn cells' own benches; the model bench's block decks are model_*.sp |
 | oshtap/ | the measurements (Python, numpy and scipy) that turn each deck's raw files into figures |
 | tests/ | pytest cases of the measurements and generators, and the planted faults |
 | signoff/ | the sign-off configurations (the whole circuit, the drawn core of kind analog, and the headroom at the skewed corners sf and fs), the locked limits and the open items |
@@ -542,7 +554,7 @@ Other targets:
 | `make psrr CODE=7` | PSRR from 10 Hz to 10 MHz in both held phases, with a plot in doc/plots |
 | `make ripple SEEDS=20` | ripple and held-phase split of each seed |
 | `make noise` | output noise in both held phases, an estimate (see the datasheet) |
-| `make layout drc lvs pex` | the drawn core (see Layout of the core) |
+| `make layout drc lvs pex` | the drawn leaves (see Layout of the core) |
 | `make model CORNER=tt` | the model's fit and its comparison with the transistors (see Model) |
 | `make sweep` | every code over temperature and supply through the model of `make model`, recorded in doc/records |
 | `make record-mc SEEDS=100` | a mismatch run too long for CI, recorded in doc/records |
