@@ -1,4 +1,4 @@
-* Oshtap headroom of the blocks that stay schematic in every corner, supply and temperature
+* Oshtap headroom of the buffer, the one block with saturated devices that is not drawn yet
 .include ../spice/oshtap.spice
 .include pins.sp
 .param code=7 phase=0
@@ -23,7 +23,7 @@ while phase_index < 2
   alterparam phase = $&phase_index
   reset
 .include op_checked.inc
-.include margins_amps.inc
+.include margins_buffer.inc
   write phases.raw
   let phase_index = phase_index + 1
 end

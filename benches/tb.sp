@@ -24,7 +24,8 @@ while phase_index < 2
   reset
 .include op_checked.inc
 .include margins_core.inc
-.include margins_amps.inc
+.include margins_gain.inc
+.include margins_buffer.inc
   write phases.raw
   let phase_index = phase_index + 1
 end
