@@ -558,3 +558,17 @@ of the cascode units beside it in the layout, so the clamp's outline is unchange
 **M6 of 1100 um did not bin outside signoff.** ngspice picks a model bin by total W unless
 ngbehavior=hsa asks it to use W/nf, so a plain ngspice run failed with "could not find a valid
 modelname". signoff's runs set hsa, and so must any scratch deck.
+
+## Drawing the leaves
+
+**An m3 pad below minimum area at the gain stage's RZ (DRC, met3.6 in both decks).** The via
+stack from RZ's lower head up to the zero bar left an m3 pad of 0.37 by 0.37 um, under the
+0.24 um2 that the kit asks. The stack now carries an m3 pad of 0.5 by 0.5 um.
+
+**The headroom row could not run with the gain stage extracted (whole circuit, tt).** The row's
+deck probed the gain stage's devices by their schematic names (xgain.xm1 and so on). signoff
+extracts a drawn leaf from a flattened GDS, which numbers its devices X0, X1 and so on, and
+splits each into its units, so ngspice stopped with "no such device". The same had kept the
+drawn core out of that row before. The gain stage's devices are now held on the schematic by tb
+at tt, ss, ff, sf and fs at both supply and temperature ends, in the headroom configuration,
+and the whole circuit's headroom row keeps the buffer. The item is open (signoff/pending).
