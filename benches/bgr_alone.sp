@@ -6,7 +6,8 @@ rgate drive ga 1k
 vbias_clamp ibc 0 0.6
 vbias_gain ibg 0 0.6
 vbias_buffer ibb 0 0.6
-xcore vdd 0 ga a b vbg ibc ibg ibb core_ok oshtap_bgr
+ren vdd en 1k
+xcore vdd 0 ga a b vbg ibc ibg ibb core_ok en oshtap_bgr
 cready core_ok 0 10f
 
 .control

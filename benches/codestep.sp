@@ -15,6 +15,7 @@ rreset reset_drive rst_n 1k
 * hold keeps the divider reset for the operating point and lets it run from phase A
 vhold hold_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.52u 0)
 rhold hold_drive hold 1k
+ren vdd en 1k
 
 * The quick start ends at 69 us. Each change comes 0.2 us before a rising clk edge, which gives
 * the shortest step window that the logic makes, 2.2 us.
@@ -25,7 +26,7 @@ rcode1 code1_drive code1 1k
 vcode2 code2_drive 0 pwl(0 0 80.8u 0 80.802u {vdd*floor(code/4)} 98.8u {vdd*floor(code/4)} 98.802u 0)
 rcode2 code2_drive code2 1k
 
-xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
+xchip vdd 0 code0 code1 code2 clk hold rst_n en vref oshtap
 cload vref 0 2p
 
 .control

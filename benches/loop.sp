@@ -13,7 +13,7 @@ vreset reset_drive 0 0
 rreset reset_drive rst_n 1k
 vhold hold_drive 0 {vdd}
 rhold hold_drive hold 1k
-xopen vdd 0 code0 code1 code2 clk hold rst_n vref ga_drive ga_gate fb_tap fb_input vref_sense oshtap_open
+xopen vdd 0 code0 code1 code2 clk hold rst_n en vref ga_drive ga_gate fb_tap fb_input vref_sense oshtap_open
 cload vref 0 2p
 
 * probes: series source from driver to load, shunt current into the driver side

@@ -9,7 +9,8 @@ vclock clock_drive 0 {phase*vdd}
 rclock clock_drive clk 50
 
 * the core biases both amplifiers, as in the chip
-xbgr vdd 0 ga a b vbg ibc ibg ibb core_ok oshtap_bgr
+ren vdd en 1k
+xbgr vdd 0 ga a b vbg ibc ibg ibb core_ok en oshtap_bgr
 xclamp vdd 0 a b ga clk ibc oshtap_clamp
 xfilter vdd 0 vbg vbgf 0 oshtap_filter
 
@@ -22,6 +23,6 @@ xladder gain_vdd 0 vr12 fb 0 0 0 0 0 0 0 vdd 0 vtapf oshtap_ladder
 * buffer at unity gain into the chip's load
 vbuffer_meter vdd buffer_vdd 0
 vbuffer_input buffer_in 0 {buffer_input}
-xbuffer buffer_vdd 0 buffer_in vref vref ibb oshtap_buffer
+xbuffer buffer_vdd 0 buffer_in vref vref ibb en oshtap_buffer
 cload vref 0 2p
 iload vref 0 {load}

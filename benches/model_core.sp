@@ -7,7 +7,8 @@ rsupply supply_drive vdd 1
 vclock clock_drive 0 {phase*supply}
 rclock clock_drive clk 50
 
-xbgr vdd 0 ga a b vbg ibc ibg ibb core_ok oshtap_bgr
+ren vdd en 1k
+xbgr vdd 0 ga a b vbg ibc ibg ibb core_ok en oshtap_bgr
 xclamp vdd 0 a b ga clk ibc oshtap_clamp
 * quick-start gate off, as with rst_n low
 xfilter vdd 0 vbg vbgf 0 oshtap_filter

@@ -13,5 +13,5 @@ rhold hold_drive hold 1k
 vtop top 0 {top_level}
 
 * core_ok high: the decoder follows code while rst_n holds the logic in reset
-xctrl vdd 0 clk hold rst_n vdd code0 code1 code2 chop fast step sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 oshtap_ctrl
+xctrl vdd 0 clk hold rst_n en vdd code0 code1 code2 chop fast step sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 oshtap_ctrl
 xladder vdd 0 top fb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 step vtapf oshtap_ladder

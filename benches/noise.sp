@@ -12,7 +12,7 @@ vreset reset_drive 0 0
 rreset reset_drive rst_n 1k
 vhold hold_drive 0 {vdd}
 rhold hold_drive hold 1k
-xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
+xchip vdd 0 code0 code1 code2 clk hold rst_n en vref oshtap
 cload vref 0 2p
 
 .control

@@ -5,3 +5,5 @@ vcode1 code1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
 rcode1 code1_drive code1 1k
 vcode2 code2_drive 0 {vdd*floor(code/4)}
 rcode2 code2_drive code2 1k
+* en ties high through 1 kohm, to vdd itself, so that it follows the start-up benches' ramp
+ren vdd en 1k

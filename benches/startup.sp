@@ -12,7 +12,7 @@ vclock clock_drive 0 pulse(0 {vdd} 10u 0.2n 0.2n 999.8n 2u)
 rclock clock_drive clk 50
 rreset vdd rst_n 1k
 rhold hold 0 1k
-xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
+xchip vdd 0 code0 code1 code2 clk hold rst_n en vref oshtap
 cload vref 0 2p
 
 * VREF settles within 62 us at the slowest corner; its final value is the mean of 140 to 160 us.

@@ -17,7 +17,7 @@ rreset reset_drive rst_n 1k
 * run from phase A before the first clock edge
 vhold hold_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.52u 0)
 rhold hold_drive hold 1k
-xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap
+xchip vdd 0 code0 code1 code2 clk hold rst_n en vref oshtap
 cload vref 0 2p
 
 .control

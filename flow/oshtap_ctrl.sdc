@@ -8,9 +8,10 @@ create_clock -name clk -period $period [get_ports clk]
 # Jitter of the clock source is a matter for setup only: a hold check compares one edge with itself.
 set_clock_uncertainty -setup 1.0 [get_clocks clk]
 
-# Both inputs of the reset are asynchronous to clk. They clear the synchroniser at once, and its
-# two flip-flops retime the release, so no path from them is timed.
-set_false_path -from [get_ports {rst_n core_ok}]
+# The inputs of the reset are asynchronous to clk. They clear the synchroniser at once, and its
+# two flip-flops retime the release, so no path from them is timed. en, a static input, also
+# clears the divider at once.
+set_false_path -from [get_ports {rst_n core_ok en}]
 
 # hold is a static test input, tied low in use. It clears the divider at once and only steers
 # chop, so no path from it is timed.

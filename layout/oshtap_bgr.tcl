@@ -3,7 +3,7 @@
 
 set cell oshtap_bgr
 set output build/layout/oshtap_bgr.gds
-set ports {vdd vss ga a b vbg ibc ibg ibb core_ok}
+set ports {vdd vss ga a b vbg ibc ibg ibb core_ok en}
 
 # grid, in um
 set device_gap 2.6
@@ -38,13 +38,22 @@ foreach {prefix net} {XM11 off XM40 fade} {
 }
 mos_device XM36 pfet_01v8 0.42 2.5 {ibc fade vdd}
 mos_device XM14 pfet_01v8 0.84 1 {on off vdd}
-mos_device XM16 pfet_01v8 0.84 1 {start on vdd}
+mos_device XM16 pfet_01v8 0.84 1 {start on start_feed}
 mos_device XM25 pfet_01v8 0.84 1 {lowb low vdd}
 mos_device XM27 pfet_01v8 0.84 1 {boost lowb vdd}
 mos_device XM32 pfet_01v8 1.68 0.5 {nor start vdd}
 mos_device XM33 pfet_01v8 1.68 0.5 {ready boost nor}
 mos_device XM35 pfet_01v8 0.84 0.5 {readyb ready vdd}
 mos_device XM18 pfet_01v8 1.68 0.5 {core_ok readyb vdd}
+
+# power-down by en
+mos_device XM41 pfet_01v8 0.84 1 {ga en vdd}
+mos_device XM42 pfet_01v8 0.42 1 {fade en vdd}
+mos_device XM45 pfet_01v8 1.68 0.5 {start_feed enb vdd}
+mos_device XM46 pfet_01v8 0.84 0.5 {enb en vdd}
+mos_device XM43 nfet_01v8 0.42 1 {start enb vss}
+mos_device XM44 nfet_01v8 0.42 1 {low enb vss}
+mos_device XM47 nfet_01v8 0.42 0.5 {enb en vss}
 
 mos_device XM9 nfet_01v8 2 4 {sense sense vss}
 mos_device XM10 nfet_01v8 4 4 {off sense vss}
@@ -73,8 +82,8 @@ set mirror_rows {
 }
 # each pull-up stack from its output end, so that every link spans one gap
 set pfet_row {XM5 XM6 XM7 XM7 XM6 XM5 XM8 XM20 XM21 XM11F XM11E XM11D XM11C XM11B XM11A \
-    XM40F XM40E XM40D XM40C XM40B XM40A XM36 XM14 XM16 XM25 XM27 XM32 XM33 XM35 XM18}
-set nfet_row {XM9 XM10 XM10 XM29 XM29 XM29 XM29 XM19 XM28 XM22 XM22 XM22 XM22 XM23 XM37 XM22 XM22 XM22 XM22 XM38 XM13 XM15 XM24 XM26 XM30 XM31 XM34 XM17 XM39}
+    XM40F XM40E XM40D XM40C XM40B XM40A XM36 XM14 XM16 XM45 XM25 XM27 XM32 XM33 XM35 XM18 XM46 XM41 XM42}
+set nfet_row {XM9 XM10 XM10 XM29 XM29 XM29 XM29 XM19 XM28 XM22 XM22 XM22 XM22 XM23 XM37 XM22 XM22 XM22 XM22 XM38 XM13 XM15 XM43 XM24 XM26 XM30 XM31 XM34 XM17 XM39 XM44 XM47}
 
 # resistor units, each {name first second side}: side 0 puts the first net at the lower end
 set resistor_unit {2.85 93}
@@ -147,12 +156,12 @@ foreach channel {1 2 3} {
     dict set tracks $channel {vbg 0 drain_b 1 drain_a 2 ga 3 vdd 4}
 }
 dict set tracks 4 {ibc 0 ibg 1 ibb 2 ga 3 sense 4 refd 5 low 6 off1 7 off2 7 off3 7 off4 7 off5 7 off 8 fade1 9 fade2 9 fade3 9 fade4 9 fade5 9 fade 10 start 11 on 12 lowb 13 \
-    boost 14 nor 15 ready 16 readyb 17 core_ok 18 vss 19 vdd 20}
+    boost 14 nor 15 ready 16 readyb 17 core_ok 18 vss 19 vdd 20 en 21 enb 22 start_feed 23}
 dict set tracks 5 {sense 0 off 1 pulled 2 ga 3 start 4 boost 5 on 6 refd 7 deg 8 low 9 hold 10 lowb 11 ready 12 \
-    readyb 13 core_ok 14 fade 15 a 16 emit2 17 emit3 18 vss 19}
+    readyb 13 core_ok 14 fade 15 a 16 emit2 17 emit3 18 vss 19 en 20 enb 21}
 
 # nets that join channels, on m2 spines left of the rows, in order from the right
-set spines {vdd vss ga emit2 a b drain_a drain_b vbg ibc ibg ibb core_ok emit3 deg fade sense refd start low lowb boost on off ready readyb}
+set spines {vdd vss ga emit2 a b drain_a drain_b vbg ibc ibg ibb core_ok emit3 deg fade sense refd start low lowb boost on off ready readyb en enb}
 
 # drawing primitives
 proc grid {value} {

@@ -295,7 +295,7 @@ def compare(bench, osdi):
     bench.simulate("chip", "Oshtap whole chip at code 7 in each held phase",
                    [ROOT / "spice/oshtap.spice", *pins, ROOT / "benches/nodesets.sp"],
                    sweep_control([(raw.format("chip"), changes) for raw, changes in phases]),
-                   ["xchip vdd 0 code0 code1 code2 clk hold rst_n vref oshtap"])
+                   ["xchip vdd 0 code0 code1 code2 clk hold rst_n en vref oshtap"])
 
     chip = [bench.plot(f"chip_{phase}.raw") for phase in "ab"]
     model = [bench.plot(f"model_{phase}.raw") for phase in "ab"]

@@ -2,11 +2,12 @@
 // timer and code-step window. The decoder ignores reset, so DC benches that hold rst_n low still
 // see the chosen tap, and chop passes clk itself while hold is high. After the synchronised reset
 // releases, fast is high for 32 clk periods, and step is high from any change of code until the
-// second clk edge after it.
+// second clk edge after it. en low holds the divider and the synchroniser in reset.
 module oshtap_ctrl (
     input  logic       clk,
     input  logic       hold,
     input  logic       rst_n,
+    input  logic       en,
     input  logic       core_ok,
     input  logic [2:0] code,
     output logic       chop,
@@ -22,11 +23,11 @@ module oshtap_ctrl (
   end
 
   // chopper divider
-  // Only hold resets the divider, so the clamp keeps chopping through a logic reset.
+  // Only hold and en reset the divider, so the clamp keeps chopping through a logic reset.
   logic divider_reset;
   logic phase;
 
-  assign divider_reset = hold;
+  assign divider_reset = hold | ~en;
 
   always_ff @(posedge clk or posedge divider_reset) begin
     if (divider_reset) phase <= 1'b0;
@@ -40,7 +41,7 @@ module oshtap_ctrl (
   logic [1:0] sync;
   logic reset_n;
 
-  assign reset_n_async = rst_n & core_ok;
+  assign reset_n_async = rst_n & core_ok & en;
 
   always_ff @(posedge clk or negedge reset_n_async) begin
     if (!reset_n_async) sync <= 2'b00;

@@ -7,6 +7,7 @@ module tb_oshtap_ctrl;
   logic clk = 1'b0;
   logic hold;
   logic rst_n;
+  logic en;
   logic core_ok;
   logic [2:0] code = 3'd0;
   logic chop;
@@ -21,6 +22,7 @@ module tb_oshtap_ctrl;
       .clk(clk),
       .hold(hold),
       .rst_n(rst_n),
+      .en(en),
       .core_ok(core_ok),
       .code(code),
       .chop(chop),
@@ -221,6 +223,39 @@ module tb_oshtap_ctrl;
     if (step_rises - rises != 1) fail($sformatf("%s: step rose %0d times", what, step_rises - rises));
   endtask
 
+  // With en low chop, fast and step stay low while clk runs.
+  task automatic check_powered_down(input string what, input int periods);
+    repeat (periods) begin
+      @(posedge clk);
+      #(PERIOD / 4);
+      if (chop !== 1'b0) fail($sformatf("%s: chop is not low", what));
+      if (fast !== 1'b0) fail($sformatf("%s: fast is not low", what));
+      if (step !== 1'b0) fail($sformatf("%s: step is not low", what));
+    end
+  endtask
+
+  // en rises half way through a low clk phase: the divider leaves phase A at the first rising
+  // edge, a whole quick start follows, and no step pulses
+  task automatic release_en(input string what);
+    int rises;
+    rises = step_rises;
+    wait_mid_phase(1'b0);
+    en = 1'b1;
+    #20;
+    if (chop !== 1'b0) fail($sformatf("%s: chop is not in phase A once en rises", what));
+    fork
+      measure_quick_start(high_periods, edges_to_rise);
+      begin
+        @(posedge clk);
+        #(PERIOD / 10);
+        if (chop !== 1'b1) fail($sformatf("%s: chop is not in phase B after the first clk edge", what));
+        check_divider(what, 20);
+      end
+    join
+    check_quick_start(what, edges_to_rise, high_periods);
+    if (step_rises != rises) fail($sformatf("%s: step pulsed at the release", what));
+  endtask
+
   // no step pulse over PERIODS clk periods
   task automatic check_no_step(input string what, input int periods);
     int rises;
@@ -233,22 +268,35 @@ module tb_oshtap_ctrl;
   endtask
 
   initial begin
-    // Reset held. hold is the divider's own reset, so the reset test asserts hold as well as
-    // rst_n, and with hold high chop is clk. The resets fall from unknown at 1 ns, and the
-    // outputs are checked once before the first clk edge, where the analog benches solve their
-    // operating points, and once after a few edges.
+    // Reset held by en low, which resets the divider as well, with hold low. The inputs leave
+    // unknown at 1 ns, and every output is checked once before the first clk edge, where the
+    // analog benches solve their operating points, and once after a few edges.
     #1;
-    hold = 1'b1;
+    hold = 1'b0;
+    en = 1'b0;
     rst_n = 1'b0;
     core_ok = 1'b0;
     #(PERIOD / 4);
     check_unknown();
     if (fast !== 1'b0 || step !== 1'b0 || chop !== 1'b0) fail("outputs not reset before the first clk edge");
+    if (sel !== 8'b1) fail("sel is not one-hot for code 0 before the first clk edge");
     #(3.05 * PERIOD - 1);
+    check_unknown();
+    if (fast !== 1'b0) fail("fast is not low with en low");
+    if (step !== 1'b0) fail("step is not low with en low");
+    if (chop !== 1'b0) fail("chop is not low with en low");
+    check_decoder("en low");
+    check_powered_down("en low", 3);
+
+    // hold high: chop is clk, with en low and with en high in reset
+    hold = 1'b1;
+    check_chop_follows_clk("en low, hold high", 2);
+    en = 1'b1;
+    #(PERIOD / 4);
     check_unknown();
     if (fast !== 1'b0) fail("fast is not low in reset");
     if (step !== 1'b0) fail("step is not low in reset");
-    if (chop !== clk) fail("chop is not clk in reset with hold high");
+    check_chop_follows_clk("in reset with hold high", 2);
     check_decoder("in reset");
     if (fast !== 1'b0) fail("fast rose in reset");
     if (step !== 1'b0) fail("step rose on a code change in reset");
@@ -451,6 +499,40 @@ module tb_oshtap_ctrl;
     rst_n = 1'b1;
     measure_quick_start(high_periods, edges_to_rise);
     if (high_periods != 32) fail($sformatf("after a short pulse: fast high for %0d periods", high_periods));
+
+    // en low while running, with a code change meanwhile, then en high again
+    repeat (40) @(posedge clk);
+    wait_mid_phase(1'b1);
+    en = 1'b0;
+    #20;
+    if (chop !== 1'b0 || fast !== 1'b0 || step !== 1'b0) fail("outputs not low at once with en low while running");
+    check_powered_down("en low while running", 4);
+    code = 3'd5;
+    #20;
+    if (sel !== 8'(1 << 5)) fail("sel does not follow code with en low");
+    check_powered_down("code changed with en low", 4);
+    release_en("en returned while running");
+
+    // en low in the middle of a quick start
+    enter_quick_start(10);
+    en = 1'b0;
+    #20;
+    if (fast !== 1'b0) fail("fast did not fall at once with en low");
+    check_powered_down("en low in a quick start", 4);
+    release_en("en returned in a quick start");
+
+    // en low inside a step window ends it at once, and the release makes no step
+    repeat (4) @(posedge clk);
+    #(PERIOD / 10);
+    code = 3'd6;
+    #20;
+    if (step !== 1'b1) fail("step did not rise on a change before en fell");
+    #(PERIOD / 4);
+    en = 1'b0;
+    #20;
+    if (step !== 1'b0) fail("step did not fall at once with en low");
+    check_powered_down("en low in a step window", 4);
+    release_en("en returned after a step window");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -13,7 +13,7 @@ import re
 import sys
 
 TOP = "oshtap_ctrl"
-TOP_PORTS = ["vdd", "vss", "clk", "hold", "rst_n", "core_ok", "code0", "code1", "code2", "chop", "fast", "step"] + [
+TOP_PORTS = ["vdd", "vss", "clk", "hold", "rst_n", "en", "core_ok", "code0", "code1", "code2", "chop", "fast", "step"] + [
     f"sel{k}" for k in range(8)
 ]
 RAILS = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}

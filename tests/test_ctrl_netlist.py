@@ -25,7 +25,8 @@ def design():
     """oshtap_ctrl reduced to one inverter per output and a tap cell, in Yosys's JSON form."""
     ports = {"clk": port("input", 2), "hold": port("input", 3), "rst_n": port("input", 4),
              "core_ok": port("input", 5), "code": port("input", 6, 7, 8), "fast": port("output", 9),
-             "chop": port("output", 10), "step": port("output", 11), "sel": port("output", *range(12, 20))}
+             "chop": port("output", 10), "step": port("output", 11), "sel": port("output", *range(12, 20)),
+             "en": port("input", 20)}
     cells = {"tap_1": {"type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}}}
     for index, bit in enumerate(range(9, 20)):
         cells[f"out[{index}]$inv"] = {"type": "sky130_fd_sc_hd__inv_1", "port_directions": {"A": "input", "Y": "output"},

@@ -248,7 +248,6 @@ N 3000 960 3000 1040 {}
 N 3000 1070 3000 1100 {}
 N 2960 930 2960 1070 {}
 N 3000 1000 3120 1000 {}
-N 3160 900 3160 930 {}
 N 3160 960 3160 1040 {}
 N 3160 1070 3160 1100 {}
 N 3120 930 3120 1070 {}
@@ -316,6 +315,7 @@ C {iopin.sym} -180 -820 0 0 {name=p7 lab=ibc}
 C {iopin.sym} -180 -790 0 0 {name=p8 lab=ibg}
 C {iopin.sym} -180 -760 0 0 {name=p9 lab=ibb}
 C {iopin.sym} -180 -730 0 0 {name=p10 lab=core_ok}
+C {iopin.sym} -180 -700 0 0 {name=p11 lab=en}
 C {lab_pin.sym} 0 -800 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 1400 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 0 -660 0 0 {name=l3 lab=ga}
@@ -370,7 +370,8 @@ C {lab_pin.sym} 2920 1000 0 0 {name=l51 lab=off}
 C {lab_pin.sym} 3000 900 3 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 3000 1100 1 0 {name=l53 lab=vss}
 C {lab_wire.sym} 3060 1000 0 0 {name=l54 lab=on}
-C {lab_pin.sym} 3160 900 3 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 3160 900 3 0 {name=l55 lab=start_feed}
+C {lab_pin.sym} 3160 930 2 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 3160 1100 1 0 {name=l56 lab=vss}
 C {lab_pin.sym} 3240 1000 2 0 {name=l57 lab=start}
 C {lab_pin.sym} 3360 1000 0 0 {name=l58 lab=low}
@@ -582,3 +583,55 @@ C {sky130_fd_pr/pfet_01v8.sym} 4580 800 0 0 {name=M40E L=6.5 W=0.42 nf=1 model=p
 C {sky130_fd_pr/pfet_01v8.sym} 4580 860 0 0 {name=M40F L=6.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4720 1060 0 0 {name=C11 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4840 1060 0 0 {name=C12 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
+T {power-down by en (high runs the part)} 5120 560 0 0 0.3 0.3 {}
+T {M46, M47: local inverter for en,
+minimum sizes, it drives four gates} 5120 700 0 0 0.2 0.2 {}
+T {M45: in series with M16, so that
+en low holds start low; twice M16's
+W/L, so start rises as fast as before
+M43: parallel to M15, same size} 5380 640 0 0 0.2 0.2 {}
+T {M44: holds low at vss, so boost
+and the ready NOR rest low and readyb
+keeps M39 off; same size as M38} 5640 660 0 0 0.2 0.2 {}
+T {M41: pulls ga to vdd and stops the mirror
+and every PTAT copy; W/L 0.84 takes the
+18 pF at ga up in about 0.5 us against the
+clamp's few uA, and L=1 keeps it off at Vgs 0} 5900 620 0 0 0.2 0.2 {}
+T {M42: holds fade at vdd, so M36
+feeds no ibc; readyb is low then,
+so it meets only leakage} 6220 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 900 0 0 {name=M46 L=0.5 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 870 2 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 5180 900 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 5220 930 2 0 {name=l91 lab=enb}
+C {lab_pin.sym} 5220 900 2 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 1070 0 0 {name=M47 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 1040 2 0 {name=l93 lab=enb}
+C {lab_pin.sym} 5180 1070 0 0 {name=l94 lab=en}
+C {lab_pin.sym} 5220 1100 2 0 {name=l95 lab=vss}
+C {lab_pin.sym} 5220 1070 2 0 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5420 900 0 0 {name=M45 L=0.5 W=1.68 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 870 2 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 5400 900 0 0 {name=l98 lab=enb}
+C {lab_pin.sym} 5440 930 2 0 {name=l99 lab=start_feed}
+C {lab_pin.sym} 5440 900 2 0 {name=l100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5420 1070 0 0 {name=M43 L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 1040 2 0 {name=l101 lab=start}
+C {lab_pin.sym} 5400 1070 0 0 {name=l102 lab=enb}
+C {lab_pin.sym} 5440 1100 2 0 {name=l103 lab=vss}
+C {lab_pin.sym} 5440 1070 2 0 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5680 1070 0 0 {name=M44 L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5700 1040 2 0 {name=l105 lab=low}
+C {lab_pin.sym} 5660 1070 0 0 {name=l106 lab=enb}
+C {lab_pin.sym} 5700 1100 2 0 {name=l107 lab=vss}
+C {lab_pin.sym} 5700 1070 2 0 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5940 900 0 0 {name=M41 L=1 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5960 870 2 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 5920 900 0 0 {name=l110 lab=en}
+C {lab_pin.sym} 5960 930 2 0 {name=l111 lab=ga}
+C {lab_pin.sym} 5960 900 2 0 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 6260 900 0 0 {name=M42 L=1 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6280 870 2 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 6240 900 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 6280 930 2 0 {name=l115 lab=fade}
+C {lab_pin.sym} 6280 900 2 0 {name=l116 lab=vdd}

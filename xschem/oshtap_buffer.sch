@@ -118,6 +118,7 @@ C {iopin.sym} -180 -320 0 0 {name=p3 lab=inp}
 C {iopin.sym} -180 -290 0 0 {name=p4 lab=inn}
 C {iopin.sym} -180 -260 0 0 {name=p5 lab=out}
 C {iopin.sym} -180 -230 0 0 {name=p6 lab=ib}
+C {iopin.sym} -180 -200 0 0 {name=p7 lab=en}
 C {lab_pin.sym} 60 -300 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 60 300 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 120 40 0 0 {name=l3 lab=ib}
@@ -169,3 +170,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2010 -170 0 0 {name=CB1 model=cap_mim_m3_1 W=2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2110 -170 0 0 {name=CB2 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2010 -140 3 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 2110 -140 3 0 {name=l22 lab=vdd}
+T {M13, M14: local inverter for en,
+minimum sizes} 1820 110 0 0 0.2 0.2 {}
+T {M12: pulls out to vss while en is low.
+W/L 8 leaves about 10 mV with the output
+sources' full 15 uA, which fade within
+a microsecond once ib stops} 2040 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 240 0 0 {name=M13 L=0.5 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 210 2 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 1860 240 0 0 {name=l24 lab=en}
+C {lab_pin.sym} 1900 270 2 0 {name=l25 lab=enb}
+C {lab_pin.sym} 1900 240 2 0 {name=l26 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 380 0 0 {name=M14 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 350 2 0 {name=l27 lab=enb}
+C {lab_pin.sym} 1860 380 0 0 {name=l28 lab=en}
+C {lab_pin.sym} 1900 410 2 0 {name=l29 lab=vss}
+C {lab_pin.sym} 1900 380 2 0 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 310 0 0 {name=M12 L=0.5 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 280 2 0 {name=l31 lab=out}
+C {lab_pin.sym} 2080 310 0 0 {name=l32 lab=enb}
+C {lab_pin.sym} 2120 340 2 0 {name=l33 lab=vss}
+C {lab_pin.sym} 2120 310 2 0 {name=l34 lab=vss}
