@@ -17,7 +17,7 @@ xfilter vdd 0 vbg vbgf 0 oshtap_filter
 * gain stage, its loop closed here by the ladder's feedback tap, tap 15 selected
 vgain_meter vdd gain_vdd 0
 vgain_input gain_in 0 {gain_input}
-xgain gain_vdd 0 gain_in fb vr12 ibg oshtap_gain
+xgain gain_vdd 0 gain_in fb vr12 ibg en oshtap_gain
 xladder gain_vdd 0 vr12 fb 0 0 0 0 0 0 0 vdd 0 vtapf oshtap_ladder
 
 * buffer at unity gain into the chip's load

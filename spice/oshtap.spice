@@ -6,7 +6,7 @@
 xbgr vdd vss ga_gate a b vbg ibc ibg ibb core_ok en oshtap_bgr
 xclamp vdd vss a b ga_drive chop ibc oshtap_clamp
 xfilter vdd vss vbg vbgf fast oshtap_filter
-xgain vdd vss vbgf fb_input vr12 ibg oshtap_gain
+xgain vdd vss vbgf fb_input vr12 ibg en oshtap_gain
 xladder vdd vss vr12 fb_tap sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 step vtapf oshtap_ladder
 xbuffer vdd vss vtapf vref_sense vref ibb en oshtap_buffer
 xctrl vdd vss clk hold rst_n en core_ok code0 code1 code2 chop fast step sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 oshtap_ctrl

@@ -78,6 +78,7 @@ C {iopin.sym} -180 -280 0 0 {name=p3 lab=inp}
 C {iopin.sym} -180 -250 0 0 {name=p4 lab=inn}
 C {iopin.sym} -180 -220 0 0 {name=p5 lab=out}
 C {iopin.sym} -180 -190 0 0 {name=p6 lab=ib}
+C {iopin.sym} -180 -160 0 0 {name=p7 lab=en}
 C {lab_pin.sym} 100 -300 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 300 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 180 40 0 0 {name=l3 lab=ib}
@@ -107,3 +108,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 0 0 0 {name=CC4 model=cap_mim_m3_1 W=28.7
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=CC5 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1410 0 0 0 {name=CC6 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
 C {capa.sym} 1590 100 0 0 {name=C1 value=20f}
+T {M7: holds first at vdd while en is low, so that M6
+feeds the ladder nothing once the bias fades; minimum
+width at L=1 keeps its leakage off first} 1760 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -150 0 0 {name=M7 L=1 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 -180 2 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 1800 -150 0 0 {name=l15 lab=en}
+C {lab_pin.sym} 1840 -120 2 0 {name=l16 lab=first}
+C {lab_pin.sym} 1840 -150 2 0 {name=l17 lab=vdd}
