@@ -195,6 +195,19 @@ def settling_time(times, values, final, tolerance, start=0.0):
     return float(entry - start)
 
 
+def time_below(times, values, level, start=0.0):
+    """Time from start until the values fall below level for good."""
+    times, values = _arrays(times, values)
+    above = np.nonzero((values >= level) & (times >= start))[0]
+    if not len(above):
+        return 0.0
+    last = above[-1]
+    if last == len(times) - 1:
+        raise MeasureError("the values are still above the level at the end of the run")
+    share = (values[last] - level) / (values[last] - values[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
 def rms_noise(frequencies, density, low, high, points=2000):
     """RMS of a noise density (per root hertz) from low to high, integrated on a fine log grid."""
     frequencies, density = _arrays(frequencies, density)

@@ -21,6 +21,12 @@ CHOP = f"v({CHIP}chop)"
 FAST = f"v({CHIP}fast)"
 QUICK_START_PERIODS = 32
 NOMINAL_VBG = 1.0
+# en's edges in the power-down decks, and the level under which vref counts as off
+PDCURRENT_EN_FALL = 4e-6
+SLEEP_EN_FALL = 3e-6
+WAKE_CLOCK_START = 10e-6
+WAKE_EN_RISE = 12e-6
+VREF_OFF = 10e-3
 
 
 class BenchError(Exception):
@@ -274,7 +280,7 @@ def check_quick_start(run, plot, ramp_end, strict):
     rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
     start = time[rises[-1]] if len(rises) else (time[0] if high[0] else None)
     if start is None:
-        raise BenchError("fast never rose after the supply ramp")
+        raise BenchError(f"fast never rose after {ramp_end * 1e6:g} us")
     falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
     falls = falls[time[falls] > start]
     if len(falls) != 1:
@@ -301,6 +307,65 @@ def startup(run):
 
 def startslow(run):
     settle(run, "startslow.raw", 1e-3, strict=False)
+
+
+def check_chopper_held(run, plot, start, stop):
+    """en low resets the divider, so the chopper rests in phase A while clk runs; a change of phase
+    means that the logic was not held in reset."""
+    time = np.real(np.asarray(plot["time"]))
+    if CHOP not in plot.data:
+        raise BenchError(f"the run saved no {CHOP}")
+    chop = np.real(np.asarray(plot[CHOP]))
+    changes = measure.transitions(time, chop, run.vdd / 2, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if changes or np.any(chop[inside] > run.vdd / 2):
+        raise BenchError(f"the chopper left phase A with en low ({changes} changes from {start * 1e6:g} to "
+                         f"{stop * 1e6:g} us)")
+
+
+def pdcurrent(run):
+    """Supply current with en low, averaged over the last clock periods of the run, since clk still
+    drives the logic's flip-flops. The bias gates of the clamp and the buffer discharge slowly once
+    en falls, so the window sits late."""
+    time, current, plot = transient(run, "pdcurrent.raw", "i(vsupply)")
+    stop = float(np.real(time[-1]))
+    check_chopper_held(run, plot, PDCURRENT_EN_FALL + CLOCK_PERIOD, stop)
+    vref = np.real(np.asarray(plot["v(vref)"]))
+    if vref[-1] > VREF_OFF:
+        raise BenchError(f"vref is still {vref[-1] * 1e3:.1f} mV at the end of the run")
+    run.figure("idd_ua", -measure.period_mean(time, current, CLOCK_PERIOD, periods=5, earliest=PDCURRENT_EN_FALL) * 1e6)
+
+
+def sleep(run):
+    """Time from en's fall, with the chopper running, until vref stays under 10 mV."""
+    time, vref, plot = transient(run, "sleep.raw")
+    time, vref = np.real(np.asarray(time)), np.real(np.asarray(vref))
+    stop = float(time[-1])
+    running = float(np.interp(SLEEP_EN_FALL, time, vref))
+    code = run.code_value() if run.code else 7
+    if measure.tap_error_pct(running, code) > 2.0:
+        raise BenchError(f"vref is {running:.4f} V as en falls, not near code {code}: the part was not running")
+    check_chopper_held(run, plot, SLEEP_EN_FALL + CLOCK_PERIOD, stop)
+    run.figure("vref_running", running)
+    run.figure("t_off_us", measure.time_below(time, vref, VREF_OFF, start=SLEEP_EN_FALL) * 1e6)
+
+
+def wake(run):
+    """VREF within 0.5 % of its final value, counted from en's rise on a live supply. Before en
+    rises the part must be off with clk running, and after it the start-up, core_ok and the quick
+    start run as after a supply ramp."""
+    time, vref, plot = transient(run, "wake.raw")
+    time, vref = np.real(np.asarray(time)), np.real(np.asarray(vref))
+    stop = float(time[-1])
+    asleep = float(np.interp(WAKE_EN_RISE, time, vref))
+    if asleep > VREF_OFF:
+        raise BenchError(f"vref is {asleep * 1e3:.1f} mV as en rises, so the part was not powered down")
+    check_chopper_held(run, plot, WAKE_CLOCK_START, WAKE_EN_RISE)
+    check_chopping(run, plot, stop - 5 * CHOP_PERIOD, stop)
+    check_quick_start(run, plot, WAKE_EN_RISE, strict=True)
+    final = measure.period_mean(time, vref, CHOP_PERIOD, periods=5, earliest=WAKE_EN_RISE)
+    run.figure("vref_final", final)
+    run.figure("t_settle_us", measure.settling_time(time, vref, final, 0.005, start=WAKE_EN_RISE) * 1e6)
 
 
 def codestep(run):
@@ -384,7 +449,8 @@ def noise(run):
 
 
 BENCHES = {function.__name__: function for function in
-           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise)}
+           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise,
+            pdcurrent, sleep, wake)}
 
 
 def main(argv, environment=os.environ):

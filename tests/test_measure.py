@@ -221,3 +221,15 @@ def test_rms_noise_outside_the_sweep_fails():
     frequency = np.logspace(0, 3, 31)
     with pytest.raises(measure.MeasureError):
         measure.rms_noise(frequency, np.ones_like(frequency), 0.1, 10)
+
+
+def test_time_below_takes_the_last_crossing():
+    times = np.linspace(0, 10e-6, 10001)
+    values = 0.5 * np.exp(-times / 1e-6) + np.where((times > 1.5e-6) & (times < 1.6e-6), 0.5, 0.0)
+    assert measure.time_below(times, values, 0.01, start=1e-6) == pytest.approx(np.log(50) * 1e-6 - 1e-6, rel=1e-3)
+
+
+def test_time_below_a_level_never_reached_fails():
+    times = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError, match="still above"):
+        measure.time_below(times, np.full_like(times, 0.5), 0.01)

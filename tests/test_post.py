@@ -324,3 +324,104 @@ def test_codestep_without_a_window_fails(tmp_path, capsys):
     codestep_file(tmp_path, window=False)
     assert run("codestep", tmp_path, code="") == 1
     assert "window" in capsys.readouterr().err
+
+
+def chop_wave(time, start, stop):
+    """The divided clock: a change of phase at every clock edge from start until stop, then phase A."""
+    running = (time >= start) & (time < stop)
+    return np.where(running & (((time - start) // 2e-6) % 2 == 0), 1.8, 0.0)
+
+
+def pdcurrent_file(folder, chop_stops=4e-6, vref_end=0.0):
+    """A 60.5 us run drawing 80 uA until en falls at 4 us and 0.3 uA after, with a spike of 20 uA
+    for 10 ns at every clock edge."""
+    time = np.sort(np.concatenate([np.linspace(0, 60.5e-6, 12101), np.arange(1e-6, 60.5e-6, 1e-6) + 5e-9]))
+    edge = (time % 1e-6) < 10e-9
+    current = np.where(time < 4e-6, 80e-6, 0.3e-6) + np.where(edge & (time > 1e-6), 20e-6, 0.0)
+    vref = np.where(time < 4e-6, 0.75, vref_end)
+    write(folder / "pdcurrent.raw", [("Transient Analysis", {"time": time, "i(vsupply)": -current, "v(vref)": vref,
+                                                              f"v({TOP}chop)": chop_wave(time, 1e-6, chop_stops)})])
+
+
+def test_pdcurrent_averages_the_last_clock_periods(tmp_path, capsys):
+    pdcurrent_file(tmp_path)
+    assert run("pdcurrent", tmp_path) == 0
+    assert figures(capsys)["idd_ua"] == pytest.approx(0.3 + 20 * 0.01, rel=0.02)
+
+
+def test_pdcurrent_whose_chopper_kept_running_fails(tmp_path, capsys):
+    pdcurrent_file(tmp_path, chop_stops=60.5e-6)
+    assert run("pdcurrent", tmp_path) == 1
+    assert "left phase A" in capsys.readouterr().err
+
+
+def test_pdcurrent_with_vref_still_up_fails(tmp_path, capsys):
+    pdcurrent_file(tmp_path, vref_end=0.2)
+    assert run("pdcurrent", tmp_path) == 1
+    assert "vref is still" in capsys.readouterr().err
+
+
+def sleep_file(folder, tau=1e-6, running=0.75, chop_stops=3e-6):
+    """A 25 us run whose vref decays from its running level with the time constant given once en
+    falls at 3 us."""
+    time = np.sort(np.concatenate([np.linspace(0, 25e-6, 5001), [3e-6]]))
+    vref = np.where(time < 3e-6, running, running * np.exp(-np.clip(time - 3e-6, 0, None) / tau))
+    write(folder / "sleep.raw", [("Transient Analysis", {"time": time, "v(vref)": vref,
+                                                          f"v({TOP}chop)": chop_wave(time, 1e-6, chop_stops)})])
+
+
+def test_sleep_times_vref_under_10_mv(tmp_path, capsys):
+    sleep_file(tmp_path, tau=2e-6)
+    assert run("sleep", tmp_path) == 0
+    found = figures(capsys)
+    assert found["vref_running"] == pytest.approx(0.75)
+    assert found["t_off_us"] == pytest.approx(2 * np.log(75), rel=0.01)
+
+
+def test_sleep_of_a_part_that_was_not_running_fails(tmp_path, capsys):
+    sleep_file(tmp_path, running=0.2)
+    assert run("sleep", tmp_path) == 1
+    assert "was not running" in capsys.readouterr().err
+
+
+def test_sleep_whose_vref_stays_up_fails(tmp_path, capsys):
+    sleep_file(tmp_path, tau=1e-3)
+    assert run("sleep", tmp_path) == 1
+    assert "still above" in capsys.readouterr().err
+
+
+def test_sleep_whose_chopper_kept_running_fails(tmp_path, capsys):
+    sleep_file(tmp_path, chop_stops=25e-6)
+    assert run("sleep", tmp_path) == 1
+    assert "left phase A" in capsys.readouterr().err
+
+
+def wake_file(folder, fast_periods=32, asleep=0.0):
+    """A 140 us run with clk from 10 us and en rising at 12 us: vref sits at the level given until
+    then, and settles from 20 us with a time constant of 5 us; the chopper runs from 14 us and the
+    quick start from 16 us for the clock periods given."""
+    time = np.sort(np.concatenate([np.linspace(0, 140e-6, 14001), np.arange(14e-6, 140e-6, 2e-6) + 1e-12]))
+    vref = np.where(time < 12e-6, asleep, 0.75 - 0.75 * np.exp(-np.clip(time - 20e-6, 0, None) / 5e-6))
+    fast = np.where((time >= 16e-6) & (time < 16e-6 + fast_periods * 2e-6), 1.8, 0.0)
+    write(folder / "wake.raw", [("Transient Analysis", {"time": time, "v(vref)": vref, f"v({TOP}fast)": fast,
+                                                         f"v({TOP}chop)": chop_wave(time, 14e-6, 1.0)})])
+
+
+def test_wake_counts_from_the_rise_of_en(tmp_path, capsys):
+    wake_file(tmp_path)
+    assert run("wake", tmp_path) == 0
+    found = figures(capsys)
+    assert found["quick_start_periods"] == pytest.approx(32)
+    assert found["t_settle_us"] == pytest.approx(8 + 5 * np.log(1 / 0.005), rel=0.01)
+
+
+def test_wake_of_a_part_that_was_not_off_fails(tmp_path, capsys):
+    wake_file(tmp_path, asleep=0.3)
+    assert run("wake", tmp_path) == 1
+    assert "not powered down" in capsys.readouterr().err
+
+
+def test_wake_whose_counter_missed_edges_fails(tmp_path, capsys):
+    wake_file(tmp_path, fast_periods=36)
+    assert run("wake", tmp_path) == 1
+    assert "not 32" in capsys.readouterr().err
