@@ -46,6 +46,7 @@ step moves their currents alike. Without these strings PSRR at 100 Hz was 40.4 d
 | clk | input | 500 kHz, rail to rail, duty cycle 30 to 70 % |
 | hold | input | test input, tie low; high holds the chopper in the phase that the level of clk selects (low A, high B) |
 | rst_n | input | logic reset, active low; tie to vdd for the automatic quick start |
+| en | input | static; high runs the reference, low powers it down and holds the logic in reset |
 | vref | output | 0.40 + 0.05 x code V into up to 2 pF |
 
 ## Modes
@@ -78,7 +79,7 @@ triangle as well and moves vr12 by 0.25 mV peak to peak, but RF2 and CF2 keep mo
 VREF. With the buffer's bias line held quiet, VREF carried 0.026 mV (runs `ripplepath-f0a2b8a`).
 
 The divider has no reset from rst_n or core_ok, so the chopper keeps running through a logic
-reset. hold is its only reset. With hold high the divider rests in phase A and chop follows the
+reset. Only hold and en reset it. With hold high the divider rests in phase A and chop follows the
 level of clk, which is how every DC and AC bench holds a phase: clk low is phase A, clk high is
 phase B. The chopped benches solve their operating points with hold high and release it before
 the first clock edge, so the divider starts in phase A. Their measurements count the chopper's
@@ -105,6 +106,31 @@ A change of code a few tenths of a nanosecond before a rising clock edge can be 
 registered copy and missed by the flip-flop that stretches step, so step ends at that edge and the
 code settles through RF2 as it did before (about 20 us). The logic's bench estimates this at about
 2 in 10,000 asynchronous changes.
+
+**Power-down.** en low pulls ga to vdd (M41 in the core), which stops the core mirror and every
+PTAT bias copy. The start-up would then see a dead core and feed the clamp's bias through M36, so
+en low also holds start low through a NOR in place of its last inverter (M43, M45), holds the
+start-up's node low at vss (M44) and fade at vdd (M42). ready then stays high and M39 off, and
+core_ok stays high too, which is why the logic takes it with en. The gain stage's first node is
+held at vdd (M7 in oshtap_gain), because the output device otherwise kept 5 uA flowing into the
+ladder for as long as vbgf lasted. The buffer pulls vref to vss (M12), and the logic holds the
+divider and the synchroniser in reset, so chop rests in phase A while clk runs. Each block
+inverts en locally where it needs the complement. en high is a start-up from a live supply, with
+the start-up circuit, core_ok and the quick start running as after a supply ramp.
+
+| Figure | Result | Limit | Where |
+|---|---|---|---|
+| supply current with en low, clk running (row power_down_current) | 0.281 uA | at most 1 uA | tt, 27 C |
+| the same | 1.61 uA | recorded | ff, 1.98 V, 125 C |
+| VREF within 0.5 % after en rises (row wake) | 31.8 us | at most 600 us, goal 100 us | tt, 27 C |
+| vref under 10 mV after en falls (row sleep) | 0.115 us | at most 20 us | tt, 27 C |
+
+These come from `signoff sim signoff/oshtap.toml BENCH --corner CORNER` (benches pdcurrent, wake
+and sleep) on commit a8eef48, core extracted. The supply current is the mean of the last five
+clock periods of a 60.5 us run, 46.5 to 56.5 us after en falls. About 0.23 uA of it at tt is the
+clock's charge into the logic's clock tree and flip-flops, and the rest is the clamp's bias gate
+(27 pF) and the buffer's tail filter still discharging. At ff, 125 C the clamp takes 0.69 uA, the
+core 0.31 uA and the logic 0.29 uA.
 
 ## Results
 
@@ -478,7 +504,7 @@ The constraints follow the port table:
 |---|---|---|
 | clk | 2000 ns period, 1 ns of setup uncertainty | 500 kHz. Jitter does not move a hold check, which compares one edge with itself. |
 | hold | false path | A static test input, tied low in use. It clears the divider at once and only steers chop. |
-| rst_n, core_ok | false path | Both are asynchronous. They clear the synchroniser at once, and its two flip-flops retime the release. |
+| rst_n, core_ok, en | false path | All are asynchronous. They clear the synchroniser at once, and its two flip-flops retime the release. en, a static input, also clears the divider. |
 | code[2:0] | false path | Asynchronous to clk and seldom changed. Its paths to sel and step are combinational, and the step window's flip-flops take it at any point of the period. |
 | chop, fast, step | output delay of half a period | Each drives a switch, not a flip-flop, but stays tied to the clk edge that made it. For chop it bounds how far each chopper phase lags its clk edge. |
 | chop, from the falling edge of clk | false path | With hold high chop is clk itself, for the benches that hold clk static. Nothing launches on that edge in use. |
@@ -554,7 +580,8 @@ Other targets:
 ## How the benches hold the circuit
 
 Every bench instantiates the whole chip, with vdd through 1 ohm, clk through 50 ohm with 2 ns
-edges, code, hold and rst_n through 1 kohm and 2 pF at vref. DC and AC benches hold hold high and
+edges, code, hold and rst_n through 1 kohm, en through 1 kohm (tied to vdd outside the power-down
+benches) and 2 pF at vref. DC and AC benches hold hold high and
 clk low (phase A) or high (phase B), hold rst_n low so that the flip-flops are in reset, and print
 the mean of the two phases where the figure is a level. Each of their operating points first
 passes a guard that stops the bench if a node lies outside -0.3 V to vdd + 0.3 V, if vbgf and vbg
