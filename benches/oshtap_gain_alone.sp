@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 ibias vdd ib 2.5u
 vcommon common 0 1.0
 vsignal inp common dc 0 ac 1
-xgain vdd 0 inp inn out ib oshtap_gain
+xgain vdd 0 inp inn out ib vdd oshtap_gain
 
 * the ladder as one string of 4 units over 20, tapped where the loop takes its feedback
 xtop out tap 0 sky130_fd_pr__res_high_po W=2.85 L=344

@@ -203,7 +203,7 @@ set rail2 [expr {$rail1 + 0.6}]
 set top [channel c1 [expr {$rail2 + [ring_height 10 0] + 0.83}] {inp first tail mirror inn}]
 set rail3 [expr {$top + 0.83 + [ring_height 10 0]}]
 set rail4 [expr {$rail3 + 2.0}]
-set top [channel c2 [expr {$rail4 + [ring_height 8 1] + 0.83}] {mirror first out}]
+set top [channel c2 [expr {$rail4 + [ring_height 8 1] + 0.83}] {mirror first out en}]
 set rail5 [expr {$top + 0.83 + [ring_height 8 1]}]
 
 # tail and bias devices, one common centroid with dummies at both ends
@@ -221,6 +221,9 @@ set end3 [row nfet_01v8 1.0 $rail3 -1 {{M_d3 10 3 1} {M2_4 10 3 2} {M1_4 10 3 2}
 set end4 [row pfet_01v8_lvt 0.0 $rail4 1 {{M_d5 8 8 1} {M3_1 8 8 2} {M4_1 8 8 2} {M4_2 8 8 2}
     {M3_2 8 8 2} {M_d6 8 8 1}}]
 set end5 [row pfet_01v8_lvt 0.0 $rail5 -1 {{M6_1 8 8 4} {M6_2 8 8 4} {M6_3 8 8 4} {M6_4 8 8 4}}]
+
+# power-down pull-up on first, beside the output device on its rail
+set end6 [row pfet_01v8 [expr {$end5 + 0.6}] $rail5 -1 {{M7 0.42 1 1}}]
 
 # nulling resistor, two segments in series in one guard ring
 set resistor_y [expr {$rail5 + 2.0}]
@@ -254,17 +257,17 @@ set cap_x1 [expr {$cap_x0 + 63.2 + 30.56}]
 set cap_y1 [expr {$cap_y0 + 59.1}]
 
 # m4 trunks left of the rows
-array set trunk {tail -1.0 first -1.9 mirror -2.8 out -3.7 inp -4.6 inn -5.5 ib -6.4 vss -7.3 vdd -8.2}
+array set trunk {tail -1.0 first -1.9 mirror -2.8 out -3.7 inp -4.6 inn -5.5 ib -6.4 vss -7.3 vdd -8.2 en -9.1}
 
 # wells
-rect nwell -1.0 [expr {$rail4 - 0.4}] [expr {max($end4, $end5) + 1.0}] [expr {$rail5 + 0.4}]
+rect nwell -1.0 [expr {$rail4 - 0.4}] [expr {max($end4, $end6) + 1.0}] [expr {$rail5 + 0.4}]
 
 # supplies
 rect m1 $trunk(vss) [expr {$rail1 - 0.115}] $end2 [expr {$rail2 + 0.115}]
 rail $rail3 $trunk(vss) $end3
 rail $resistor_y $trunk(vss) 2.0
 rail $rail4 $trunk(vdd) $end4
-rail $rail5 $trunk(vdd) $end5
+rail $rail5 $trunk(vdd) $end6
 foreach y [list $rail1 $rail3 $resistor_y] {
     rail_stack $trunk(vss) $y
 }
@@ -324,7 +327,13 @@ foreach name {M6_1 M6_2 M6_3 M6_4} {
     gate $name $c2(first)
 }
 track $c2(mirror) $trunk(mirror) [stripe_x M3_2 1]
-track $c2(first) $trunk(first) [finger_x M6_4 0]
+track $c2(first) $trunk(first) [stripe_x M7 1]
+
+# power-down pull-up
+tie M7 0
+drop M7 1 $c2(first)
+gate M7 $c2(en)
+track $c2(en) $trunk(en) [finger_x M7 0]
 track $c2(out) $trunk(out) [stripe_x M6_4 3]
 
 # nulling resistor: first at one lower head, the segments joined at the top, zero up to m4
@@ -361,6 +370,8 @@ vertical m4 $trunk(inn) 0.0 $c1(inn)
 via3 $trunk(inn) $c1(inn)
 vertical m4 $trunk(ib) 0.0 $c0(ib)
 via3 $trunk(ib) $c0(ib)
+vertical m4 $trunk(en) 0.0 $c2(en)
+via3 $trunk(en) $c2(en)
 
 # ports
 port_label vss m4 $trunk(vss) [expr {$rail1 + 5.0}]
@@ -369,6 +380,7 @@ port_label inp m4 $trunk(inp) 0.5
 port_label inn m4 $trunk(inn) 0.5
 port_label ib m4 $trunk(ib) 0.5
 port_label out m4 $trunk(out) 0.5
+port_label en m4 $trunk(en) 0.5
 
 select top cell
 gds write $output
