@@ -128,8 +128,8 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# drawn core, checked by signoff
-layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds
+# drawn leaves, checked by signoff
+layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds build/layout/oshtap_filter.gds
 
 build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl
 	@mkdir -p build/layout
@@ -143,6 +143,12 @@ build/layout/oshtap_clamp.gds: layout/oshtap_clamp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_clamp.tcl > build/layout/oshtap_clamp.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error build/layout/oshtap_clamp.log; exit 1; }
 
+build/layout/oshtap_filter.gds: layout/oshtap_filter.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_filter.tcl > build/layout/oshtap_filter.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i error build/layout/oshtap_filter.log; exit 1; }
+
 drc: layout
 	signoff run $(CORE) --only drc
 
@@ -150,7 +156,7 @@ lvs: layout netlists
 	signoff run $(CORE) --only lvs
 
 pex: layout netlists
-	signoff extract $(CORE) oshtap_bgr oshtap_clamp
+	signoff extract $(CORE) oshtap_bgr oshtap_clamp oshtap_filter
 
 # the model's fit and its comparison with the whole chip, core extracted
 model: netlists layout

@@ -17,7 +17,6 @@ injection and junction leakage small} 500 200 0 0 0.2 0.2 {}
 T {XMQ2: lvt at its minimum length, since a 01v8
 PMOS sits near threshold at 1.0 V cold
 (160 kohm) while this one gives 16 kohm} 500 290 0 0 0.2 0.2 {}
-T {wire load estimate} 1620 510 0 0 0.2 0.2 {}
 N 0 -100 1700 -100 {}
 N 0 600 1700 600 {}
 N 60 0 100 0 {}
@@ -33,7 +32,7 @@ N 310 250 310 330 {}
 N 370 250 370 330 {}
 N 370 290 480 290 {}
 N 480 0 480 460 {}
-N 480 460 1600 460 {}
+N 480 460 1510 460 {}
 N 160 370 160 400 {}
 N 160 430 160 470 {}
 N 160 500 160 600 {}
@@ -41,8 +40,6 @@ N 160 450 340 450 {}
 N 340 450 340 370 {}
 N 120 400 120 500 {}
 N 60 450 120 450 {}
-N 1600 460 1600 490 {}
-N 1600 550 1600 600 {}
 N 520 460 520 490 {}
 N 520 550 520 600 {}
 N 610 460 610 490 {}
@@ -107,4 +104,3 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 500 0 0 {name=MF1 L=0.15 W=0.42 nf=1 model=nf
 C {sky130_fd_pr/pfet_01v8.sym} 140 400 0 0 {name=MF2 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 340 230 3 1 {name=MQ1 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 350 1 1 {name=MQ2 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8_lvt spiceprefix=X}
-C {capa.sym} 1600 520 0 0 {name=C1 value=20f}
