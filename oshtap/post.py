@@ -383,8 +383,18 @@ def noise(run):
         run.figure(key, value)
 
 
+def filter_alone(run):
+    plot = run.plot("filter_alone.raw")
+    vbg, vbgf = scalar(plot, "v(vbg)"), scalar(plot, "v(vbgf)")
+    # the xhigh resistor's false state puts vbgf volts away without an error from ngspice
+    if abs(vbg - NOMINAL_VBG) > 1e-3 or not 0.0 < vbgf < run.vdd:
+        raise BenchError(f"false operating point: vbg {vbg:.6g} V, vbgf {vbgf:.6g} V")
+    run.figure("drop_mv", abs(vbgf - vbg) * 1e3)
+
+
 BENCHES = {function.__name__: function for function in
-           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise)}
+           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise,
+            filter_alone)}
 
 
 def main(argv, environment=os.environ):

@@ -324,3 +324,19 @@ def test_codestep_without_a_window_fails(tmp_path, capsys):
     codestep_file(tmp_path, window=False)
     assert run("codestep", tmp_path, code="") == 1
     assert "window" in capsys.readouterr().err
+
+
+def filter_point(folder, vbgf):
+    write(folder / "filter_alone.raw", [("Operating Point", {"v(vbg)": 1.0, "v(vbgf)": vbgf})])
+
+
+def test_filter_alone_gives_the_drop_in_millivolts(tmp_path, capsys):
+    filter_point(tmp_path, 0.99998)
+    assert run("filter_alone", tmp_path) == 0
+    assert figures(capsys)["drop_mv"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_filter_alone_refuses_the_false_state(tmp_path, capsys):
+    filter_point(tmp_path, -412.0)
+    assert run("filter_alone", tmp_path) == 1
+    assert "false operating point" in capsys.readouterr().err
