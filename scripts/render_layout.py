@@ -45,5 +45,5 @@ def render(gds, png, width=800):
 
 if __name__ == "__main__":
     gds, png = Path(sys.argv[1]), Path(sys.argv[2])
-    box = render(gds, png)
+    box = render(gds, png, *(int(value) for value in sys.argv[3:4]))
     print(f"wrote {png}: {box.width():.1f} x {box.height():.1f} um")

@@ -344,13 +344,14 @@ They are committed, so CI needs neither.
 
 ## Layout of the core
 
-The bandgap core (oshtap_bgr) and the chopped clamp (oshtap_clamp) are drawn, each by a Magic Tcl
-script in layout/ that places the kit's device generators and draws every wire itself (see Layout of the drawn core
-in the documents). `make layout` writes the GDS under build/layout, `make
-drc` and `make lvs` run the sign-off's checks on both cells, and `make pex` extracts them. The
-core's own configuration (kind analog) checks DRC and LVS and runs one row on each cell alone,
-extracted (capacitance only): vbg at the balance point of the core, and the clamp's DC gain in
-each held phase. Every row of the whole circuit runs with both cells extracted as well.
+The bandgap core (oshtap_bgr), the chopped clamp (oshtap_clamp) and the ripple filter
+(oshtap_filter) are drawn, each by a Magic Tcl script in layout/ that places the kit's device
+generators and draws every wire itself (see Layout of the drawn core in the documents). `make
+layout` writes the GDS under build/layout, `make drc` and `make lvs` run the sign-off's checks on
+the drawn cells, and `make pex` extracts them. The core's own configuration (kind analog) checks
+DRC and LVS and runs one row on each cell alone, extracted (capacitance only): vbg at the balance
+point of the core, the clamp's DC gain in each held phase, and the filter's DC drop from vbg to
+vbgf at 125 C. Every row of the whole circuit runs with the drawn cells extracted as well.
 
 ![Core layout](doc/plots/layout_oshtap_bgr.png)
 
@@ -372,6 +373,18 @@ The load mirror and the folding sources are each a common centroid over two rows
 choppers are placed mirror-symmetrically, and in every wiring channel each chopped pair's tracks
 are ordered mirror-wise about a supply shield. The non-overlapping clock driver sits in a corner
 about 45 um from the pair, and its phase lines rise beside the NMOS choppers, clear of the pair.
+
+![Filter layout](doc/plots/layout_oshtap_filter.png)
+
+The filter is 76.6 x 331.9 um. RX1 to RX4 are one res_xhigh_po array of six 317 um units with an
+end dummy at each side, and RQ1 and RQ2 are a res_high_po array beside it. With four units in the
+string, vbg and vbgf both leave at the bottom, where one channel joins them to the quick-start
+gate and its inverter. The twelve MIM plates stand in two columns of six beside the arrays, not
+over them. Their top plates are joined on m4 and their bottom plates form one m3 plane on vss.
+XMQ1 and XMQ2 are single-finger units in their own guard rings, so the diffusion on vbgf is what
+the schematic gives (0.12 and 0.29 um2), because its junction leakage at 125 C sets the filter's
+DC drop. Note that the extraction puts about 0.9 pF of m4 over the plates' m3 on vbgf besides the
+20 pF of the plates, as it does for the core's loop plates.
 
 ## Model
 
@@ -496,7 +509,7 @@ routed netlist differs from build/ctrl/oshtap_ctrl.spice in any cell or connecti
 
 | Folder | Content |
 |---|---|
-| layout/ | the Magic Tcl scripts of the drawn core, oshtap_bgr and oshtap_clamp |
+| layout/ | the Magic Tcl scripts of the drawn cells, oshtap_bgr, oshtap_clamp and oshtap_filter |
 | xschem/ | the six leaf schematics, the source of every leaf netlist, which xschem writes in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
 | rtl/ | the logic in SystemVerilog and its testbench |

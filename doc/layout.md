@@ -1,7 +1,8 @@
 # Layout of the drawn core
 
-The bandgap core (oshtap_bgr) and its chopped clamp (oshtap_clamp) are drawn by one Magic Tcl
-script each, layout/CELL.tcl, which `make layout` runs in batch to write build/layout/CELL.gds.
+The bandgap core (oshtap_bgr), its chopped clamp (oshtap_clamp) and the ripple filter
+(oshtap_filter) are drawn by one Magic Tcl script each, layout/CELL.tcl, which `make layout`
+runs in batch to write build/layout/CELL.gds.
 The schematic stays the source of the circuit, and LVS compares the two.
 
 ## How a script is written
