@@ -190,8 +190,9 @@ set track(rq2) 6.0
 set track(fastb) 6.8
 set track(vbg) 7.6
 
-# RX1 to RX4 in one array with an end dummy at each side; with an even count both ends of the
-# string come out at the bottom
+# RX1 to RX4 in one array with an end dummy at each side. The dummies are not in the schematic:
+# every terminal is on vss, and LVS drops a shorted dummy. With four units both ends of the string
+# come out at the bottom.
 resistors res_xhigh_po_0p69 XRX 5.0 $array_bottom 317 6
 # RQ1 and RQ2 beside them; their match does not matter
 resistors res_high_po_0p69 XRQ 12.0 $array_bottom 211 2
