@@ -131,7 +131,8 @@ pending:
 	@cat signoff/pending
 
 # drawn leaves, checked by signoff
-layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds build/layout/oshtap_gain.gds
+layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds build/layout/oshtap_filter.gds \
+	build/layout/oshtap_gain.gds
 
 build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl
 	@mkdir -p build/layout
@@ -144,6 +145,12 @@ build/layout/oshtap_clamp.gds: layout/oshtap_clamp.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_clamp.tcl > build/layout/oshtap_clamp.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error build/layout/oshtap_clamp.log; exit 1; }
+
+build/layout/oshtap_filter.gds: layout/oshtap_filter.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_filter.tcl > build/layout/oshtap_filter.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i error build/layout/oshtap_filter.log; exit 1; }
 
 build/layout/oshtap_gain.gds: layout/oshtap_gain.tcl
 	@mkdir -p build/layout
@@ -158,7 +165,7 @@ lvs: layout netlists
 	signoff run $(CORE) --only lvs
 
 pex: layout netlists
-	signoff extract $(CORE) oshtap_bgr oshtap_clamp oshtap_gain
+	signoff extract $(CORE) oshtap_bgr oshtap_clamp oshtap_filter oshtap_gain
 
 # the model's fit and its comparison with the whole chip, core extracted
 model: netlists layout

@@ -453,3 +453,19 @@ def test_wake_whose_counter_missed_edges_fails(tmp_path, capsys):
     wake_file(tmp_path, fast_periods=36)
     assert run("wake", tmp_path) == 1
     assert "not 32" in capsys.readouterr().err
+
+
+def filter_point(folder, vbgf):
+    write(folder / "filter_alone.raw", [("Operating Point", {"v(vbg)": 1.0, "v(vbgf)": vbgf})])
+
+
+def test_filter_alone_gives_the_drop_in_millivolts(tmp_path, capsys):
+    filter_point(tmp_path, 0.99998)
+    assert run("filter_alone", tmp_path) == 0
+    assert figures(capsys)["drop_mv"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_filter_alone_refuses_the_false_state(tmp_path, capsys):
+    filter_point(tmp_path, -412.0)
+    assert run("filter_alone", tmp_path) == 1
+    assert "false operating point" in capsys.readouterr().err
