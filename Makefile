@@ -18,7 +18,7 @@ TEMP ?=
 AT := code=$(CODE)
 TB_AT := --at code=$(CODE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all netlists schematic-plots tb mc psrr ripple noise crossings codestep-corners test pytest signoff pending clean \
+.PHONY: all netlists schematic-plots tb mc psrr ripple noise crossings codestep-corners wake-corners test pytest signoff pending clean \
 	layout drc lvs pex model sweep datasheet record-mc
 
 all: netlists
@@ -88,6 +88,15 @@ codestep-corners: netlists layout
 		--title "Code step at ss and ff" \
 		"Run \`codestep-$(COMMIT)\`: the codestep bench at ss and ff, extracted core, code 0 to 7 and back (us, and mV for the jump as the step window closes)." \
 		t_settle_up_us t_settle_down_us t_settle_us jump_mv
+
+# the wake-up from en at every corner and both temperature ends, recorded (CI runs it at tt, 27 C)
+wake-corners: netlists layout
+	signoff sim $(CONFIG) wake --corner tt,ss,ff --at temp=-40,125 -j 3 --out build/wake_corners
+	@mkdir -p doc/records
+	$(PYTHON) -m oshtap.record build/wake_corners/spec/wake doc/records/wake_corners.md \
+		--title "Wake-up at every corner" \
+		"Run \`wake-$(COMMIT)\`: the wake bench at tt, ss and ff, each at -40 and 125 C, drawn leaves extracted, code 7 (us from en's rise until VREF stays within 0.5 %, and the quick start's clock periods)." \
+		t_settle_us quick_start_periods
 
 # every process corner and both passive corners at both ends of supply and temperature, once,
 # on the schematic, since tb probes devices by their schematic names
