@@ -572,3 +572,27 @@ splits each into its units, so ngspice stopped with "no such device". The same h
 drawn core out of that row before. The gain stage's devices are now held on the schematic by tb
 at tt, ss, ff, sf and fs at both supply and temperature ends, in the headroom configuration,
 and the whole circuit's headroom row keeps the buffer. The item is open (signoff/pending).
+
+**Metal1 spacing at the filter's inverter PMOS (Magic DRC, met1.2).** With only the channel-side
+gate contact, the kit's MOS generator draws a cell whose device sits 0.18 um off the cell's
+centre. The script places cells by the centre of their box, so the gate lead landed too close to
+the source and drain stripes. Both gate contacts are now kept, as in the clamp, and the unused
+one's m1 is lengthened to minimum area.
+
+**No m1 around the contacts of the filter's dummy ties (met1.4, met1.5).** The m1 stopped at the
+centre line of the guard bar, so the contacts on the bar had no m1 around them. The m1 now runs
+0.145 um past the bar.
+
+## Power-down
+
+**The gain stage drew 5 uA in power-down (runs `powerdown-6c1c5ae`).** With its bias gone, the
+first stage's output floated near 1.23 V, so the output device M6 kept driving the ladder and held
+vr12 at 1.2 V for as long as vbgf lasted. M7 in the gain stage now holds that node at vdd while
+en is low. Power-down current at tt is 0.281 uA, and 1.61 uA at ff, 125 C (recorded, since the
+budget sets 1 uA at typical), of which the clamp's slow discharge takes 0.69 uA.
+
+**The power-down current read anywhere from -0.14 to 0.26 uA (runs `powerdown-6c1c5ae`).** With
+ngspice's default trapezoidal rule, the supply current alternated by about 125 uA from one time
+point to the next, so the mean depended on where the window began and ended. The deck uses Gear
+integration and ends halfway through a clock period. One clock edge at 63 us is still poorly
+resolved, and a 2 us window around it read about 0.04 uA low.
