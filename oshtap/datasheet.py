@@ -70,9 +70,12 @@ def read_status(path):
     return status
 
 
+ANALOG_LEAVES = ("oshtap_bgr", "oshtap_clamp", "oshtap_filter", "oshtap_gain", "oshtap_ladder", "oshtap_buffer")
+
+
 def source_of(folder, bench):
-    """What a bench simulated: the model, the logic, or the whole circuit with the core extracted
-    or on its schematic, read from the cells of one of its run folders."""
+    """What a bench simulated: the model, the logic, or the whole circuit with its analog leaves
+    extracted or on their schematics, read from the cells of one of its run folders."""
     if bench == "model":
         return "model"
     if bench == "logic":
@@ -82,7 +85,13 @@ def source_of(folder, bench):
     runs = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
     if not runs:
         raise DatasheetError(f"the sign-off holds no run of bench {bench}")
-    return "extracted" if sweep.core_extracted(runs[0].parent) else "schematic"
+    cells = runs[0].read_text()
+    drawn = [leaf for leaf in ANALOG_LEAVES if f"* {leaf}, extracted by Magic" in cells]
+    if len(drawn) == len(ANALOG_LEAVES):
+        return "extracted"
+    if not drawn:
+        return "schematic"
+    return "extracted but " + ", ".join(leaf for leaf in ANALOG_LEAVES if leaf not in drawn)
 
 
 def corner_of(where):

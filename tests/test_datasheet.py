@@ -9,7 +9,7 @@ def signoff_folder(tmp_path, extracted=True):
     run = tmp_path / "spec" / "psrr" / "tt_code_7"
     run.mkdir(parents=True)
     label = "extracted by Magic" if extracted else "from its schematic"
-    run.joinpath("cells.spice").write_text(f"* oshtap_bgr, {label}\n* oshtap_clamp, {label}\n")
+    run.joinpath("cells.spice").write_text("".join(f"* {leaf}, {label}\n" for leaf in datasheet.ANALOG_LEAVES))
     return tmp_path
 
 
@@ -26,6 +26,13 @@ def test_a_schematic_run_is_labelled_schematic(tmp_path):
     folder = signoff_folder(tmp_path, extracted=False)
     assert datasheet.source_of(folder, "psrr") == "schematic"
     assert datasheet.source_of(folder, "model") == "model"
+
+
+def test_a_partly_drawn_circuit_names_its_schematic_leaves(tmp_path):
+    folder = signoff_folder(tmp_path)
+    cells = folder / "spec" / "psrr" / "tt_code_7" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* oshtap_buffer, extracted by Magic", "* oshtap_buffer, from its schematic"))
+    assert datasheet.source_of(folder, "psrr") == "extracted but oshtap_buffer"
 
 
 def test_a_bench_without_runs_fails(tmp_path):
