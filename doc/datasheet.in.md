@@ -27,6 +27,7 @@ within microseconds (row code_step).
 | clk | input | 500 kHz, rail to rail, duty cycle 30 to 70 % |
 | hold | input | test input, tie low; high holds the chopper in the phase that the level of clk selects |
 | rst_n | input | reset of the logic, active low; tie to vdd for the automatic quick start |
+| en | input | static; high runs the reference, low powers it down, pulls vref to vss and holds the logic in reset |
 | vref | output | 0.40 + 0.05 x code V |
 
 ## Operating conditions
@@ -43,6 +44,11 @@ The clamp's offset cancels in the mean of the two chopper phases only when both 
 equally long. The logic divides the clock by two, so each phase lasts exactly one clock period and
 the duty cycle of clk does not matter within this range.
 
+With en low the core, every bias copy and the start-up are off, vref is pulled to vss and the
+logic, its divider included, is held in reset, so the part draws well under a microampere with
+the clock still running (row power_down_current). When en rises the part starts as after a supply
+ramp, through its start-up circuit, core_ok and the quick start (row wake).
+
 ## Electrical characteristics
 
 Every row below is one row of the sign-off, run `{run}`. Min and Max are the least and greatest
@@ -50,8 +56,9 @@ figure over the corners and conditions of the row, and Typ is the worst figure a
 are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C,
 resistors and capacitors low). Source tells what was simulated:
 
-- extracted: the whole circuit in ngspice, with the bandgap core and its clamp extracted from their
-  layout (capacitance only) and the other blocks on their schematics;
+- extracted: the whole circuit in ngspice, with its analog leaves extracted from their layout
+  (capacitance only) and the logic as routed; "extracted but" names the leaves that ran on their
+  schematics;
 - model: the Verilog-A model against that same whole circuit;
 - RTL: the logic's self-checking bench in Icarus;
 - routed: the logic after the OpenROAD flow.
