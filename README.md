@@ -359,7 +359,8 @@ the other in the channel. The load mirror is interdigitated M3 M4 M4 M3 with end
 faces it across the second channel. MB0 to MB2 share one row as MB2 MB1 MB0 MB1 MB2 between two
 dummies. RZ is two 53 um segments of res_high_po in one guard ring. The six Miller plates stand
 in two rows, their bottom plates joined into one m3 sheet on out, and their top plates join on
-m4 and reach RZ on a bar below the array.
+m4 and reach RZ on a bar below the array. The power-down pull-up M7 sits at the end of M6's row
+on the same rail, and en reaches its gate on a track of its own.
 
 ## Model
 
