@@ -131,7 +131,8 @@ pending:
 	@cat signoff/pending
 
 # drawn leaves, checked by signoff
-layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds build/layout/oshtap_gain.gds
+layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds build/layout/oshtap_gain.gds \
+	build/layout/oshtap_ladder.gds
 
 build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl
 	@mkdir -p build/layout
@@ -151,6 +152,12 @@ build/layout/oshtap_gain.gds: layout/oshtap_gain.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_gain.tcl > build/layout/oshtap_gain.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error build/layout/oshtap_gain.log; exit 1; }
 
+build/layout/oshtap_ladder.gds: layout/oshtap_ladder.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_ladder.tcl > build/layout/oshtap_ladder.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i error build/layout/oshtap_ladder.log; exit 1; }
+
 drc: layout
 	signoff run $(CORE) --only drc
 
@@ -158,7 +165,7 @@ lvs: layout netlists
 	signoff run $(CORE) --only lvs
 
 pex: layout netlists
-	signoff extract $(CORE) oshtap_bgr oshtap_clamp oshtap_gain
+	signoff extract $(CORE) oshtap_bgr oshtap_clamp oshtap_gain oshtap_ladder
 
 # the model's fit and its comparison with the whole chip, core extracted
 model: netlists layout

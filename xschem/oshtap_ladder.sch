@@ -26,15 +26,11 @@ make RF2 1.7 Mohm. With the tap's 56 kohm and CF2 the time constant is
 T {CF1, CF2: two plates of 1.2 pF make CF2 2.4 pF, which the tap
 charges within a step window. At 3.2 pF the gain stage's
 overshoot outlasted a 2 us window at ss} 1240 200 0 0 0.2 0.2 {}
-T {wire load estimate} 340 -90 0 0 0.2 0.2 {}
-T {wire load estimate} 360 300 0 0 0.2 0.2 {}
-T {wire load estimate} 720 2640 0 0 0.2 0.2 {}
 T {XMBn, XMBp: short RF2 while step is high.
 XMBn is lvt, narrow for little charge.
 XMBp barely conducts at 0.4 to 0.75 V, but
 its overlap cancels XMBn's injection when
 step falls: under 0.1 mV at VREF} 1500 2920 0 0 0.25 0.25 {}
-T {wire load estimate} 1150 2960 0 0 0.2 0.2 {}
 N 0 -200 2000 -200 {}
 N 0 3100 2000 3100 {}
 N 200 2500 640 2500 {}
@@ -59,12 +55,11 @@ N 200 -90 120 -90 {}
 N 200 -60 260 -60 {}
 N 260 -60 260 0 {}
 N 260 0 200 0 {}
-N 260 -60 320 -60 {}
 N 200 2980 260 2980 {}
 N 260 2980 260 3100 {}
 N 200 3040 200 3100 {}
 N 200 240 380 240 {}
-N 700 300 700 2600 {}
+N 700 300 700 2560 {}
 N 700 300 730 300 {}
 N 760 280 940 280 {}
 N 970 300 2000 300 {}
@@ -201,14 +196,11 @@ C {iopin.sym} -280 90 0 0 {name=p14 lab=vtapf}
 C {lab_pin.sym} 0 -200 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 3100 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 120 -90 0 0 {name=l3 lab=top}
-C {lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 380 240 2 0 {name=l5 lab=fb}
-C {lab_pin.sym} 340 300 0 0 {name=l6 lab=vss}
 C {lab_wire.sym} 700 1000 1 0 {name=l7 lab=common}
 C {lab_pin.sym} 940 280 2 0 {name=l8 lab=vss}
 C {lab_pin.sym} 2000 300 2 0 {name=l9 lab=vtapf}
 C {lab_pin.sym} 1090 420 2 0 {name=l10 lab=vss}
-C {lab_pin.sym} 700 2660 0 0 {name=l11 lab=vss}
 C {lab_wire.sym} 300 2500 0 0 {name=l12 lab=tap8}
 C {lab_pin.sym} 420 2530 0 0 {name=l13 lab=seld0}
 C {lab_pin.sym} 600 2530 0 0 {name=l14 lab=selb0}
@@ -323,8 +315,6 @@ C {lab_pin.sym} 1540 2830 0 0 {name=l122 lab=step}
 C {lab_pin.sym} 1580 2830 2 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1720 2830 0 0 {name=l124 lab=stepb}
 C {lab_pin.sym} 1760 2830 2 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 1240 2940 0 0 {name=l126 lab=step}
-C {lab_pin.sym} 1240 3000 0 0 {name=l127 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 3010 2 1 {name=RD0 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 2950 2 1 {name=RU1 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 2890 2 1 {name=RU2 W=2.85 L=86 model=res_high_po spiceprefix=X mult=1}
@@ -389,9 +379,6 @@ C {sky130_fd_pr/res_high_po.sym} 880 300 1 0 {name=RF3 W=0.35 L=426 model=res_hi
 C {sky130_fd_pr/res_high_po.sym} 940 300 1 0 {name=RF4 W=0.35 L=426 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 360 0 0 {name=CF1 model=cap_mim_m3_1 W=24.4 L=24.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1090 360 0 0 {name=CF2 model=cap_mim_m3_1 W=24.4 L=24.4 MF=1 spiceprefix=X}
-C {capa.sym} 320 -30 0 0 {name=C1 value=30f}
-C {capa.sym} 700 2630 0 0 {name=C2 value=20f}
-C {capa.sym} 340 270 0 0 {name=C3 value=10f}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 2550 0 0 {name=MD0n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 2450 0 0 {name=MD0p L=4 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 2270 0 0 {name=MD1n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -412,4 +399,3 @@ C {sky130_fd_pr/nfet_01v8.sym} 1340 2880 0 0 {name=MBIn L=0.15 W=0.42 nf=1 model
 C {sky130_fd_pr/pfet_01v8.sym} 1340 2780 0 0 {name=MBIp L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2830 0 0 {name=MBn L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 2830 2 1 {name=MBp L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=pfet_01v8 spiceprefix=X}
-C {capa.sym} 1240 2970 0 0 {name=C4 value=10f}
