@@ -196,6 +196,21 @@ def gain_alone(run):
     run.figure("ugf_khz", 10 ** np.interp(0.0, -np.log10(gain[span]), np.log10(frequency[span])) / 1e3)
 
 
+def ladder_alone(run):
+    """vtapf over vr12 of the ladder alone at codes 0 and 7, as an error against tap 8 + code of 24."""
+    point = run.plot("op.raw")
+    guard.check_nodes(point, run.vdd)
+    top = scalar(point, "v(vr12)")
+    errors = []
+    for code in (0, 7):
+        ratio = scalar(point, f"v(vtapf{code})") / top
+        error = 100 * (ratio * 24 / (8 + code) - 1)
+        run.figure(f"ratio_code{code}", ratio)
+        run.figure(f"error_code{code}_pct", error)
+        errors.append(abs(error))
+    run.figure("ratio_error_pct", max(errors))
+
+
 def transient(run, name, vector="v(vref)"):
     plot = run.plot(name)
     return plot["time"], plot[vector], plot
@@ -401,7 +416,7 @@ def noise(run):
 
 BENCHES = {function.__name__: function for function in
            (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise,
-            gain_alone)}
+            gain_alone, ladder_alone)}
 
 
 def main(argv, environment=os.environ):

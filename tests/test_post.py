@@ -170,6 +170,26 @@ def test_gain_alone_that_never_falls_to_one_fails(tmp_path, capsys):
     assert "cross" in capsys.readouterr().err
 
 
+def ladder_alone_files(folder, vtapf0=0.4, vtapf7=0.75, vr12=1.2):
+    write(folder / "op.raw", [("Operating Point", {"v(vr12)": vr12, "v(vtapf0)": vtapf0, "v(vtapf7)": vtapf7,
+                                                   "v(fb0)": 1.0, "v(fb7)": 1.0, "i(vsupply)": -1e-9})])
+
+
+def test_ladder_alone_reads_the_worse_code(tmp_path, capsys):
+    # 0.3 % low at code 0, exact at code 7
+    ladder_alone_files(tmp_path, vtapf0=0.4 * 0.997)
+    assert run("ladder_alone", tmp_path) == 0
+    found = figures(capsys)
+    assert found["error_code0_pct"] == pytest.approx(-0.3, abs=1e-6)
+    assert found["error_code7_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["ratio_error_pct"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_ladder_alone_with_a_node_beyond_the_rails_fails(tmp_path):
+    ladder_alone_files(tmp_path, vtapf7=2.5)
+    assert run("ladder_alone", tmp_path) == 1
+
+
 def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):
     """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 31 us run whose vbgf starts at
     filter_start and whose vbg starts at phase A's point, shifted by core_shift, and jumps by
