@@ -207,9 +207,10 @@ proc c2 {d net} {
     return [level $d [expr {17.15 + 0.8 * [lsearch $::c2_nets $net]}]]
 }
 
-# Tap switch j at x, on tap 8 + j: the gate MSn/MSp between the inverters' rows, its tap coming
-# straight down (or up) from the ladder on m2. Every switch and its tap wire is the same.
-proc tap_switch {j x d} {
+# Tap switch j on ladder node k: the gate MSn/MSp between the inverters' rows, its tap coming
+# straight down (or up) from the node on m2. Every switch and its tap wire is the same.
+proc tap_switch {j k d} {
+    set x [node_x $k]
     set n1 [level $d $::o(n1)]
     set p1 [level $d $::o(p1)]
     set p2 [level $d $::o(p2)]
@@ -225,8 +226,8 @@ proc tap_switch {j x d} {
 
     # tap
     set tap_y [c1 $d tap]
-    via1 $x [node_y [expr {8 + $j}]]
-    vertical m2 $x [node_y [expr {8 + $j}]] $tap_y
+    via1 $x [node_y $k]
+    vertical m2 $x [node_y $k] $tap_y
     via2 $x $tap_y
 
     # channel 1: the gate, the fast inverter and the slow one's input
@@ -327,8 +328,8 @@ rect m3 [expr {$cap_x - 13.13}] -25.8 [expr {$cap_x + 13.13}] 25.8
 
 # the switch blocks
 set step_x $filter_x
-foreach {j d} {0 -1 1 1 2 -1 3 1 4 -1 5 1 6 -1 7 1} {
-    tap_switch $j [node_x [expr {8 + $j}]] $d
+foreach {j k d} {0 8 -1 1 9 1 2 10 -1 3 11 1 4 12 -1 5 13 1 6 14 -1 7 15 1} {
+    tap_switch $j $k $d
 }
 
 # the step switch MBn/MBp beside the filter, drawn as a tap switch without its slow devices
