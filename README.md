@@ -281,14 +281,15 @@ They are committed, so CI needs neither.
 
 ## Layout of the core
 
-The bandgap core (oshtap_bgr), the chopped clamp (oshtap_clamp) and the gain stage (oshtap_gain)
-are drawn, each by a Magic Tcl script in layout/ that places the kit's device generators and draws
-every wire itself (see Layout of the drawn core in the documents). `make layout` writes the GDS
-under build/layout, `make drc` and `make lvs` run the sign-off's checks on the three cells, and
-`make pex` extracts them. The core's own configuration (kind analog) checks DRC and LVS and runs
-one row on each cell alone, extracted (capacitance only): vbg at the balance point of the core,
-the clamp's DC gain in each held phase, and the gain stage's DC open-loop gain with the ladder as
-its load. Every row of the whole circuit runs with the three cells extracted as well.
+The bandgap core (oshtap_bgr), the chopped clamp (oshtap_clamp), the gain stage (oshtap_gain) and
+the ladder (oshtap_ladder) are drawn, each by a Magic Tcl script in layout/ that places the kit's
+device generators and draws every wire itself (see Layout of the drawn core in the documents).
+`make layout` writes the GDS under build/layout, `make drc` and `make lvs` run the sign-off's
+checks on the four cells, and `make pex` extracts them. The core's own configuration (kind analog)
+checks DRC and LVS and runs one row on each cell alone, extracted (capacitance only): vbg at the
+balance point of the core, the clamp's DC gain in each held phase, the gain stage's DC open-loop
+gain with the ladder as its load, and the ladder's tap ratio at codes 0 and 7. Every row of the
+whole circuit runs with the four cells extracted as well.
 
 ![Core layout](doc/plots/layout_oshtap_bgr.png)
 
@@ -321,6 +322,20 @@ faces it across the second channel. MB0 to MB2 share one row as MB2 MB1 MB0 MB1 
 dummies. RZ is two 53 um segments of res_high_po in one guard ring. The six Miller plates stand
 in two rows, their bottom plates joined into one m3 sheet on out, and their top plates join on
 m4 and reach RZ on a bar below the array.
+
+![Ladder layout](doc/plots/layout_oshtap_ladder.png)
+
+The ladder is 141 x 136 um. Its 24 units and two end dummies stand in one row of res_high_po
+units (2.85 x 86 um) in one guard ring, joined head to head on m1, so the nodes lie alternately at
+the foot and the head of the row. Each tap switch sits at its own node, those of taps 8, 10, 12
+and 14 in a block below the row and those of taps 9, 11, 13 and 15 in a mirror of it above. A tap
+reaches its switch on one straight m2 wire, the same for every tap, and every switch is drawn
+alike, with its transmission gate next to the row and its two inverters in the rows behind. RF1 to
+RF4 are drawn as 20 segments of 85.2 um at 0.35 um in a serpentine beside the row, with CF1 and
+CF2 beside them and the step gate and its inverter in the lower block under RF. The 16 extra
+resistor heads make RF2 about 0.9 % higher on the extraction than on the schematic. The two
+blocks' common tracks join on an m4 riser between the row and RF. The ladder's own bench drives
+vr12 at 1.2 V, and vtapf lies within 0.004 % of 8/24 and 15/24 of it at codes 0 and 7.
 
 ## Model
 
@@ -445,12 +460,12 @@ routed netlist differs from build/ctrl/oshtap_ctrl.spice in any cell or connecti
 
 | Folder | Content |
 |---|---|
-| layout/ | the Magic Tcl scripts of the drawn leaves, oshtap_bgr, oshtap_clamp and oshtap_gain |
+| layout/ | the Magic Tcl scripts of the drawn leaves, oshtap_bgr, oshtap_clamp, oshtap_gain and oshtap_ladder |
 | xschem/ | the six leaf schematics, the source of every leaf netlist, which xschem writes in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
 | rtl/ | the logic in SystemVerilog and its testbench |
 | flow/ | the logic's configuration, constraints and script for the stock OpenROAD flow; scripts/ctrl_netlist.py writes the routed netlist as kit cells |
-| benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the three drawn cells' own benches; the model bench's block decks are model_*.sp |
+| benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the four drawn cells' own benches; the model bench's block decks are model_*.sp |
 | oshtap/ | the measurements (Python, numpy and scipy) that turn each deck's raw files into figures |
 | tests/ | pytest cases of the measurements and generators, and the planted faults |
 | signoff/ | the sign-off configurations (the whole circuit, the drawn core of kind analog, and the headroom at the skewed corners sf and fs), the locked limits and the open items |
