@@ -37,7 +37,7 @@ proc via3 {x y} {
 
 # m2 and m4 run vertically, m3 horizontally
 proc vertical {layer x y1 y2} {
-    set half [dict get {m1 0.115 m2 0.1 m4 0.2} $layer]
+    set half [dict get {m2 0.1 m4 0.2} $layer]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
@@ -230,7 +230,7 @@ proc tap_switch {j k d} {
     vertical m2 $x [node_y $k] $tap_y
     via2 $x $tap_y
 
-    # channel 1: the gate, the fast inverter and the slow one's input
+    # channel 1: the gate and the short halves of both inverters
     drop MS${j}n 0 [c1 $d common]
     drop MS${j}n 1 $tap_y
     gate MS${j}n [c1 $d seld]
@@ -248,7 +248,7 @@ proc tap_switch {j k d} {
     track [c1 $d selb] [expr {$x - 2.45}] [expr {$x + 2.45}]
     track [c1 $d sel] [expr {$x + 0.8}] [expr {$x + 2.45}]
 
-    # channel 2: the slow devices of both inverters
+    # channel 2: the 4 um halves of both inverters
     drop MD${j}p 0 [c2 $d seld]
     tie MD${j}p 1
     gate MD${j}p [c2 $d selb]
@@ -275,6 +275,7 @@ dict set p viagb 100
 dict set p viagt 100
 generate res_high_po_2p85 RU 0.0 0.0 $p
 
+# links, node k between unit k and unit k + 1
 for {set k 0} {$k < 25} {incr k} {
     set y [node_y $k]
     rect m1 [expr {[unit_x $k] - 1.405}] [expr {$y - 0.9}] [expr {[unit_x [expr {$k + 1}]] + 1.405}] \
@@ -310,6 +311,7 @@ proc segment_x {j} {
     return [expr {$::filter_x + ($j - 9.5) * $::filter_pitch}]
 }
 
+# links, node j between segment j and segment j + 1
 for {set j 0} {$j < 19} {incr j} {
     set y [expr {$j % 2 ? -$filter_head : $filter_head}]
     rect m1 [expr {[segment_x $j] - 0.125}] [expr {$y - 0.9}] [expr {[segment_x [expr {$j + 1}]] + 0.125}] \
@@ -400,8 +402,8 @@ foreach {net k half} {top 24 0.3 fb 20 0.2} {
     port_label $net m2 $x [level -1 [expr {$o(edge) - 0.3}]]
 }
 
-# common: both blocks' tracks join on an m4 riser between the ladder and the filter, which
-# starts at the lower block
+# common: the two blocks' tracks join on an m4 riser between the ladder and RF, and RF starts
+# at the lower one
 set riser_x [expr {$half_width + 1.5}]
 track [c1 -1 common] [expr {[node_x 8] - 1.6}] [expr {$step_x - 1.43}]
 track [c1 1 common] [expr {[node_x 9] - 1.6}] [expr {$riser_x + 0.2}]
