@@ -583,6 +583,16 @@ one's m1 is lengthened to minimum area.
 centre line of the guard bar, so the contacts on the bar had no m1 around them. The m1 now runs
 0.145 um past the bar.
 
+**Magic flagged via1 on the ladder's 0.35 um RF heads (met2.5 and via.5a).** The via1 pads are
+0.26 um wide, and the 0.25 um heads left jogs of 5 nm at the two RF terminals. Those heads now
+carry wider m1 and m2 pads (0.4 by 0.6 um).
+
+**The tap-switch fault stopped reaching the simulation once the ladder was extracted.** The
+planted fault patched the ladder's schematic, but the whole circuit now runs on the ladder's
+layout, so code 3 still gave 0.55101 V and taps_typical was met at 0.183 %. The fault now patches
+the layout script, so that codes 3 and 5 swap their ladder nodes, and taps_typical fails with
+18.39 % at code 3 in signoff's own fault run.
+
 ## Power-down
 
 **The gain stage drew 5 uA in power-down (runs `powerdown-6c1c5ae`).** With its bias gone, the
