@@ -132,7 +132,7 @@ pending:
 
 # drawn leaves, checked by signoff
 layout: build/layout/oshtap_bgr.gds build/layout/oshtap_clamp.gds build/layout/oshtap_filter.gds \
-	build/layout/oshtap_gain.gds
+	build/layout/oshtap_gain.gds build/layout/oshtap_buffer.gds
 
 build/layout/oshtap_bgr.gds: layout/oshtap_bgr.tcl
 	@mkdir -p build/layout
@@ -158,6 +158,12 @@ build/layout/oshtap_gain.gds: layout/oshtap_gain.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_gain.tcl > build/layout/oshtap_gain.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error build/layout/oshtap_gain.log; exit 1; }
 
+build/layout/oshtap_buffer.gds: layout/oshtap_buffer.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oshtap_buffer.tcl > build/layout/oshtap_buffer.log 2>&1 < /dev/null
+	@test -s $@ || { grep -i error build/layout/oshtap_buffer.log; exit 1; }
+
 drc: layout
 	signoff run $(CORE) --only drc
 
@@ -165,7 +171,7 @@ lvs: layout netlists
 	signoff run $(CORE) --only lvs
 
 pex: layout netlists
-	signoff extract $(CORE) oshtap_bgr oshtap_clamp oshtap_filter oshtap_gain
+	signoff extract $(CORE) oshtap_bgr oshtap_clamp oshtap_filter oshtap_gain oshtap_buffer
 
 # the model's fit and its comparison with the whole chip, core extracted
 model: netlists layout

@@ -38,8 +38,6 @@ T {Miller capacitor near 5.4 pF in three
 plates. The larger pair's gate carries
 supply ripple into vtapf, and the slower
 loop wins back about 1 dB at 1 MHz} 930 -50 0 0 0.2 0.2 {}
-T {wire load estimate} 720 220 0 0 0.2 0.2 {}
-T {wire load estimate} 1620 110 0 0 0.2 0.2 {}
 N 60 -300 1700 -300 {}
 N 60 300 1700 300 {}
 N 120 40 120 120 {}
@@ -106,10 +104,6 @@ N 1340 -120 1340 -80 {}
 N 1440 -120 1440 -80 {}
 N 1540 -120 1540 -80 {}
 N 1040 -80 1540 -80 {}
-N 700 100 700 170 {}
-N 700 230 700 300 {}
-N 1600 0 1600 70 {}
-N 1600 130 1600 300 {}
 N 1900 -200 2010 -200 {}
 N 2010 -200 2110 -200 {}
 C {iopin.sym} -180 -380 0 0 {name=p1 lab=vdd}
@@ -154,8 +148,6 @@ C {sky130_fd_pr/res_high_po.sym} 790 -60 1 0 {name=R1 W=1.41 L=33 model=res_high
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -60 3 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 0 3 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 60 3 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {capa.sym} 700 200 0 0 {name=C1 value=10f}
-C {capa.sym} 1600 100 0 0 {name=C2 value=20f}
 C {lab_pin.sym} 380 -150 0 0 {name=l13 lab=vbpf}
 C {lab_pin.sym} 480 -150 0 0 {name=l14 lab=vbpf}
 C {lab_pin.sym} 580 -150 0 0 {name=l15 lab=vbpf}
