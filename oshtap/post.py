@@ -186,8 +186,8 @@ def loop(run):
         run.figure(f"pm_{name}_deg", min(margins))
 
 
-def gain_alone(run):
-    """Open-loop gain of the gain stage alone, from the inputs to out at the sweep's lowest frequency."""
+def open_loop(run):
+    """Open-loop gain of an amplifier alone, from the inputs to out at the sweep's lowest frequency."""
     point = run.plot("op.raw")
     guard.check_nodes(point, run.vdd)
     run.figure("out_v", scalar(point, "v(out)"))
@@ -200,6 +200,14 @@ def gain_alone(run):
     crossing = np.argmax(gain < 1)
     span = slice(crossing - 1, crossing + 1)
     run.figure("ugf_khz", 10 ** np.interp(0.0, -np.log10(gain[span]), np.log10(frequency[span])) / 1e3)
+
+
+def gain_alone(run):
+    open_loop(run)
+
+
+def buffer_alone(run):
+    open_loop(run)
 
 
 def transient(run, name, vector="v(vref)"):
@@ -475,7 +483,7 @@ def filter_alone(run):
 
 BENCHES = {function.__name__: function for function in
            (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise,
-             gain_alone, pdcurrent, sleep, wake, filter_alone)}
+             gain_alone, buffer_alone, pdcurrent, sleep, wake, filter_alone)}
 
 
 def main(argv, environment=os.environ):

@@ -170,6 +170,12 @@ def test_gain_alone_that_never_falls_to_one_fails(tmp_path, capsys):
     assert "cross" in capsys.readouterr().err
 
 
+def test_buffer_alone_reads_the_gain_at_the_lowest_frequency(tmp_path, capsys):
+    gain_alone_files(tmp_path, 1e4, out=0.75)
+    assert run("buffer_alone", tmp_path) == 0
+    assert figures(capsys)["gain_db"] == pytest.approx(80, abs=0.01)
+
+
 def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):
     """Held phases with vbgf and vbg at 0.99 and 1.01 V, and a 31 us run whose vbgf starts at
     filter_start and whose vbg starts at phase A's point, shifted by core_shift, and jumps by
