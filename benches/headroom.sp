@@ -23,7 +23,6 @@ while phase_index < 2
   alterparam phase = $&phase_index
   reset
 .include op_checked.inc
-.include margins_buffer.inc
   write phases.raw
   let phase_index = phase_index + 1
 end
