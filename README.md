@@ -267,14 +267,12 @@ clamp's tails at ss with the passives low, 125 C, 1.98 V. At sf vbg sits about 2
 value at tt, which puts VREF up to 0.47 % low (limit 2 % at the corners); the buffer and gain
 stage add less than 0.4 mV of it, and the core's own share was not traced further.
 
-Three project rows keep the crossings that failed before: psrr_100hz_low_supply (1.62 V at both
-temperature ends, every corner) and headroom (the gain stage and buffer at both ends of supply and
-temperature, every corner) in the whole circuit's configuration, and the headroom of every block
-at sf and fs in signoff/oshtap_skew.toml. That configuration runs tb and headroom at both supply
-and temperature ends and codes 0 and 7 on the schematics (tb probes devices by their schematic
-names), about 300 s of simulation for its 32 runs. Before the mends of the design failures
-(section Skewed process corners) the buffer's pair kept 55 mV and the clamp's cascode XM8 80 mV at
-fs, 125 C.
+Two project rows keep the crossings that failed before: psrr_100hz_low_supply (1.62 V at both
+temperature ends, every corner) in the whole circuit's configuration, and the headroom of every
+block at tt, ss, ff, sf and fs in signoff/oshtap_skew.toml. That configuration runs tb at both
+supply and temperature ends and codes 0 and 7 on the schematics (tb probes devices by their
+schematic names). Before the mends of the design failures (section Skewed process corners) the
+buffer's pair kept 55 mV and the clamp's cascode XM8 80 mV at fs, 125 C.
 
 ## Schematics
 
@@ -307,15 +305,16 @@ They are committed, so CI needs neither.
 
 ## Layout of the core
 
-The bandgap core (oshtap_bgr), the chopped clamp (oshtap_clamp), the ripple filter
-(oshtap_filter) and the gain stage (oshtap_gain) are drawn, each by a Magic Tcl script in layout/
-that places the kit's device generators and draws every wire itself (see Layout of the drawn core
-in the documents). `make layout` writes the GDS under build/layout, `make drc` and `make lvs` run
-the sign-off's checks on the drawn cells, and `make pex` extracts them. The core's own
-configuration (kind analog) checks DRC and LVS and runs one row on each cell alone, extracted
-(capacitance only): vbg at the balance point of the core, the clamp's DC gain in each held phase,
-the filter's DC drop from vbg to vbgf at 125 C, and the gain stage's DC open-loop gain with the
-ladder as its load. Every row of the whole circuit runs with the drawn cells extracted as well.
+The bandgap core (oshtap_bgr), the chopped clamp (oshtap_clamp), the ripple filter (oshtap_filter),
+the gain stage (oshtap_gain) and the output buffer (oshtap_buffer) are drawn, each by a Magic Tcl
+script in layout/ that places the kit's device generators and draws every wire itself (see Layout
+of the drawn core in the documents). `make layout` writes the GDS under build/layout, `make drc`
+and `make lvs` run the sign-off's checks on the drawn cells, and `make pex` extracts them. The
+core's own configuration (kind analog) checks DRC and LVS and runs one row on each cell alone,
+extracted (capacitance only): vbg at the balance point of the core, the clamp's DC gain in each
+held phase, the filter's DC drop from vbg to vbgf at 125 C, the gain stage's DC open-loop gain with
+the ladder as its load, and the buffer's DC open-loop gain with its inputs at 0.40 V. Every row of
+the whole circuit runs with the drawn cells extracted as well.
 
 ![Core layout](doc/plots/layout_oshtap_bgr.png)
 
@@ -360,6 +359,21 @@ faces it across the second channel. MB0 to MB2 share one row as MB2 MB1 MB0 MB1 
 dummies. RZ is two 53 um segments of res_high_po in one guard ring. The six Miller plates stand
 in two rows, their bottom plates joined into one m3 sheet on out, and their top plates join on
 m4 and reach RZ on a bar below the array.
+
+![Buffer layout](doc/plots/layout_oshtap_buffer.png)
+
+The buffer is 202 x 143 um. Its input pair is fourteen five-finger units over two rows that face
+one wiring channel, M1 M2 M1 M2 M1 M2 M1 below and M2 M1 M2 M1 M2 M1 M2 above, with a dummy at each
+row end, in a well of its own on tail. With seven units a side the two centroids coincide along the
+rows, while M1 has four units in the lower row and M2 four in the upper. The NMOS loads M3 and M4
+are ten five-finger units in the same pattern below the pair. In both places the upper row is
+shifted by a quarter of the finger pitch, so that no stripe or gate riser of one row meets one of
+the other in the channel. The tail sources, the output sources and the bias diode share the top row
+as M7 M5 M7 M5 M7 M11 M7 M5 M7 M5 M7 between two dummies, and M6 is five eleven-finger units in the
+bottom row beside M9, M10, M12 and M14. RB1 and RB2 are one array of sixteen 53.25 um strips of
+res_high_po beside the loads, and CB1, CB2 and C2 stand next to it on one bottom-plate sheet on
+vdd. The three Miller plates form a column at the right with R1 below them. Note that the pair's
+well puts about 0.8 pF from tail to the substrate, which the schematic does not have.
 
 ## Model
 
@@ -484,7 +498,7 @@ routed netlist differs from build/ctrl/oshtap_ctrl.spice in any cell or connecti
 
 | Folder | Content |
 |---|---|
-| layout/ | the Magic Tcl scripts of the drawn leaves, oshtap_bgr, oshtap_clamp, oshtap_filter and oshtap_gain |
+| layout/ | the Magic Tcl scripts of the drawn leaves, oshtap_bgr, oshtap_clamp, oshtap_filter, oshtap_gain and oshtap_buffer |
 | xschem/ | the six leaf schematics, the source of every leaf netlist, which xschem writes in the build |
 | spice/oshtap.spice | the level above the leaves, with each loop's two ends as ports of oshtap_open |
 | rtl/ | the logic in SystemVerilog and its testbench |
@@ -514,10 +528,10 @@ headroom of every device that must stay saturated, least first:
 
     make tb CORNER=ss VDD=1.62 TEMP=-40 CODE=7
 
-tb probes devices by their schematic names, which the extracted core does not keep, so it always
-runs on the schematic. The other benches run with the drawn core extracted. The sign-off's own
-headroom row runs on the gain stage and buffer, and the drawn core is held by its function (the
-clamp's own gain, PSRR, the loop margins).
+tb probes devices by their schematic names, which the extracted leaves do not keep, so it always
+runs on the schematic. The other benches run with the drawn leaves extracted, which are held by
+their function (the blocks' own gains, PSRR, the loop margins), and their devices' headroom by tb
+on the schematic in signoff/oshtap_skew.toml.
 
 The tests build the netlists, run pytest, run the whole sign-off and print the open items:
 

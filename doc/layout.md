@@ -1,8 +1,9 @@
 # Layout of the drawn core
 
 The bandgap core (oshtap_bgr), its chopped clamp (oshtap_clamp), the ripple filter
-(oshtap_filter) and the gain stage (oshtap_gain) are drawn by one Magic Tcl script each,
-layout/CELL.tcl, which `make layout` runs in batch to write build/layout/CELL.gds. The schematic
+(oshtap_filter), the gain stage (oshtap_gain) and the output buffer (oshtap_buffer) are drawn by
+one Magic Tcl script each, layout/CELL.tcl, which `make layout` runs in batch to write
+build/layout/CELL.gds. The schematic
 stays the source of the circuit, and LVS compares the two.
 
 ## How a script is written
