@@ -275,9 +275,10 @@ set rail6 [expr {$top + 0.83 + [ring_height 10 1]}]
 # inverter's NMOS
 set end1 [row nfet_01v8_lvt 0.0 $rail1 -1 {{M6_1 20 0.5 11} {M6_2 20 0.5 11} {M6_3 20 0.5 11}
     {M6_4 20 0.5 11} {M6_5 20 0.5 11}}]
-set end1 [row nfet_01v8 [expr {$end1 + 0.6}] $rail1 -1 {{M9 4 2 1} {M10 4 2 1} {M12 4 0.5 1} {M14 0.42 0.5 1}}]
+set end1 [row nfet_01v8 [expr {$end1 + 0.6}] $rail1 -1 {{M9 4 2 1} {M10 4 2 1} {M12 4 0.5 1}
+    {M14 0.42 0.5 1}}]
 
-# NMOS loads, common centroid over two rows facing one channel, dummies at the row ends. The
+# NMOS loads, a checkerboard over two rows facing one channel, dummies at the row ends. The
 # upper row is shifted by a quarter of the finger pitch, so that no stripe or gate riser of one
 # row meets one of the other in the channel.
 set end2 [row nfet_01v8_lvt 0.0 $rail2 1 {{M_d1 20 2 1} {M3_1 20 2 5} {M4_1 20 2 5} {M3_2 20 2 5}
