@@ -259,8 +259,11 @@ cellname rename (UNNAMED) oshtap_buffer
 set units [dict create]
 set resistors [dict create]
 
-# rails and channels, bottom up; the tracks stand 0.83 um clear of the rings beside them
-set top [channel c0 0.0 {out d1 ib en enb vbp vbpf vss vdd}]
+# Rails and channels, bottom up; the tracks stand 0.83 um clear of the rings beside them. vbpf
+# runs between vbp and vdd in every channel and among the trunks, because any capacitance from it
+# to a quiet net moves the tail current with the supply. Its first layout, beside vss and enb, cost
+# 4 dB of PSRR at 1 MHz.
+set top [channel c0 0.0 {out d1 ib en enb vss vbp vbpf vdd}]
 set rail1 [expr {$top + 0.83 + [ring_height 20 0]}]
 set rail2 [expr {$rail1 + 0.6}]
 set top [channel c1 [expr {$rail2 + [ring_height 20 0] + 0.83}] {d1 d2}]
@@ -268,7 +271,7 @@ set rail3 [expr {$top + 0.83 + [ring_height 20 0]}]
 set rail4 [expr {$rail3 + 2.0}]
 set top [channel c2 [expr {$rail4 + [ring_height 20 1] + 0.83}] {inp d1 d2 inn}]
 set rail5 [expr {$top + 0.83 + [ring_height 20 1]}]
-set top [channel c3 [expr {$rail5 + 0.83}] {tail out vbp vbpf enb en}]
+set top [channel c3 [expr {$rail5 + 0.83}] {tail out enb en vbp vbpf}]
 set rail6 [expr {$top + 0.83 + [ring_height 10 1]}]
 
 # Output device in five units, and beside it the bias diode and its copy, the pull-down and the
@@ -325,9 +328,9 @@ set miller_y1 [expr {$miller_y + 3 * 30.4 + 2 * 0.9}]
 set r1_x [expr {$miller_cx - 1.27}]
 resistor R1 1.41 33 1 $r1_x $array_y
 
-# m4 trunks left of the rows
-array set trunk {tail -1.0 d1 -1.9 d2 -2.8 out -3.7 vbp -4.6 vbpf -5.5 enb -6.4 en -7.3 ib -8.2
-    inp -9.1 inn -10.0 vss -10.9 vdd -11.8}
+# m4 trunks left of the rows, inp between inn and out, away from en
+array set trunk {tail -1.0 d1 -1.9 d2 -2.8 inn -3.7 inp -4.6 out -5.5 ib -6.4 enb -7.3 en -8.2
+    vss -9.1 vbp -10.0 vbpf -10.9 vdd -11.8}
 
 # wells: the pair's own on tail, and the PMOS group's on vdd
 rect nwell -1.0 [expr {$rail4 - 0.4}] [expr {max($end4, $end5) + 1.0}] [expr {$rail5 + 0.4}]
