@@ -113,10 +113,6 @@ def tb(run):
     held_margins(run, phases)
 
 
-def headroom(run):
-    held_margins(run, held_operating_points(run))
-
-
 def mc(run):
     for code in (7, 0):
         phase_a, phase_b = held_phases(run, f"code{code}_")
@@ -186,8 +182,8 @@ def loop(run):
         run.figure(f"pm_{name}_deg", min(margins))
 
 
-def gain_alone(run):
-    """Open-loop gain of the gain stage alone, from the inputs to out at the sweep's lowest frequency."""
+def open_loop(run):
+    """Open-loop gain of an amplifier alone, from the inputs to out at the sweep's lowest frequency."""
     point = run.plot("op.raw")
     guard.check_nodes(point, run.vdd)
     run.figure("out_v", scalar(point, "v(out)"))
@@ -215,6 +211,14 @@ def ladder_alone(run):
         run.figure(f"error_code{code}_pct", error)
         errors.append(abs(error))
     run.figure("ratio_error_pct", max(errors))
+
+
+def gain_alone(run):
+    open_loop(run)
+
+
+def buffer_alone(run):
+    open_loop(run)
 
 
 def transient(run, name, vector="v(vref)"):
@@ -489,8 +493,8 @@ def filter_alone(run):
 
 
 BENCHES = {function.__name__: function for function in
-           (taps, tb, headroom, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise,
-             gain_alone, pdcurrent, sleep, wake, filter_alone, ladder_alone)}
+           (taps, tb, mc, drift, psrr, loop, ripple, chopmean, duty, supply, startup, startslow, codestep, noise,
+             gain_alone, buffer_alone, pdcurrent, sleep, wake, filter_alone, ladder_alone)}
 
 
 def main(argv, environment=os.environ):

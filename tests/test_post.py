@@ -125,21 +125,21 @@ def test_tb_reports_the_least_margin_of_either_phase(tmp_path, capsys, swap):
     assert found["split_mv"] == pytest.approx(20)
 
 
-def test_headroom_keeps_a_negative_margin(tmp_path, capsys):
+def test_tb_keeps_a_negative_margin(tmp_path, capsys):
     tb_files(tmp_path, {"margin_gain_xm6": -0.125}, {"margin_gain_xm6": 0.2})
-    assert run("headroom", tmp_path) == 0
+    assert run("tb", tmp_path) == 0
     assert figures(capsys)["margin_least_mv"] == pytest.approx(-125)
 
 
-def test_headroom_without_margins_fails(tmp_path, capsys):
+def test_tb_without_margins_fails(tmp_path, capsys):
     write(tmp_path / "phases.raw", [("Operating Point", operating_point()), ("Operating Point", operating_point())])
-    assert run("headroom", tmp_path) == 1
+    assert run("tb", tmp_path) == 1
     assert "margin" in capsys.readouterr().err
 
 
-def test_headroom_with_one_phase_fails(tmp_path, capsys):
+def test_tb_with_one_phase_fails(tmp_path, capsys):
     write(tmp_path / "phases.raw", [("Operating Point", {**operating_point(), "margin_gain_xm6": 0.2})])
-    assert run("headroom", tmp_path) == 1
+    assert run("tb", tmp_path) == 1
 
 
 def gain_alone_files(folder, dc_gain, out=1.2):
@@ -188,6 +188,12 @@ def test_ladder_alone_reads_the_worse_code(tmp_path, capsys):
 def test_ladder_alone_with_a_node_beyond_the_rails_fails(tmp_path):
     ladder_alone_files(tmp_path, vtapf7=2.5)
     assert run("ladder_alone", tmp_path) == 1
+
+
+def test_buffer_alone_reads_the_gain_at_the_lowest_frequency(tmp_path, capsys):
+    gain_alone_files(tmp_path, 1e4, out=0.75)
+    assert run("buffer_alone", tmp_path) == 0
+    assert figures(capsys)["gain_db"] == pytest.approx(80, abs=0.01)
 
 
 def ripple_files(folder, filter_start, core_shift=0.0, core_jump=0.0, chopping=True):

@@ -570,8 +570,9 @@ deck probed the gain stage's devices by their schematic names (xgain.xm1 and so 
 extracts a drawn leaf from a flattened GDS, which numbers its devices X0, X1 and so on, and
 splits each into its units, so ngspice stopped with "no such device". The same had kept the
 drawn core out of that row before. The gain stage's devices are now held on the schematic by tb
-at tt, ss, ff, sf and fs at both supply and temperature ends, in the headroom configuration,
-and the whole circuit's headroom row keeps the buffer. The item is open (signoff/pending).
+at tt, ss, ff, sf and fs at both supply and temperature ends, in the headroom configuration.
+Once the buffer was drawn too, the whole circuit's headroom row had no device left to probe and
+was removed. The item is open (signoff/pending).
 
 **Metal1 spacing at the filter's inverter PMOS (Magic DRC, met1.2).** With only the channel-side
 gate contact, the kit's MOS generator draws a cell whose device sits 0.18 um off the cell's
@@ -592,6 +593,20 @@ planted fault patched the ladder's schematic, but the whole circuit now runs on 
 layout, so code 3 still gave 0.55101 V and taps_typical was met at 0.183 %. The fault now patches
 the layout script, so that codes 3 and 5 swap their ladder nodes, and taps_typical fails with
 18.39 % at code 3 in signoff's own fault run.
+
+**The buffer's first layout lost 3.5 to 3.9 dB of PSRR at 1 MHz (whole circuit, tt and ff).**
+Scratch runs with parts of the extraction split it: the devices alone gave 33.57 dB at ff, 1.98 V,
+125 C, and the capacitors that touch vdd, vbp, vbpf, en and enb gave 29.02 dB. vbpf, the tail
+sources' filtered gate, ran beside vss in one channel and beside enb in another and among the
+trunks, about 52 fF to quiet nets against its 3.4 pF to vdd, so the filter passed part of the
+supply to the tail. vbpf now runs between vbp and vdd everywhere, with about 22 fF to quiet nets,
+and inp keeps away from en. PSRR at 1 MHz is then 0.15 to 0.85 dB below the schematic's.
+
+**Three LVS and DRC misses in the buffer's first drawing.** M9, M10, M12 and M14 were placed in
+M6's row of nfet_01v8_lvt and now have a row of their own. The tracks of inp and d1 ended at the
+last unit of the upper row, while one unit of the lower row lies further right, so it was left
+open with an m3 pad under minimum area. The via stack at R1's upper head had no cut, because the
+head's y was off the 5 nm grid and Magic shrank the contact; the heads now sit on a 10 nm grid.
 
 ## Power-down
 
