@@ -247,8 +247,8 @@ Review of the modes
 
 After the specification was signed off, the plan for duty-free chopping, the fast code step and
 power-down was read by a reviewer who had no part in it, against the specification, the plan and
-the circuit as built. Findings M2 to M5 concern the first two modes and are closed here. Finding
-M1 concerns power-down.
+the circuit as built. Findings M2 to M5 concern the first two modes, and finding M1 power-down.
+All five are closed here.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +259,20 @@ M1 concerns power-down.
      - Severity
      - Fix
      - Test or run
+   * - M1
+     - en low pulls ga to vdd and stops the core, so ready falls, M39 holds fade at 0 V and M36
+       feeds ibc. The clamp's bias tree then draws 11 to 17 uA against the 1 uA budget.
+     - high
+     - en low also holds fade at vdd (M42), blocks M19's injection through a NOR of start with
+       en's complement (M43, M45), holds the start-up's low node at vss (M44), pulls vref to vss
+       (M12 in the buffer) and holds the logic in reset, the divider included; core_ok is taken
+       with en in the logic. The gain stage's M7 holds its first stage at vdd, which the review
+       had not named (design failures, section Power-down).
+     - Row power_down_current at tt, 27 C: 0.281 uA in runs ``powerdown-6c1c5ae`` and
+       0.288 uA in ``ci-d9714c1``; 1.61 uA at ff, 125 C, recorded. Rows wake and sleep at tt, the wake-up at
+       every corner and both temperature ends in run ``wake-aa42d6d`` (39.9 to 52.6 us), and the
+       logic bench's cases with en dropped while running, during the quick start and in a step
+       window.
    * - M2
      - The extracted core's running mean lies 0.555 mV from its held-phase mean at 500 kHz and
        50 % duty with no mismatch, against 0.255 mV on the schematic, so a divider alone would

@@ -72,8 +72,8 @@ tail sources XM5a to XM5d therefore take their gate from vbpf, which sits behind
 units (RB1, RB2) and 3.3 pF of MIM to vdd (CB1, CB2). This puts a pole near 35 kHz on the tail
 current and brought the ripple at ff, seed 6 down to 0.054 mV, and the worst of 20 seeds to
 0.035 mV at tt and 0.054 mV at ss (run `ripple-44cbbcd`). The larger input pair that the spread
-needed (see Results) couples more through its gate: the worst of 20 seeds is now 0.160 mV at ff,
-0.074 mV at tt and 0.043 mV at ss (run `ci-b4c29f1`), against the 0.3 mV that the plan budgets. The output sources XM7a to XM7f stay
+needed (see Results) couples more through its gate: the worst of 20 seeds is now 0.174 mV at ff,
+0.070 mV at tt and 0.067 mV at ss (run `ci-d9714c1`, all leaves extracted), against the 0.3 mV that the plan budgets. The output sources XM7a to XM7f stay
 on vbp, because the loop takes out what their current carries. The gain stage's ibg carries the
 triangle as well and moves vr12 by 0.25 mV peak to peak, but RF2 and CF2 keep most of that from
 VREF. With the buffer's bias line held quiet, VREF carried 0.026 mV (runs `ripplepath-f0a2b8a`).
@@ -98,9 +98,9 @@ The tap multiplexer is break-before-make: each switch's local inverters have 4 u
 so a switch turns on slowly and off fast, and the old tap is off 1.4 to 5 ns before the new one
 conducts. Two taps never short through the ladder, which would also move the feedback tap.
 
-A step of code 0 to 7 or back settles to 0.1 % in 1.57 us at tt (row code_step, run
-`ci-b4c29f1`), 1.85 us at ss and 1.62 us at ff (run `codestep-2a9f56a`), and the closing window
-moves VREF by at most 0.036 mV.
+A step of code 0 to 7 or back settles to 0.1 % in 1.76 us at tt (row code_step, run
+`ci-d9714c1`), 3.26 us at ss and 1.78 us at ff (run `codestep-d9714c1`), all six leaves
+extracted, and the closing window moves VREF by at most 0.043 mV.
 
 A change of code a few tenths of a nanosecond before a rising clock edge can be taken by the
 registered copy and missed by the flip-flop that stretches step, so step ends at that edge and the
@@ -134,69 +134,84 @@ core 0.31 uA and the logic 0.29 uA.
 
 ## Results
 
-Every row of the whole circuit runs with the drawn core, oshtap_bgr and oshtap_clamp, extracted
-from its layout (capacitance only), and with the other leaves on their schematic netlists
-(xschem, with junction areas and estimated wire loads) and the logic as the kit cells that the
-stock OpenROAD flow routed (see The logic's flow). The sign-off's table calls these figures "met
-on the schematic", since five cells run from their netlists; its note names those five. Figures
-at all three corners are the worst of tt, ss (1.62 V, -40 C, res and cap high) and ff (1.98 V,
-125 C, res and cap low). All figures below come from run `ci-b4c29f1`, except the last column,
-which gives the worst figure of the crossing run `crossings-fcb82f8` (schematic, core included,
-seven corners) where that run has the row.
+Every row of the whole circuit runs with all six analog leaves extracted from their layout
+(capacitance only) and the logic as the kit cells that the stock OpenROAD flow routed (see The
+logic's flow). The sign-off's table still calls these figures "met on the schematic", because the
+routed logic runs from its netlist; its note names that one cell. Figures at all three corners are
+the worst of tt, ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and cap low). All
+figures below come from run `ci-d9714c1`, except the last column, which gives the worst figure of
+the crossing run `crossings-fcb82f8` (every leaf on its schematic, seven corners, before the
+power-down and the four new layouts) where that run has the row.
 
-| Row | Figure | Limit | Result (extracted core) | Where (worst) | Worst crossing (schematic) |
+| Row | Figure | Limit | Result (extracted) | Where (worst) | Worst crossing (schematic) |
 |---|---|---|---|---|---|
-| spread_code7 | spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.236 % (3-sigma 0.71 %) | tt, 20 seeds | |
-| spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.259 % (3-sigma 0.78 %) | tt, 20 seeds | |
-| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.236 % | tt, 20 seeds | |
-| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.7 ppm/C | ss (22.9 at tt) | |
-| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 63.1 dB | ff | 59.9 dB (sf, 1.98 V, -40 C) |
-| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.7 dB | ff | 30.1 dB (ss, passives low, 1.62 V, -40 C) |
-| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.160 mV | ff, seed 6 (0.074 at tt, 0.043 at ss) | |
-| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 61.5 us | tt, -40 C | 57.5 us (mixed corners) |
-| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 18.7 us | ss | |
-| chop_mean | running mean against held-phase mean | at most 1 mV | 0.273 mV | tt | |
+| spread_code7 | spread of VREF at code 7 (sigma/mean) | at most 0.5 % | 0.181 % (3-sigma 0.54 %) | tt, 20 seeds | |
+| spread_code0 | spread of VREF at code 0 (sigma/mean) | at most 0.5 % | 0.212 % (3-sigma 0.64 %) | tt, 20 seeds | |
+| spread_stretch | spread at code 7, stretch | at most 0.25 % | 0.181 % | tt, 20 seeds | |
+| drift_code7 | box-method drift, code 7, -40 to 125 C | at most 80 ppm/C | 24.8 ppm/C | ss (23.0 at tt) | |
+| psrr_100hz | PSRR at 100 Hz, worse held phase | at least 45 dB | 62.9 dB | ff | 59.9 dB (sf, 1.98 V, -40 C) |
+| psrr_1mhz | PSRR at 1 MHz, worse held phase | at least 20 dB | 33.2 dB | ff | 30.1 dB (ss, passives low, 1.62 V, -40 C) |
+| ripple | chopping ripple at VREF, peak to peak | at most 1 mV | 0.174 mV | ff, seed 7 (0.070 at tt, 0.067 at ss) | |
+| startup | VREF within 0.5 % after a 10 us ramp | at most 600 us | 67.9 us | ss, 125 C (61.7 at tt) | 57.5 us (mixed corners) |
+| startup_slow | VREF within 0.5 % after a 1 ms ramp | at most 600 us | 21.6 us | ss | |
+| chop_mean | running mean against held-phase mean | at most 1 mV | 0.256 mV | tt | |
 | supply_current | supply current, chopper running | at most 120 uA | 82.0 uA | tt | |
 | taps_typical | tap error, every code | at most 1 % | 0.208 % | tt, code 0 | 0.233 % |
-| taps_corners | tap error, every code | at most 2 % | 0.219 % | ff, code 0 | 0.465 % (sf, 1.62 V, 125 C) |
+| taps_corners | tap error, every code | at most 2 % | 0.220 % | ff, code 0 | 0.465 % (sf, 1.62 V, 125 C) |
 | pm_clamp | phase margin, core loop | at least 45 deg | 93.1 deg | ff | 92.8 deg (ff, passives high) |
-| pm_gain | phase margin, gain stage | at least 45 deg | 70.0 deg | ff | 69.8 deg (ff, 1.62 V, 125 C) |
+| pm_gain | phase margin, gain stage | at least 45 deg | 69.9 deg | ff | 69.8 deg (ff, 1.62 V, 125 C) |
 | pm_buffer | phase margin, buffer with 2 pF | at least 45 deg | 75.5 deg | ff | 74.7 deg (ss, passives low, 125 C) |
-| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 1.57 us | tt | |
+| code_step | settling of a code step to 0.1 %, stretch | at most 2 us | 1.76 us | tt | |
 | logic_bench | failed checks of the logic bench | 0 | 0 | Icarus | |
 | logic_reset | outputs unknown after reset | 0 | 0 | Icarus | |
-| duty_mean | running against held mean at 30 and 70 % duty (project row) | at most 1 mV | 0.221 mV | tt, 70 %, seed 3 | |
-| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 17.3 mV | tt, seeds 1 to 3 | |
-| headroom | least vds - vdsat of the gain stage and buffer (project row) | at least 100 mV | 180.1 mV | ss, code 7, -40 C, 1.62 V | 104.4 mV over every block (tb) |
-| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.6 dB | ss, 125 C | 59.9 dB (sf, -40 C, 1.98 V) |
-| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.131 mV | tt | |
-| flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.38 ns | slow corner | |
-| flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.216 ns | fast corner | |
+| duty_mean | running against held mean at 30 and 70 % duty (project row) | at most 1 mV | 0.174 mV | tt, 30 %, seed 3 | |
+| duty_offset_present | sigma of the held-phase split in the duty runs (project row) | at least 5 mV | 30.9 mV | tt, seeds 1 to 3 | |
+| psrr_100hz_low_supply | PSRR at 100 Hz at 1.62 V, both temperature ends (project row) | at least 45 dB | 61.3 dB | ss, 125 C | 59.9 dB (sf, -40 C, 1.98 V) |
+| power_down_current | supply current with en low, clk running (project row) | at most 1 uA | 0.288 uA | tt, 27 C (1.61 uA at ff, 125 C, run `powerdown-6c1c5ae`) | |
+| wake | VREF within 0.5 % after en rises (project row) | at most 600 us | 32.7 us | tt, 27 C (39.9 to 52.6 us at every corner, run `wake-aa42d6d`) | |
+| sleep | vref under 10 mV after en falls (project row) | at most 20 us | 0.108 us | tt, 27 C | |
+| model_agreement | largest model error of VREF at code 7, -40 to 125 C | at most 3 mV | 0.129 mV | tt | |
+| flow_setup | worst setup slack of the routed logic, 5 % derate | at least 0 | 996.15 ns | slow corner | |
+| flow_hold | worst hold slack of the routed logic, 5 % derate | at least 0 | 0.215 ns | fast corner | |
 | flow_route | violations left by the router | 0 | 0 | | |
 
-The spread is drawn on the extracted core, whose devices draw their own mismatch, so its seeds
-are not the schematic's. A split of the 20 operating points by stage put 1.57 mV of the 1.92 mV
+The spread is drawn on the extracted leaves, whose units each draw their own mismatch, so the
+seeds are not the schematic's, and every new device moved the draws of the blocks after it. With
+the core alone drawn, a split of the 20 operating points by stage put 1.57 mV of the 1.92 mV
 sigma at VREF in the core, 0.72 mV in the buffer, 0.32 mV in the gain stage and 0.19 mV in the
 ladder's taps (runs `spread-f0a2b8a`). The buffer's NMOS load, shortened to L 0.8 for the pair's
-headroom at fs, runs in deep weak inversion with more gm than the pair, so its mismatch reached
+headroom at fs, ran in deep weak inversion with more gm than the pair, so its mismatch reached
 the input 1.45 times over. With the load at L 2, W 500, the pair at L 3.5, W 700 and the PMOS
-units at L 4, the buffer's share is 0.41 mV and the spread at code 7 0.236 %, under the stretch
-of 0.25 % (it was 0.255 % in run `ci-485a9a6`). The buffer's unity-gain frequency halved with
-the larger pair and Miller capacitor, which slowed the code step from 1.39 to 1.57 us at tt.
+units at L 4, the buffer's share fell to 0.41 mV and the spread at code 7 to 0.236 % (run
+`ci-b4c29f1`). With all six leaves drawn it reads 0.181 %. A sigma from 20 samples has a
+standard error of about 16 %, and the fall was not traced further. The buffer's unity-gain
+frequency halved with the larger pair and Miller capacitor, which slowed the code step from 1.39
+to 1.57 us at tt, and the extracted leaves take it to 1.76 us.
 
-The headroom of every block at the skewed corners sf and fs (run `ci-b4c29f1`, `signoff run
-signoff/oshtap_skew.toml`, SIGNOFF PASS) is at least 107.6 mV (the clamp's XM3 at fs, 125 C,
-1.98 V), and 110.7 mV for the gain stage and buffer alone (fs, 125 C, 1.62 V, code 0).
+Every block's headroom is held on the schematic, because signoff renumbers a drawn leaf's devices
+(an open item). In run `ci-d9714c1`, `signoff run signoff/oshtap_skew.toml` (SIGNOFF PASS) ran
+tb at tt, ss, ff, sf and fs at both supply and temperature ends and codes 0 and 7. Every device
+that must stay saturated keeps at least 107.6 mV, the least being at fs, 125 C, 1.98 V, code 0.
 
-The drawn core's own configuration (run `ci-b4c29f1`, `signoff run signoff/oshtap_core.toml`):
-DRC clean in the kit's KLayout deck and in Magic's full rules for both cells, LVS matched, vbg at
-the core's balance point and the clamp's DC gain (at least 70 dB in each held phase) met at tt,
-ss and ff on the extracted cells, and the layout fault caught by LVS (SIGNOFF PASS). The core is
-110,745 um2 and the clamp 31,984 um2.
+The drawn leaves' own configuration (run `ci-d9714c1`, `signoff run signoff/oshtap_core.toml`):
+DRC clean in the kit's KLayout deck and in Magic's full rules for all six cells, LVS matched, one
+row on each cell alone met at tt, ss and ff on the extracted cells, and the layout fault caught
+by LVS (SIGNOFF PASS). The areas are 113,460 um2 for the core, 31,984 for the clamp, 25,424 for
+the filter, 19,182 for the gain stage, 19,102 for the ladder and 28,856 for the buffer.
 
 Every run that these documents name is listed, with what was run, in the document Runs.
 
 ## What the sign-off costs
+
+Run `ci-d9714c1`, the first with all six analog leaves drawn and extracted, took 21.7 minutes
+(1301 s) from clone to verdict on 8 cores with nothing else running, within the 30 minutes that
+CI may take. The whole circuit's rows took 17.0 minutes (1019 s) with ten jobs, against 11.0
+minutes in run `ci-b4c29f1`. The extraction costs the most: one ripple sample at tt took 43.5
+CPU-seconds against 28.2, and one start-up run at tt, -40 C 152.6 against 109.2 (runs
+`price-d9714c1`, both commits started together). Magic extracts one device a finger, so the
+buffer simulates 235 instances against the schematic's 30, the clamp 186 against 79 and the gain
+stage 70 against 16. That misses the cost that the duty and code-step work left, and the item is
+open (signoff/pending). The figures below are from before the four new layouts.
 
 Run `ci-b4c29f1` took 14.8 minutes (885 s) from clone to verdict on 8 cores with nothing else
 running, against 50.8 minutes in run `ci-485a9a6`, and gave every figure of run `ci-2a9f56a`
@@ -224,7 +239,7 @@ of one sign-off:
 | mc | 20 | 21 s | 30 s | 7 min | 10 min |
 | psrr | 9 | 65 s | 80 s | 10 min | 12 min |
 | taps | 24 | 17 s | 23 s | 7 min | 9 min |
-| signoff/oshtap_skew.toml | 32 | | tb and headroom: 10.5 s | | 6 min |
+| signoff/oshtap_skew.toml | 32 | | tb and headroom: 10.5 s | | 6 min (now tb alone, 40 runs) |
 | in all | | | | 235 min | 171 min |
 
 The whole circuit's runs cost 73 % of what they cost at commit 611c984, against the 60 % that
@@ -424,7 +439,7 @@ and the whole chip (spice/oshtap.spice, core extracted) at code 7 over the same 
 both held phases, and prints the largest difference of the held-phase mean of VREF as
 vref_error_mv, beside every fitted parameter. Its run at tt takes about a minute of CPU.
 
-At tt the model agrees with the transistors within 0.131 mV (run `ci-b4c29f1`, limit 3 mV;
+At tt the model agrees with the transistors within 0.129 mV (run `ci-d9714c1`, limit 3 mV;
 0.123 mV in run `model-tt-5a76940`, whose fitted parameters the table below gives). Most of that is the quadratic's residue on the core's curvature (0.165 mV at vbg).
 
 ![Model against transistors](doc/plots/model_tt.png)
@@ -522,7 +537,7 @@ routed netlist differs from build/ctrl/oshtap_ctrl.spice in any cell or connecti
 | benches/ | one ngspice deck for each figure of the limits file, plus tb, headroom, duty and the four drawn cells' own benches; the model bench's block decks are model_*.sp |
 | oshtap/ | the measurements (Python, numpy and scipy) that turn each deck's raw files into figures |
 | tests/ | pytest cases of the measurements and generators, and the planted faults |
-| signoff/ | the sign-off configurations (the whole circuit, the drawn core of kind analog, and the headroom at the skewed corners sf and fs), the locked limits and the open items |
+| signoff/ | the sign-off configurations (the whole circuit, the drawn leaves of kind analog, and every block's headroom on the schematic at five process corners), the locked limits and the open items |
 | crossings/ | the extra corners that `make crossings` runs |
 | model/ | the Verilog-A model of the whole IP (see Model) |
 | doc/ | design review, design failures, layout conventions, the list of runs, the crossing tables and plots |
@@ -569,6 +584,7 @@ Other targets:
 | `make schematic-plots` | the pictures of the leaf schematics (see Schematics) |
 | `make crossings` | the crossing runs (see Crossings) |
 | `make codestep-corners` | the code step at ss and ff, recorded in doc/records (CI runs it at tt) |
+| `make wake-corners` | the wake-up from en at tt, ss and ff, each at -40 and 125 C, recorded in doc/records (CI runs it at tt, 27 C) |
 
 ## How the benches hold the circuit
 

@@ -27,6 +27,7 @@ within microseconds (row code_step).
 | clk | input | 500 kHz, rail to rail, duty cycle 30 to 70 % |
 | hold | input | test input, tie low; high holds the chopper in the phase that the level of clk selects |
 | rst_n | input | reset of the logic, active low; tie to vdd for the automatic quick start |
+| en | input | static; high runs the reference, low powers it down, pulls vref to vss and holds the logic in reset |
 | vref | output | 0.40 + 0.05 x code V |
 
 ## Operating conditions
@@ -43,81 +44,89 @@ The clamp's offset cancels in the mean of the two chopper phases only when both 
 equally long. The logic divides the clock by two, so each phase lasts exactly one clock period and
 the duty cycle of clk does not matter within this range.
 
+With en low the core, every bias copy and the start-up are off, vref is pulled to vss and the
+logic, its divider included, is held in reset, so the part draws well under a microampere with
+the clock still running (row power_down_current). When en rises the part starts as after a supply
+ramp, through its start-up circuit, core_ok and the quick start (row wake).
+
 ## Electrical characteristics
 
-Every row below is one row of the sign-off, run `ci-b4c29f1`. Min and Max are the least and greatest
+Every row below is one row of the sign-off, run `ci-d9714c1`. Min and Max are the least and greatest
 figure over the corners and conditions of the row, and Typ is the worst figure at tt. The corners
 are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C,
 resistors and capacitors low). Source tells what was simulated:
 
-- extracted: the whole circuit in ngspice, with the bandgap core and its clamp extracted from their
-  layout (capacitance only) and the other blocks on their schematics;
+- extracted: the whole circuit in ngspice, with its analog leaves extracted from their layout
+  (capacitance only) and the logic as routed; "extracted but" names the leaves that ran on their
+  schematics;
 - model: the Verilog-A model against that same whole circuit;
 - RTL: the logic's self-checking bench in Icarus;
 - routed: the logic after the OpenROAD flow.
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.5 | met | extracted, ci-b4c29f1 |
-| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.259 | 0.259 | 0.259 | % (sigma/mean) | at most 0.5 | met | extracted, ci-b4c29f1 |
-| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 22.7 | 22.9 | 24.7 | ppm/C | at most 80 | met | extracted, ci-b4c29f1 |
-| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 63.1 | 63.9 | 65.5 | dB | at least 45 | met | extracted, ci-b4c29f1 |
-| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.7 | 37.5 | 39.1 | dB | at least 20 | met | extracted, ci-b4c29f1 |
-| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00603 | 0.0737 | 0.16 | mV | at most 1 | met | extracted, ci-b4c29f1 |
-| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 48.4 | 61.5 | 61.5 | us | at most 600 | met | extracted, ci-b4c29f1 |
-| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 18.7 | us | at most 600 | met | extracted, ci-b4c29f1 |
-| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.273 | 0.273 | 0.273 | mV | at most 1 | met | extracted, ci-b4c29f1 |
-| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82 | 82 | 82 | uA | at most 120 | met | extracted, ci-b4c29f1 |
-| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.167 | 0.208 | 0.208 | % | at most 1 | met | extracted, ci-b4c29f1 |
-| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.0371 | 0.208 | 0.219 | % | at most 2 | met | extracted, ci-b4c29f1 |
-| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-b4c29f1 |
-| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 70 | 82.4 | 95 | deg | at least 45 | met | extracted, ci-b4c29f1 |
-| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 75.5 | 78.8 | 80.6 | deg | at least 45 | met | extracted, ci-b4c29f1 |
-| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.131 | 0.131 | 0.131 | mV | at most 3 | met | model, ci-b4c29f1 |
-| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-b4c29f1 |
-| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-b4c29f1 |
-| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.4 | 996.4 | 996.4 | ns | at least 0 | met | routed, ci-b4c29f1 |
-| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.216 | 0.216 | 0.216 | ns | at least 0 | met | routed, ci-b4c29f1 |
-| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-b4c29f1 |
-| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.236 | 0.236 | 0.236 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-b4c29f1 |
-| code_step | settling of a code step to 0.1% | 1.57 | 1.57 | 1.57 | us | at most 2 | met (stretch) | extracted, ci-b4c29f1 |
-| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (30 and 70 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.111 | 0.221 | 0.221 | mV | at most 1 | met | extracted, ci-b4c29f1 |
-| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 17.3 | 17.3 | 17.3 | mV | at least 5 | met | extracted, ci-b4c29f1 |
-| headroom | least vds - vdsat of the gain stage and buffer devices that must stay saturated, both held phases, at both supply and temperature ends (the drawn core is judged by its function and by tb on the schematic) | 180.1 | 207.5 | 272.0 | mV | at least 100 | met | extracted, ci-b4c29f1 |
-| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 61.6 | 63 | 70.2 | dB | at least 45 | met | extracted, ci-b4c29f1 |
+| spread_code7 | untrimmed 3-sigma spread of VREF at code 7 under 1.5% (sigma/mean under 0.005), mean of the two held chopper phases, transistors at typical | 0.181 | 0.181 | 0.181 | % (sigma/mean) | at most 0.5 | met | extracted, ci-d9714c1 |
+| spread_code0 | untrimmed 3-sigma spread of VREF at code 0, the lowest tap, under 1.5% (sigma/mean under 0.005), transistors at typical | 0.212 | 0.212 | 0.212 | % (sigma/mean) | at most 0.5 | met | extracted, ci-d9714c1 |
+| drift_code7 | box-method drift of VREF at code 7 from -40 to 125 C, mean of the two held chopper phases, core extracted once drawn | 22.7 | 23 | 24.8 | ppm/C | at most 80 | met | extracted, ci-d9714c1 |
+| psrr_100hz | PSRR at 100 Hz, worse of the two held chopper phases | 62.9 | 63.6 | 64.9 | dB | at least 45 | met | extracted, ci-d9714c1 |
+| psrr_1mhz | PSRR at 1 MHz, worse of the two held chopper phases | 33.2 | 37.8 | 41.3 | dB | at least 20 | met | extracted, ci-d9714c1 |
+| ripple | residual chopping ripple at VREF, peak to peak, worst of the mismatch run, which holds the seed of largest clamp offset | 0.00475 | 0.0704 | 0.174 | mV | at most 1 | met | extracted, ci-d9714c1 |
+| startup | VREF within 0.5% of its final value after a 10 us supply ramp, at both temperature ends | 53 | 61.7 | 67.9 | us | at most 600 | met | extracted, ci-d9714c1 |
+| startup_slow | VREF within 0.5% of its final value, counted from the end of a 1 ms supply ramp; shows that the self-biased core leaves its zero-current state | 0 | 0 | 21.6 | us | at most 600 | met | extracted, ci-d9714c1 |
+| chop_mean | mean of VREF with the chopper running against the mean of the two held phases | 0.256 | 0.256 | 0.256 | mV | at most 1 | met | extracted, ci-d9714c1 |
+| supply_current | supply current with the chopper running, averaged over whole chopper periods | 82 | 82 | 82 | uA | at most 120 | met | extracted, ci-d9714c1 |
+| taps_typical | VREF against 0.40 V + 50 mV x code at every code, typical | 0.167 | 0.208 | 0.208 | % | at most 1 | met | extracted, ci-d9714c1 |
+| taps_corners | VREF against 0.40 V + 50 mV x code at every code, every corner | 0.0369 | 0.208 | 0.22 | % | at most 2 | met | extracted, ci-d9714c1 |
+| pm_clamp | phase margin of the core loop closed by the clamp amplifier, worse held chopper phase | 93.1 | 93.2 | 93.4 | deg | at least 45 | met | extracted, ci-d9714c1 |
+| pm_gain | phase margin of the gain stage with the ladder as its feedback and load | 69.9 | 82.1 | 94.6 | deg | at least 45 | met | extracted, ci-d9714c1 |
+| pm_buffer | phase margin of the unity-gain buffer with its 2 pF load | 75.5 | 78.6 | 80.3 | deg | at least 45 | met | extracted, ci-d9714c1 |
+| model_agreement | largest difference of VREF at code 7 between the Verilog-A model and the transistors from -40 to 125 C | 0.129 | 0.129 | 0.129 | mV | at most 3 | met | model, ci-d9714c1 |
+| logic_bench | failed checks of the self-checking logic bench | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-d9714c1 |
+| logic_reset | outputs still unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | at most 0 | met | RTL, ci-d9714c1 |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | 996.1 | 996.1 | 996.1 | ns | at least 0 | met | routed, ci-d9714c1 |
+| flow_hold | worst hold slack of the routed logic, slow and fast corners, 5% derate | 0.215 | 0.215 | 0.215 | ns | at least 0 | met | routed, ci-d9714c1 |
+| flow_route | violations left by the router in the logic block | 0 | 0 | 0 |  | at most 0 | met | routed, ci-d9714c1 |
+| spread_stretch | untrimmed 3-sigma spread of VREF at code 7 under 0.75% | 0.181 | 0.181 | 0.181 | % (sigma/mean) | at most 0.25 | met (stretch) | extracted, ci-d9714c1 |
+| code_step | settling of a code step to 0.1% | 1.76 | 1.76 | 1.76 | us | at most 2 | met (stretch) | extracted, ci-d9714c1 |
+| duty_mean | running mean of VREF at the ends of the clock's duty-cycle range (30 and 70 %) against the held-phase mean, on mismatch seeds 1 to 3 | 0.0139 | 0.174 | 0.174 | mV | at most 1 | met | extracted, ci-d9714c1 |
+| duty_offset_present | the duty runs carry a real clamp offset: sigma of the held-phase split at VREF over their samples | 30.9 | 30.9 | 30.9 | mV | at least 5 | met | extracted, ci-d9714c1 |
+| psrr_100hz_low_supply | PSRR at 100 Hz, worse held phase, at the low end of the supply and both temperature ends | 61.3 | 62.7 | 68.9 | dB | at least 45 | met | extracted, ci-d9714c1 |
+| power_down_current | supply current with en low and clk running, mean of the last five clock periods, 46.5 to 56.5 us after en falls | 0.288 | 0.288 | 0.288 | uA | at most 1 | met | extracted, ci-d9714c1 |
+| wake | VREF within 0.5 % of its final value, counted from en's rise on a live supply with clk running and rst_n high | 32.7 | 32.7 | 32.7 | us | at most 600 | met | extracted, ci-d9714c1 |
+| sleep | vref under 10 mV for good, counted from en's fall with the chopper running | 0.108 | 0.108 | 0.108 | us | at most 20 | met | extracted, ci-d9714c1 |
 
 Statistical rows (spread) give sigma/mean over 20 mismatch seeds at tt; the 3-sigma spread is
 three times that figure.
 
 ## Model
 
-The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-b4c29f1` the two differ by at most 0.131 mV (limit 3 mV), and the fit of vbg leaves 0.161 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
+The Verilog-A model (OpenVAF) gives VREF as vbg(T, vdd) of the held phase, less the filter's drop, times the gain stage's closed-loop gain with its offset, times the tap ratio of the code, plus the buffer's offset, behind its output resistance. The model bench fits every parameter from block runs at tt (core extracted) and then runs the model beside the whole circuit at code 7 from -40 to 125 C. In run `ci-d9714c1` the two differ by at most 0.129 mV (limit 3 mV), and the fit of vbg leaves 0.159 mV. A running clock is modelled as the mean of the two held phases (instance parameter chopper_running = 1).
 
 | Parameter | Meaning | Value | Unit |
 |---|---|---|---|
 | vbg_a | vbg in phase A at the fit's temperature and supply | 1.00153 | V |
-| vbg_a_tc1 | its first-order temperature coefficient | 1.78667e-05 | V/K |
-| vbg_a_tc2 | its second-order temperature coefficient | -5.42444e-07 | V/K2 |
-| vbg_a_supply | its supply coefficient | 0.000510822 | V/V |
+| vbg_a_tc1 | its first-order temperature coefficient | 1.7855e-05 | V/K |
+| vbg_a_tc2 | its second-order temperature coefficient | -5.43073e-07 | V/K2 |
+| vbg_a_supply | its supply coefficient | 0.000511206 | V/V |
 | vbg_b | vbg in phase B | 1.00153 | V |
-| vbg_b_tc1 | its first-order temperature coefficient | 1.78662e-05 | V/K |
-| vbg_b_tc2 | its second-order temperature coefficient | -5.42436e-07 | V/K2 |
-| vbg_b_supply | its supply coefficient | 0.000511122 | V/V |
-| filter_drop | drop across the filter at the fit's temperature | 7.94172e-07 | V |
-| filter_leak | junction leakage drop at the filter at 125 C | 1.96367e-05 | V |
+| vbg_b_tc1 | its first-order temperature coefficient | 1.7855e-05 | V/K |
+| vbg_b_tc2 | its second-order temperature coefficient | -5.43073e-07 | V/K2 |
+| vbg_b_supply | its supply coefficient | 0.000511204 | V/V |
+| filter_drop | drop across the filter at the fit's temperature | 7.93995e-07 | V |
+| filter_leak | junction leakage drop at the filter at 125 C | 1.97865e-05 | V |
 | gain | closed-loop gain of the gain stage | 1.19966 |  |
-| gain_offset | input offset of the gain stage | 0.000277849 | V |
+| gain_offset | input offset of the gain stage | 0.000277559 | V |
 | tap_ratio0 | ladder tap ratio at code 0 (8/24) | 0.333337 |  |
 | tap_ratio7 | ladder tap ratio at code 7 (15/24) | 0.625002 |  |
-| buffer_offset | buffer offset at 0.75 V | 7.95124e-05 | V |
-| buffer_offset_input | change of the buffer offset with its input level | -0.000350645 | V/V |
-| buffer_rout | buffer output resistance | 64.5953 | ohm |
-| idd | supply current | 8.15883e-05 | A |
-| idd_supply | supply current's supply coefficient | 2.31206e-06 | A/V |
+| buffer_offset | buffer offset at 0.75 V | 7.95001e-05 | V |
+| buffer_offset_input | change of the buffer offset with its input level | -0.000350651 | V/V |
+| buffer_rout | buffer output resistance | 64.5943 | ohm |
+| idd | supply current | 8.15885e-05 | A |
+| idd_supply | supply current's supply coefficient | 2.31208e-06 | A/V |
 
 ![VREF against temperature for every code, model](plots/datasheet_vref_temperature.png)
 
-VREF against temperature at every code, from the model fitted at tt (run `ci-b4c29f1`, chopper running, the band spans 1.62 to 1.98 V).
+VREF against temperature at every code, from the model fitted at tt (run `ci-d9714c1`, chopper running, the band spans 1.62 to 1.98 V).
 
 ## Typical curves
 
@@ -138,7 +147,7 @@ Error of VREF against its ideal tap at codes 0 and 7 over the sign-off's mismatc
 ![Chopping ripple](plots/datasheet_ripple.png)
 
 The chopping ripple at VREF over the last five chopper periods of the sign-off's ripple run with
-the largest figure (ff, code 7, seed 6, 0.16 mV peak to peak), less the core's settling and a quadratic trend, extracted
+the largest figure (ff, code 7, seed 7, 0.174 mV peak to peak), less the core's settling and a quadratic trend, extracted
 core.
 
 ![Code step](plots/datasheet_codestep.png)
@@ -157,10 +166,10 @@ flicker noise and keeps the rest, their thermal noise included.
 | Band | Held phase (worse) | Chopper running, estimate | Unit |
 |---|---|---|---|
 | 0.1 Hz to 10 Hz, rms | 70.9 | 36.3 | uV |
-| 10 Hz to 100 kHz, rms | 111.5 | 80.7 | uV |
-| density at 1 kHz | 1420.4 | 982.3 | nV/rtHz |
+| 10 Hz to 100 kHz, rms | 109.9 | 79 | uV |
+| density at 1 kHz | 1405.8 | 972.5 | nV/rtHz |
 
-Run `noise-b4c29f1`: tt, code 7, extracted core.
+Run `noise-d9714c1`: tt, code 7, extracted core.
 
 ## Long sweeps
 
@@ -168,12 +177,12 @@ These runs are too long for CI and are recorded with the run that made them.
 
 ### Code step at ss and ff
 
-Run `codestep-2a9f56a`: the codestep bench at ss and ff, extracted core, code 0 to 7 and back (us, and mV for the jump as the step window closes).
+Run `codestep-d9714c1`: the codestep bench at ss and ff, extracted core, code 0 to 7 and back (us, and mV for the jump as the step window closes).
 
 | Run | t_settle_up_us | t_settle_down_us | t_settle_us | jump_mv |
 |---|---|---|---|---|
-| ff | 1.622 | 1.119 | 1.622 | 0.03599 |
-| ss | 1.852 | 1.488 | 1.852 | 0.008354 |
+| ff | 1.778 | 1.272 | 1.778 | 0.0427 |
+| ss | 3.264 | 1.601 | 3.264 | 0.0112 |
 
 ### Mismatch run of 100 seeds
 
@@ -199,6 +208,19 @@ Run `model-tt-87fc11b`: the Verilog-A model as fitted by the model bench (tt, co
 | 5 | 0.65 | 0.65101 | 0.64861 | 0.65114 | 22.6 | 0.213 |
 | 6 | 0.70 | 0.70107 | 0.69850 | 0.70121 | 22.5 | 0.214 |
 | 7 | 0.75 | 0.75113 | 0.74839 | 0.75128 | 22.4 | 0.215 |
+
+### Wake-up at every corner
+
+Run `wake-aa42d6d`: the wake bench at tt, ss and ff, each at -40 and 125 C, drawn leaves extracted, code 7 (us from en's rise until VREF stays within 0.5 %, and the quick start's clock periods).
+
+| Run | t_settle_us | quick_start_periods |
+|---|---|---|
+| ff_code_7_temp_-40.0 | 47.61 | 32 |
+| ff_code_7_temp_125.0 | 45.16 | 32 |
+| ss_code_7_temp_-40.0 | 39.93 | 32 |
+| ss_code_7_temp_125.0 | 47.2 | 32 |
+| tt_code_7_temp_-40.0 | 52.55 | 32 |
+| tt_code_7_temp_125.0 | 49.24 | 32 |
 
 ## Layout and schematics
 
@@ -228,3 +250,5 @@ The leaves' schematics, as xschem draws them.
 |---|---|
 | signoff_cost | missed: the whole circuit's run times were to fall to 60 % of those of commit 611c984; priced side by side on one machine (runs price-f0a2b8a) they are 171 against 235 CPU-minutes, 73 %; the 60 ripple runs are a third cheaper and the start-up runs half, but every DC and AC run takes 20 to 45 % longer with the larger logic (660 transistors against 444) and buffer, the code step is a new run, and the start-up's quick start needs 100 ns steps; attempts: clock edges of 0.2 ns at the default tolerance (kept), the ripple window at 11 to 31 us (kept), longer steps in the start-up and slow-ramp decks (dropped, the quick start miscounted), Gear integration, trtol=1 and a start at the running mean (dropped earlier) (design failures, section Duty-free chopping and the fast code step) |
 | quick_start_slow_ramp | unmet check: after the 1 ms ramp the quick start lasts 30 clock periods at tt and 36 at ff instead of 32 (runs price-f0a2b8a); the cause is numerical, traced in runs slowramp-b48412f: at tt the synchroniser leaves reset with no clock edge only under plain trapezoidal steps of 1 us at core_ok's rise near 0.92 V (damped steps, xmu 0.4, or steps of at most 100 ns keep it in reset), and the logic alone with an ideal supply, in a deck of its own, counts 32 with a constant supply but 38 after a 1 ms ramp (39 at 100 ns steps, 30 and 25 at trtol 1 and 3, 36 with Gear) and 32 only at steps of 20 ns or less; attempts: damped steps (36 periods), 100 ns steps (36), and 20 ns steps from the clock's start, which count 32 at tt but take 1350 to 1450 s a run against 106 to 180 s, too dear for the three runs in CI; the bench prints the length and fails only a quick start that never ends, since the row reads VREF's settling after the ramp |
+| headroom_extracted | tool: signoff extracts each drawn leaf from a flattened GDS and numbers its devices (X0, X1 and so on, each unit apart), so no deck can probe a drawn device's vds - vdsat by its name; with all six analog leaves drawn, the whole circuit's headroom row had no device left and was removed, and every block's devices are held on the schematic instead, by tb at tt, ss, ff, sf and fs at both supply and temperature ends and codes 0 and 7 (signoff/oshtap_skew.toml, row headroom_every_block_skew) |
+| extraction_cost | missed: with all six analog leaves extracted, one ripple sample at tt takes 43.5 against 28.2 CPU-seconds and one start-up run at tt, -40 C 152.6 against 109.2 (runs price-d9714c1, commits d9714c1 and b4c29f1 started together on one machine), 1.54 and 1.40 times the cost that the duty and code-step issue left; the whole circuit's rows took 1019 s against 657 s of CI time (runs ci-d9714c1 and ci-b4c29f1), while CI as a whole took 1301 s, within its 30 minutes; the extraction gives one device a finger, so the buffer simulates 235 MOS and resistor instances against the schematic's 30, the clamp 186 against 79 and the gain stage 70 against 16; no attempt has been made yet |

@@ -5,6 +5,17 @@ listed here, newest first, with what was run. A run's name ends with the commit 
 
 | Run | What was run |
 |---|---|
+| `ci-d9714c1` | `bash .ci/run` in a fresh clone of commit d9714c1 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 1301 s, SIGNOFF PASS on all three configurations (27 of 27 rows and 3 of 3 faults in the whole circuit's, 7 of 7 rows and 1 of 1 fault in the drawn leaves'), 176 pytest cases; all six analog leaves extracted; the figures of the README and the datasheet |
+| `noise-d9714c1` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-d9714c1` in the clone of run `ci-d9714c1`, which wrote the datasheet and its plots |
+| `codestep-d9714c1` | `make codestep-corners` in the clone of run `ci-d9714c1`, after its CI: the codestep bench at ss and ff with all six leaves extracted (record Code step at ss and ff) |
+| `price-d9714c1` | `signoff sim signoff/oshtap.toml ripple --corner tt --samples 0 -j 1` and `startup --corner tt --at temp=-40 -j 1` in the clones of runs `ci-b4c29f1` and `ci-d9714c1`, all four started together on this machine, timed as CPU seconds: ripple 28.2 and 43.5 s, start-up 109.2 and 152.6 s |
+| `psrr-d9714c1` | `signoff sim crossings/crossings.toml psrr --corner ss_passives_low --at vdd=1.62 --at temp=-40 --at code=7` on commit d9714c1, all six analog leaves extracted: PSRR at 1 MHz 30.50 dB, PSRR at 100 Hz 70.23 dB, at the point of the least PSRR at 1 MHz of run `crossings-fcb82f8` |
+| `bufferdraw-bb6ad96` | on the buffer's drawing branch (commits 41277e2 to bb6ad96, parent 0e53cd7): `signoff run signoff/oshtap_core.toml`; `signoff sim signoff/oshtap_core.toml buffer_alone --corner tt,ss,ff --schematic`; psrr, taps and loop at tt and psrr at ff against a clone of the parent; scratch configurations that split the buffer's extraction by net class (psrr at ff, 1.98 V, 125 C); ripple at tt (`--samples 0`) timed beside the parent's |
+| `ladderdraw-e7984f2` | on the ladder's drawing branch (commits 0e7eef4 to e7984f2, parent a4e8e76): `signoff run signoff/oshtap_core.toml -j 2`; tb (schematic), psrr, taps and loop at tt against a clone of the parent; the tap-switch fault run by `signoff run signoff/oshtap.toml --only faults -j 2`, stopped once both tap faults had run; ripple at tt (`--samples 0`) timed twice beside the parent's |
+| `gaindraw-822edd5` | on the gain stage's drawing branch (commits b895032 to 822edd5, parent b4c29f1): `signoff run signoff/oshtap_core.toml`; gain_alone at tt, ss and ff on the schematic; psrr, taps, loop and headroom at tt against a clone of the parent; ripple at tt (`--samples 0`) timed three times beside the parent's |
+| `filterdraw-ac3a2bf` | on the filter's drawing branch (commits b659179 to ac3a2bf, parent b4c29f1): `signoff run signoff/oshtap_core.toml`; filter_alone at 125 C at tt, ss and ff on the schematic; psrr, taps, loop, start-up and mc (20 seeds) at tt against a clone of the parent; ripple and start-up at tt timed beside the parent's |
+| `powerdown-6c1c5ae` | on the power-down branch (commits 31e1a79 to 6c1c5ae, parent b4c29f1): `signoff sim signoff/oshtap.toml pdcurrent` at tt and at ff, 1.98 V, 125 C (with a scratch copy that metered each block), wake at tt, ss, -40 C and ff, 125 C, sleep at tt, `make tb`, psrr and noise at tt against the parent, the flow and logic benches, the model at tt, and `signoff run signoff/oshtap_core.toml` |
+| `wake-aa42d6d` | `make wake-corners` on commit aa42d6d: the wake bench at tt, ss and ff, each at -40 and 125 C, drawn leaves extracted but the ladder and buffer (record Wake-up at every corner) |
 | `ci-b4c29f1` | `bash .ci/run` in a fresh clone of commit b4c29f1 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 885 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; every figure of run `ci-2a9f56a` to six digits; the figures of this page |
 | `noise-b4c29f1` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-b4c29f1` in the clone of run `ci-b4c29f1`, which wrote the datasheet and its plots |
 | `ci-a379809` | the same on commit a379809, after comment, document and logic-bench commits: rc 0 in 971 s, SIGNOFF PASS on all three configurations (25 of 25 rows, 3 of 3 faults), 150 pytest cases; the worst ripple, startup, startup_slow, chop_mean, duty_mean, spread_code7, code_step and psrr_1mhz equal those of run `ci-2a9f56a` |
