@@ -608,6 +608,14 @@ last unit of the upper row, while one unit of the lower row lies further right, 
 open with an m3 pad under minimum area. The via stack at R1's upper head had no cut, because the
 head's y was off the 5 nm grid and Magic shrank the contact; the heads now sit on a 10 nm grid.
 
+**The extracted leaves made every run 1.4 to 1.5 times as long (runs `price-d9714c1`).** One
+ripple sample at tt took 43.5 against 28.2 CPU-seconds, and one start-up run 152.6 against 109.2.
+The extraction writes one instance a finger, so the buffer simulates 235 instances where its
+schematic has 30. In a scratch copy of the ripple run with the identical parallel fingers joined
+into one instance each, ripple came out the same to five digits in 20.7 CPU-seconds (runs
+`merge-d9714c1`). signoff writes the extracted netlists, though, so the lever left to the design
+is fewer and wider fingers, which has not been tried. The item is open (signoff/pending).
+
 ## Power-down
 
 **The gain stage drew 5 uA in power-down (runs `powerdown-6c1c5ae`).** With its bias gone, the

@@ -8,6 +8,7 @@ listed here, newest first, with what was run. A run's name ends with the commit 
 | `ci-d9714c1` | `bash .ci/run` in a fresh clone of commit d9714c1 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 1301 s, SIGNOFF PASS on all three configurations (27 of 27 rows and 3 of 3 faults in the whole circuit's, 7 of 7 rows and 1 of 1 fault in the drawn leaves'), 176 pytest cases; all six analog leaves extracted; the figures of the README and the datasheet |
 | `noise-d9714c1` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-d9714c1` in the clone of run `ci-d9714c1`, which wrote the datasheet and its plots |
 | `codestep-d9714c1` | `make codestep-corners` in the clone of run `ci-d9714c1`, after its CI: the codestep bench at ss and ff with all six leaves extracted (record Code step at ss and ff) |
+| `merge-d9714c1` | the ripple deck of run `price-d9714c1` (tt, `--samples 0`, all six leaves extracted) run by ngspice as signoff wrote it, and again with each set of identical parallel MOS fingers of the extracted leaves joined into one instance with m and mult set to their count (1055 instances down to 725): ripple 0.00434476 against 0.00434489 mV, vbg's triangle 0.150043 mV in both, 38.3 against 20.7 CPU-seconds |
 | `price-d9714c1` | `signoff sim signoff/oshtap.toml ripple --corner tt --samples 0 -j 1` and `startup --corner tt --at temp=-40 -j 1` in the clones of runs `ci-b4c29f1` and `ci-d9714c1`, all four started together on this machine, timed as CPU seconds: ripple 28.2 and 43.5 s, start-up 109.2 and 152.6 s |
 | `psrr-d9714c1` | `signoff sim crossings/crossings.toml psrr --corner ss_passives_low --at vdd=1.62 --at temp=-40 --at code=7` on commit d9714c1, all six analog leaves extracted: PSRR at 1 MHz 30.50 dB, PSRR at 100 Hz 70.23 dB, at the point of the least PSRR at 1 MHz of run `crossings-fcb82f8` |
 | `bufferdraw-bb6ad96` | on the buffer's drawing branch (commits 41277e2 to bb6ad96, parent 0e53cd7): `signoff run signoff/oshtap_core.toml`; `signoff sim signoff/oshtap_core.toml buffer_alone --corner tt,ss,ff --schematic`; psrr, taps and loop at tt and psrr at ff against a clone of the parent; scratch configurations that split the buffer's extraction by net class (psrr at ff, 1.98 V, 125 C); ripple at tt (`--samples 0`) timed beside the parent's |
