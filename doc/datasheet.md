@@ -251,4 +251,4 @@ The leaves' schematics, as xschem draws them.
 | signoff_cost | missed: the whole circuit's run times were to fall to 60 % of those of commit 611c984; priced side by side on one machine (runs price-f0a2b8a) they are 171 against 235 CPU-minutes, 73 %; the 60 ripple runs are a third cheaper and the start-up runs half, but every DC and AC run takes 20 to 45 % longer with the larger logic (660 transistors against 444) and buffer, the code step is a new run, and the start-up's quick start needs 100 ns steps; attempts: clock edges of 0.2 ns at the default tolerance (kept), the ripple window at 11 to 31 us (kept), longer steps in the start-up and slow-ramp decks (dropped, the quick start miscounted), Gear integration, trtol=1 and a start at the running mean (dropped earlier) (design failures, section Duty-free chopping and the fast code step) |
 | quick_start_slow_ramp | unmet check: after the 1 ms ramp the quick start lasts 30 clock periods at tt and 36 at ff instead of 32 (runs price-f0a2b8a); the cause is numerical, traced in runs slowramp-b48412f: at tt the synchroniser leaves reset with no clock edge only under plain trapezoidal steps of 1 us at core_ok's rise near 0.92 V (damped steps, xmu 0.4, or steps of at most 100 ns keep it in reset), and the logic alone with an ideal supply, in a deck of its own, counts 32 with a constant supply but 38 after a 1 ms ramp (39 at 100 ns steps, 30 and 25 at trtol 1 and 3, 36 with Gear) and 32 only at steps of 20 ns or less; attempts: damped steps (36 periods), 100 ns steps (36), and 20 ns steps from the clock's start, which count 32 at tt but take 1350 to 1450 s a run against 106 to 180 s, too dear for the three runs in CI; the bench prints the length and fails only a quick start that never ends, since the row reads VREF's settling after the ramp |
 | headroom_extracted | tool: signoff extracts each drawn leaf from a flattened GDS and numbers its devices (X0, X1 and so on, each unit apart), so no deck can probe a drawn device's vds - vdsat by its name; with all six analog leaves drawn, the whole circuit's headroom row had no device left and was removed, and every block's devices are held on the schematic instead, by tb at tt, ss, ff, sf and fs at both supply and temperature ends and codes 0 and 7 (signoff/oshtap_skew.toml, row headroom_every_block_skew) |
-| extraction_cost | missed: with all six analog leaves extracted, one ripple sample at tt takes 43.5 against 28.2 CPU-seconds and one start-up run at tt, -40 C 152.6 against 109.2 (runs price-d9714c1, commits d9714c1 and b4c29f1 started together on one machine), 1.54 and 1.40 times the cost that the duty and code-step issue left; the whole circuit's rows took 1019 s against 657 s of CI time (runs ci-d9714c1 and ci-b4c29f1), while CI as a whole took 1301 s, within its 30 minutes; the extraction gives one device a finger, so the buffer simulates 235 MOS and resistor instances against the schematic's 30, the clamp 186 against 79 and the gain stage 70 against 16; no attempt has been made yet |
+| extraction_cost | missed: with all six analog leaves extracted, one ripple sample at tt takes 43.5 against 28.2 CPU-seconds and one start-up run at tt, -40 C 152.6 against 109.2 (runs price-d9714c1, commits d9714c1 and b4c29f1 started together on one machine), 1.54 and 1.40 times the cost that the duty and code-step issue left; the whole circuit's rows took 1019 s against 657 s of CI time (runs ci-d9714c1 and ci-b4c29f1), while CI as a whole took 1301 s, within its 30 minutes; cause: the extraction gives one instance a finger, so the buffer simulates 235 instances against the schematic's 30, the clamp 186 against 79 and the gain stage 70 against 16; in a scratch copy of that ripple run with each set of identical parallel fingers joined into one instance of m fingers (1055 instances down to 725), ripple and vbg's triangle came out the same to five digits in 20.7 against 38.3 CPU-seconds (runs merge-d9714c1), but signoff writes the extracted netlists, so that is not open to the project; the design's own lever, fewer and wider fingers in the buffer, clamp and gain stage, has not been tried |
