@@ -120,13 +120,15 @@ the start-up circuit, core_ok and the quick start running as after a supply ramp
 
 | Figure | Result | Limit | Where |
 |---|---|---|---|
-| supply current with en low, clk running (row power_down_current) | 0.281 uA | at most 1 uA | tt, 27 C |
+| supply current with en low, clk running (row power_down_current) | 0.288 uA | at most 1 uA | tt, 27 C |
 | the same | 1.61 uA | recorded | ff, 1.98 V, 125 C |
-| VREF within 0.5 % after en rises (row wake) | 31.8 us | at most 600 us, goal 100 us | tt, 27 C |
-| vref under 10 mV after en falls (row sleep) | 0.115 us | at most 20 us | tt, 27 C |
+| VREF within 0.5 % after en rises (row wake) | 32.7 us | at most 600 us, goal 100 us | tt, 27 C |
+| the same | 39.9 to 52.6 us | recorded | tt, ss and ff at -40 and 125 C |
+| vref under 10 mV after en falls (row sleep) | 0.108 us | at most 20 us | tt, 27 C |
 
-These come from `signoff sim signoff/oshtap.toml BENCH --corner CORNER` (benches pdcurrent, wake
-and sleep) on commit a8eef48, core extracted. The supply current is the mean of the last five
+The rows at tt come from run `ci-d9714c1`, all six leaves extracted. The figure at ff, 125 C comes
+from run `powerdown-6c1c5ae` (0.281 uA at tt there, core extracted), and the wake-up at every
+corner from run `wake-aa42d6d` (`make wake-corners`). The supply current is the mean of the last five
 clock periods of a 60.5 us run, 46.5 to 56.5 us after en falls. About 0.23 uA of it at tt is the
 clock's charge into the logic's clock tree and flip-flops, and the rest is the clamp's bias gate
 (27 pF) and the buffer's tail filter still discharging. At ff, 125 C the clamp takes 0.69 uA, the
@@ -496,14 +498,15 @@ an unparsed line stops the script with an error.
 
 | Figure | Result | Where |
 |---|---|---|
-| setup slack | 996.38 ns | code_seen[1] to the output step, whose output delay is half the period, at the slow corner |
-| hold slack | 0.216 ns | sync[0] to sync[1], at the fast corner |
+| setup slack | 996.15 ns | at the slow corner (code_seen[1] to the output step in run `flowbench-6c169ea`, before en) |
+| hold slack | 0.215 ns | at the fast corner (sync[0] to sync[1] in run `flowbench-6c169ea`) |
 | violations left by the router | 0 | |
-| cells | 70 | 13 flip-flops, 48 gates (5 of them half adders), 7 clock buffers, 1 hold buffer and 1 tie cell, with 660 transistors |
-| time | 67 s | the flow on 2 threads |
+| cells | 71 | 13 flip-flops, 49 gates (5 of them half adders), 7 clock buffers, 1 hold buffer and 1 tie cell |
+| time | 92 s | the flow on 2 threads |
 
-These figures come from run `flowbench-6c169ea`, `signoff sim signoff/oshtap.toml flow --corner tt
---out build/flowbench` on commit 6c169ea.
+These figures come from the flow bench of run `ci-d9714c1`, with en in the logic, and the cells
+from the routed netlist that its benches simulate. Before en the flow gave 70 cells with 660
+transistors and 996.38 ns and 0.216 ns of slack (run `flowbench-6c169ea`).
 
 The constraints follow the port table:
 
