@@ -585,10 +585,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4720 1060 0 0 {name=C11 model=cap_mim_m3_1 W=2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4840 1060 0 0 {name=C12 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
 T {power-down by en (high runs the part)} 5120 560 0 0 0.3 0.3 {}
 T {M46, M47: local inverter for en,
-minimum sizes, it drives four gates} 5120 700 0 0 0.2 0.2 {}
+minimum widths at L 0.5, it drives four gates} 5120 700 0 0 0.2 0.2 {}
 T {M45: in series with M16, so that
-en low holds start low; twice M16's
-W/L, so start rises as fast as before
+en low holds start low; four times M16's
+W/L, so start rises at least as fast as before
 M43: parallel to M15, same size} 5380 640 0 0 0.2 0.2 {}
 T {M44: holds low at vss, so boost
 and the ready NOR rest low and readyb

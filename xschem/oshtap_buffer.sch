@@ -163,7 +163,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2110 -170 0 0 {name=CB2 model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2010 -140 3 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 2110 -140 3 0 {name=l22 lab=vdd}
 T {M13, M14: local inverter for en,
-minimum sizes} 1820 110 0 0 0.2 0.2 {}
+minimum widths at L 0.5} 1820 110 0 0 0.2 0.2 {}
 T {M12: pulls out to vss while en is low.
 W/L 8 leaves about 10 mV with the output
 sources' full 15 uA, which fade within
