@@ -5,6 +5,7 @@ listed here, newest first, with what was run. A run's name ends with the commit 
 
 | Run | What was run |
 |---|---|
+| `ci-68e0c2e` | `git clone . /tmp/ci-check && cd /tmp/ci-check && HOME=$(mktemp -d) bash .ci/run` on commit 68e0c2e, with no shared folder beside the clone, so the lock check was not applicable: rc 0 in 1190 s, SIGNOFF PASS on all three configurations, 176 pytest cases; every value of the three configurations equal to run `ci-7864470`'s |
 | `ci-7864470` | the same on commit 7864470, after document commits: rc 0 in 1218 s, SIGNOFF PASS on all three configurations, 176 pytest cases; every value of the three configurations equal to run `ci-d9714c1`'s |
 | `ci-d9714c1` | `bash .ci/run` in a fresh clone of commit d9714c1 beside a copy of the shared folder, with an empty HOME, on 8 cores with nothing else running: rc 0 in 1301 s, SIGNOFF PASS on all three configurations (27 of 27 rows and 3 of 3 faults in the whole circuit's, 7 of 7 rows and 1 of 1 fault in the drawn leaves'), 176 pytest cases; all six analog leaves extracted; the figures of the README and the datasheet |
 | `noise-d9714c1` | `make noise` at tt, code 7, run by `make datasheet RUN=ci-d9714c1` in the clone of run `ci-d9714c1`, which wrote the datasheet and its plots |
